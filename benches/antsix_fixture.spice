@@ -1,0 +1,25 @@
+* antsix bench fixture: bias generator and trim drive
+
+* PTAT/R reference of the chip's bias generator, outside the macro
+.subckt antsix_iref_gen iref vdd vss
+bptat ptat vss v={0.1*(temper+273.15)/300.15}
+xrsense ptat sense vss sky130_fd_pr__res_high_po w=2.85 l=86.4
+vsense sense vss 0
+fmirror vdd iref vsense 1
+rout iref vss 1meg
+cout iref vss 0.5p
+.ends antsix_iref_gen
+
+* static trim levels through the pad driver's resistance
+.subckt antsix_trim_drive trim0 trim1 trim2 trim3 vss code=6
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+vbit0 level0 vss {vdd*bit0}
+vbit1 level1 vss {vdd*bit1}
+vbit2 level2 vss {vdd*bit2}
+vbit3 level3 vss {vdd*bit3}
+rbit0 level0 trim0 1k
+rbit1 level1 trim1 1k
+rbit2 level2 trim2 1k
+rbit3 level3 trim3 1k
+.ends antsix_trim_drive

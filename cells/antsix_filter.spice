@@ -1,0 +1,16 @@
+* antsix_filter: the macro
+.subckt antsix_filter inp inn outp outn iref trim0 trim1 trim2 trim3 vdd vss
+xbias iref vbn vss antsix_bias
+
+xsection1 inp inn s1p s1n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_195
+xsection2 s1p s1n s2p s2n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_262
+xsection3 s2p s2n s3p s3n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_370
+
+xoutbuf s3p s3n outp outn vbn vdd vss antsix_outbuf
+
+* trim lines to six banks
+cwtrim0 trim0 vss 30f
+cwtrim1 trim1 vss 30f
+cwtrim2 trim2 vss 30f
+cwtrim3 trim3 vss 30f
+.ends antsix_filter

@@ -1,0 +1,21 @@
+* antsix_outbuf: output follower into the ADC
+.subckt antsix_outbuf inp inn outp outn vbn vdd vss
+
+* followers in isolated p-wells, 5 uA/um, 1/gm near 100 Ohm against 0.5 pF
+xmfp vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=12 as=12 pd=96 ps=96
+xmfn vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=12 as=12 pd=96 ps=96
+
+* sinks, 40 times the bias diode (0.4 mA)
+xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=24 as=24 pd=192 ps=192
+xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=32 ad=24 as=24 pd=192 ps=192
+
+* well junctions, 90 um2 and 40 um of p-well, 250 um2 of deep n-well
+* The kit's well diodes stop ngspice's transient, so these are estimated loads from its own junction parameters.
+cjp outp vdd {(90*sw_pw_dnw_cj*0.747 + 40*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12}
+cjn outn vdd {(90*sw_pw_dnw_cj*0.747 + 40*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12}
+cdw vdd vss {(250*sw_dnw_sub_cj*0.6 + 70*8.1664e-4*sw_func_dnw_sub_cj*0.7)*1e-12}
+
+* wire loads, output pins included
+cwp outp vss 10f
+cwn outn vss 10f
+.ends antsix_outbuf

@@ -1,0 +1,156 @@
+The biquad
+==========
+
+Every section of antsix is the same positive-feedback active-inductor biquad (cell
+``antsix_biquad``, drawn in ``xschem/antsix_biquad.sch``). The topology follows "Design of a
+6th-order inductor-less 10 GHz low-pass filter in SiGe BiCMOS55", Section III and its Fig. 4 and
+Fig. 5, with nfets in place of the bipolar pairs. The sections differ only in their two capacitor
+banks.
+
+Circuit
+-------
+
+A source-degenerated nfet pair M1 sinks its signal current from node vc. Each vc reaches node e,
+the source of M2, through RD. The drain of M2 is node x, which is loaded by RC to vdd and by the CB
+bank. The gate of each M2 is driven from the opposite x, which closes a positive-feedback loop
+around RD and CA. The section's output is x. M2 sits in an isolated p-well with its body tied to e.
+
+Analysis
+--------
+
+We take one half of the differential circuit. The opposite x is -vx, M2's current is
+i = gm2·(-vx - ve), and the same current flows through RD into vc, where the pair's current GM·vin
+and the current into CA leave. With CA the capacitance from vc to ground and CB the one at x (per
+side, parasitics included)::
+
+    x:   vx = -i·RC / (1 + s·RC·CB)
+    e:   ve = -vx - i/gm2
+    vc:  vc = ve - i·RD = -vx - i·(RD + 1/gm2)
+    KCL: i  = GM·vin + s·CA·vc
+
+Eliminating i, vc and ve gives::
+
+    H(s) = -GM·RC / (1 + s·RC·CA·(a + r - 1) + s²·RC²·CA²·a·r)
+
+    A0 = GM·RC             GM = gm1 / (1 + gm1·RS)
+    w0 = 1 / (RC·CA·sqrt(a·r))       a = CB / CA
+    Q  = sqrt(a·r) / (a + r - 1)     r = (RD + 1/gm2) / RC
+
+The output ports of the cell are crossed (outp is the x of the n side), so a section is
+non-inverting. The section is stable while a + r > 1. CB > CA is sufficient but not necessary, and
+the 370 MHz section runs with a below 1.
+
+If M2's body were at vss, its current would be gm2·(vg - ve) - gmb2·ve, and the damping term would
+become a + r - gm2/(gm2 + gmb2). With gmb/gm near 0.155 that costs about a third of Q for the same a
+and r, and Q would follow VSB over corners. This is why M2 and the followers have isolated p-wells.
+The well then adds its junction to the deep n-well at e. A capacitance Ce at e lowers the damping
+by roughly 0.87·Ce/CA for the 370 MHz section, so Ce is in every schematic and the banks were sized
+with it in place.
+
+Values
+------
+
+All resistors are res_high_po units of 2.85 by 2.15 um (388 Ohm at tt), so RC, RD and RS track.
+The tail current is 25 times the bias diode's, 0.23 mA per side at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Why
+   * - RC
+     - 3 units, 1.16 kOhm
+     - I·RC of 0.27 V at tt, which sets the swing against distortion
+   * - RD
+     - 1 unit
+     - I·RD of 0.09 V, small for M1's VDS at fast_hot, r near 0.5
+   * - RS
+     - 4⅓ units between the sources (three units in parallel make the third)
+     - GM·RC of 1.06, so the chain's passband gain is close to 0 dB
+   * - M1
+     - nfet_01v8_lvt 240/0.15 um
+     - 1 uA/um, VGS near 0.52 V at tt
+   * - M2
+     - nfet_01v8_lvt 100/0.15 um
+     - 2.3 uA/um, 1/gm2 of 212 Ohm at tt
+   * - tails
+     - nfet_01v8 100/0.5 um
+     - VDSAT near 0.1 V at tt
+
+Each bank (``antsix_capbank``) has a fixed cap_mim_m3_1 and 15 unit capacitors in binary groups,
+each group switched to vss by an nfet. The unit is 6% of the whole node capacitance at code 0, so
+the node at code 15 is 1.9 times the node at code 0, and the unit is the same share of the node on
+vc and on x, which keeps a, and so Q, the same at every code. The sizes come from fitting each
+section alone (f0 and Q at code 6, f0 ratio of codes 0 and 15, equal Q at codes 0 and 15) and then
+fitting the whole chain at tt and code 6 to the pole set scaled by 0.943. The scale puts the
+chain's -3 dB point, relative to 25 MHz, at 250 MHz with the design-centre Q of 0.63, 1.05 and 1.79,
+so that tt trims to code 6.
+
+.. list-table:: Bank sizes (square MIM sides in um)
+   :header-rows: 1
+
+   * - Section
+     - CA fixed
+     - CA unit
+     - CB fixed
+     - CB unit
+   * - 195
+     - 11.72
+     - 4.13
+     - 19.61
+     - 5.32
+   * - 262
+     - 11.17
+     - 4.06
+     - 13.83
+     - 4.11
+   * - 370
+     - 9.33
+     - 3.83
+     - 8.45
+     - 3.14
+
+Equations against simulation
+----------------------------
+
+The first-order equations are checked at tt and code 6 with RC = 1.16 kOhm, RD = 388 Ohm and
+1/gm2 = 212 Ohm from the operating point, so r = 0.515. CA and CB are the MIM capacitance plus the
+node's own parasitics, which were found by fitting the simulated section response with ideal
+capacitors in place of the banks (0.26 pF at vc, 0.15 pF at x). The simulated values are from the
+``blocks`` bench on the schematic at tt (``make blocks``), which reads f0 at the -90 degree point and
+Q as the gain there over the gain at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - a
+     - f0, equation
+     - Q, equation
+     - f0, blocks bench
+     - Q, blocks bench
+   * - 195
+     - 1.70
+     - 191 MHz
+     - 0.77
+     - 183 MHz
+     - 0.68
+   * - 262
+     - 1.05
+     - 255 MHz
+     - 1.30
+     - 240 MHz
+     - 1.04
+   * - 370
+     - 0.67
+     - 368 MHz
+     - 3.16
+     - 340 MHz
+     - 1.77
+
+The resonance agrees within 8%, but the equations overestimate Q, most at Q 1.7. The
+fit of the simulated section needs about 0.18 more in the damping term a + r - 1 than the element
+values give (with it, the equation gives Q of 0.67, 0.99 and 1.61). The first-order analysis leaves out M2's output conductance, M2's Cgd from x to e, the
+well junction at e and the follower's input, and each of them damps the resonance. This is why
+the banks were sized by simulation of the real netlist, with the equations as the starting point.

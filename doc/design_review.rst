@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed. Reviewers who had no part in it got the
+requirements and the plan only, worked concrete cases through it by hand with the kit's model files,
+and reported the faults they could show. A second review of the same plan added the cases C1 to C3.
+The table keeps each failing case, its severity, what was done about it, and the run that covers
+it. "Open" means the fix is planned but the run does not pass yet, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - M2 with its body at vss adds gmb to the loop, so Q 1.7 needs more than CB > CA allows and
+       the 370 MHz section peaks near Q 1.2 only.
+     - blocker
+     - M2 and every follower sit in isolated p-wells with the body tied to the source. The
+       stability condition is a + r > 1, and CB < CA is allowed.
+     - ``blocks`` bench (f0 and Q of each section at codes 0, 6 and 15); M2's body is wired to its
+       source in the schematic, so VSB is zero by construction.
+   * - R2
+     - A bank of 1.8 centred on code 8 cannot reach R·C of 0.75 at fast_hot.
+     - blocker
+     - Bank sized on the whole node capacitance, code 15 about 1.9 times code 0, step 6% at code 0,
+       nominal and reset code 6. The first bank was sized to a ratio of 1.378 in f0 by mistake
+       (design notes) and has been refitted to 1.9.
+     - ``trim`` bench at every corner (codes 3, 6 and 10); ``trim_yield`` at slow_cold (30 of 30 seeds).
+   * - R3
+     - HD3 grows as (swing/I·RC)³, and with I·RC of 0.148 V the in-phase sum misses -36 dBc.
+     - blocker
+     - I·RC is 0.27 V at tt and the section gain is 1.06, so the inner swings stay at full scale.
+       Open at slow_cold.
+     - ``thd`` row at every corner; ``blocks`` bench per-section THD.
+   * - R4
+     - Headroom was closed with one VGS for every device and no body effect, and the tails run
+       out of VDS on the negative peak.
+     - blocker
+     - Densities set per device (follower 0.8 uA/um, M1 1 uA/um). Open: 23 mV of VDS - VDSAT is
+       left on the section_262 tail at slow_cold, against 50 mV asked.
+     - ``thd`` bench prints the least VDS - VDSAT of every tail, sink, M1 and M2 over the tone
+       (``headroom_mv``).
+   * - R5
+     - A -3% Q window ignored the half step of the trim.
+     - major
+     - Design centre 5% above the pole set, each Q held within ±6% of it. The chain is fitted so
+       that code 6 trims to 250 MHz with the pole set scaled by 0.943. Open over corners: Q370
+       reads 1.77 at tt and 1.93 at slow_cold.
+     - ``blocks`` bench at codes 0, 6 and 15; ``ripple`` and ``attenuation`` rows.
+   * - R6
+     - A right-half-plane pair at code 15 leaves the magnitude response unchanged, and a 20 ns
+       ring-down passes any Q up to 5.
+     - major
+     - The trim bench clears ``in_window`` when the phase at 1 GHz is above -360 degrees at any
+       code. The stability bench kicks at codes 0, 15 and the trimmed code and measures 10 ns after
+       the half-height crossing. The thd bench prints its largest non-harmonic bin.
+     - Planted fault ``section370_cb_on_vc`` (CB bank on vc) fails ``stability`` with -19.6 dB;
+       its trim run reports ``in_window = 0``.
+   * - R7
+     - The trim procedure accepted hex, octal, inf and nan, resolved ties by row order, and
+       returned a code 2 dB off.
+     - major
+     - Exactly 16 rows, decimal codes 0 to 15 once each, plain finite gains, lower code on a tie,
+       an error past 0.48 dB, each error naming its cause.
+     - ``tests/trim/trim.test`` (48 cases, tables in ``tests/cases/trim``).
+   * - R8
+     - One trim at 27 C drifts by +2.9% and -3.2% over temperature.
+     - major
+     - The rows trim at each corner, as specified. The production trim is a crossing run. Not run
+       yet.
+     - Pending (``production-trim``).
+   * - R9
+     - Fixed Cgd at x moves a between codes and costs 11% of Q.
+     - major
+     - Each bank's unit is the same share of its whole node at code 0, so a holds over codes.
+     - ``blocks`` bench: Q over codes 0 to 15 moves by 3.3% (195), 3.3% (262) and 2.0% (370) at tt.
+   * - R10
+     - A symmetric startup bench can never fail, and a floating bank node powers up wrong.
+     - minor
+     - The input is held at full scale during the supply ramp, in both polarities, and released
+       before the output is read. Bank switches go to vss. The check of one bank's capacitance
+       after power-up is not built yet.
+     - ``startup`` row at every corner; pending (``bank-powerup``).
+   * - R11
+     - A short res_high_po is mostly head resistance, so RD would not track RC.
+     - minor
+     - RD, RC and RS are built of one unit (2.85 by 2.15 um).
+     - ``blocks`` bench at slow_cold and fast_hot (resistors high and low).
+   * - R12
+     - At fast_hot M1 is left at its VDSAT when I·RD is near 0.2 V.
+     - major
+     - I·RD is 0.09 V at tt. M1's margin is printed with the others.
+     - ``thd`` bench at fast_hot (least margin 187 mV, on a tail).
+   * - C1
+     - The p-well junction of M2 at node e is in no netlist, and 30 fF there lifts Q370 by 14%.
+     - major
+     - Every isolated well carries its junction to the deep n-well and the deep n-well's junction
+       to the substrate, from the kit's own junction parameters and the estimated well area and
+       perimeter. The sections were sized by simulation with these loads in place. The kit's diode
+       model stops every transient, so the junction is an estimated capacitor (design notes).
+     - ``blocks`` bench; the layout step must keep the junction (pending
+       ``antsix_section_370-layout``).
+   * - C2
+     - The startup bench's differential condition decays before the pairs conduct, so a latching
+       section would read 0 mV.
+     - major
+     - A full-scale differential input is held through the ramp in each polarity and released at
+       1.5 us. The output is read from 2.8 to 3 us.
+     - ``startup`` row at every corner.
+   * - C3
+     - With a short kick, a healthy chain at slow_cold and code 15 decays only about 26 dB in 10 ns.
+     - major
+     - The kick is a held 50 mV differential step. ``decay_db`` is the step height over the
+       largest error from 10 ns after the half-height crossing to 80 ns, against the settled value
+       that the small-signal gain predicts.
+     - ``stability`` row: 47.3 dB at slow_cold, worst of codes 0, 3 and 15.
