@@ -2,7 +2,7 @@
 .subckt antsix_section_195 inp inn outp outn t0 t1 t2 t3 vbn vdd vss
 xbiquad inp inn xp xn vcp vcn vbn vdd vss antsix_biquad
 
-* CA and CB banks, 6% of the code-0 node per step (code 15 at 1.9 times code 0), fitted at tt so that code 6 trims to 250 MHz
+* CA and CB banks, fitted with the chain so that tt trims to code 6
 xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=11.72 lf=11.72 wu=4.13 lu=4.13
 xbank_b xp xn t0 t1 t2 t3 vss antsix_capbank wf=19.61 lf=19.61 wu=5.32 lu=5.32
 

@@ -3,7 +3,7 @@
 .subckt antsix_section_370 inp inn outp outn t0 t1 t2 t3 vbn vdd vss
 xbiquad inp inn outp outn vcp vcn vbn vdd vss antsix_biquad
 
-* CA and CB banks, 6% of the code-0 node per step (code 15 at 1.9 times code 0), fitted at tt so that code 6 trims to 250 MHz with the output buffer
+* CA and CB banks, fitted with the chain so that tt trims to code 6
 xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=9.33 lf=9.33 wu=3.83 lu=3.83
 xbank_b outp outn t0 t1 t2 t3 vss antsix_capbank wf=8.45 lf=8.45 wu=3.14 lu=3.14
 .ends antsix_section_370
