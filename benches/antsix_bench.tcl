@@ -48,7 +48,8 @@ proc antsix::bench::setting {name} {
 
 # circuit
 
-proc antsix::bench::circuit {title code stimulus} {
+# title, corner models, the configured cells and the levels above them
+proc antsix::bench::includes {title} {
     variable root
     variable parents
 
@@ -58,6 +59,11 @@ proc antsix::bench::circuit {title code stimulus} {
     foreach file $parents {
         lappend lines ".include [file join $root $file]"
     }
+    return $lines
+}
+
+proc antsix::bench::circuit {title code stimulus} {
+    set lines [includes $title]
     lappend lines {} \
         ".param code=$code" \
         "vdd vdd 0 {vdd}" \

@@ -12,15 +12,7 @@ namespace eval antsix::blocks {
 }
 
 proc antsix::blocks::deck {section load} {
-    variable ::antsix::bench::root
-    variable ::antsix::bench::parents
-
-    set lines [list "* antsix block bench, section $section" \
-        ".include [antsix::bench::setting HEADER]" \
-        ".include [antsix::bench::setting NETLIST]"]
-    foreach file $parents {
-        lappend lines ".include [file join $root $file]"
-    }
+    set lines [antsix::bench::includes "antsix block bench, section $section"]
     lappend lines {} \
         ".param code=6" \
         "vdd vdd 0 {vdd}" \
