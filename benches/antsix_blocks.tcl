@@ -6,23 +6,33 @@ namespace eval antsix::blocks {
     # section, its output nodes inside the deck, and the stage that loads it
     variable sections {
         195 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln t0 t1 t2 t3 vbn vdd 0 antsix_section_262"
-        262 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln t0 t1 t2 t3 vbn vdd 0 antsix_section_370"
+        262 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln lvp lvn lep len t0 t1 t2 t3 vbn vdd 0 antsix_section_370\nxloadwires lvp lvn lp ln lep len vdd 0 antsix_loads"
         370 {v(op) v(on)} "xload op on lp ln vbn vdd 0 antsix_outbuf\ncloadp lp 0 0.5p\ncloadn ln 0 0.5p"
     }
 }
 
+# section_370 brings vc and e out to its estimated loads
+proc antsix::blocks::section {section} {
+    if {$section == 370} {
+        return [list "xdut inp inn op on vp vn ep en t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
+            "xloads vp vn op on ep en vdd 0 antsix_loads"]
+    }
+    return [list "xdut inp inn op on t0 t1 t2 t3 vbn vdd 0 antsix_section_$section"]
+}
+
 proc antsix::blocks::deck {section load} {
+    set level [antsix::bench::tia_cm]
     set lines [antsix::bench::includes "antsix block bench, section $section"]
     lappend lines {} \
         ".param code=6" \
         "vdd vdd 0 {vdd}" \
-        "xiref iref vdd 0 antsix_iref_gen" \
+        "xiref iref vdd 0 antsix_iref_gen ptat=[antsix::bench::iref_ptat]" \
         "xbias iref vbn 0 antsix_bias" \
         "xtrim t0 t1 t2 t3 0 antsix_trim_drive code={code}" \
-        "xdut inp inn op on t0 t1 t2 t3 vbn vdd 0 antsix_section_$section" \
+        {*}[section $section] \
         $load \
-        "vsp sp 0 dc 0.9 ac 0.5 sin(0.9 0.1 40meg)" \
-        "vsn sn 0 dc 0.9 ac 0.5 180 sin(0.9 -0.1 40meg)" \
+        "vsp sp 0 dc $level ac 0.5 sin($level 0.1 40meg)" \
+        "vsn sn 0 dc $level ac 0.5 180 sin($level -0.1 40meg)" \
         "rsp sp inp 200" \
         "rsn sn inn 200"
     return $lines
@@ -60,6 +70,7 @@ proc antsix::blocks::control {section nodes} {
 proc antsix::blocks::run {} {
     variable sections
     cd [antsix::bench::setting DIR]
+    puts [antsix::bench::conditions]
     foreach {section nodes load} $sections {
         set text [antsix::bench::simulate block_$section [list {*}[deck $section $load] {*}[control $section $nodes]]]
         set names [list thd_$section]

@@ -4,6 +4,7 @@
 .include antsix_follower.spice
 .include antsix_outbuf.spice
 .include antsix_bias.spice
+.include antsix_loads.spice
 .include antsix_section_195.spice
 .include antsix_section_262.spice
 .include antsix_section_370.spice

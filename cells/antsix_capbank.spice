@@ -50,7 +50,4 @@ xs1n b1n t1 vss vss sky130_fd_pr__nfet_01v8 w={2*ws} l=0.15 nf=2 ad={2*ws*0.29} 
 xs2n b2n t2 vss vss sky130_fd_pr__nfet_01v8 w={4*ws} l=0.15 nf=4 ad={4*ws*0.29} as={4*ws*0.29} pd={4*(2*ws+0.58)} ps={4*(2*ws+0.58)}
 xs3n b3n t3 vss vss sky130_fd_pr__nfet_01v8 w={8*ws} l=0.15 nf=8 ad={8*ws*0.29} as={8*ws*0.29} pd={8*(2*ws+0.58)} ps={8*(2*ws+0.58)}
 
-* wire loads
-cwp p vss 5f
-cwn n vss 5f
 .ends antsix_capbank

@@ -1,6 +1,7 @@
 * antsix_section_262: 262.5 MHz, Q 1.05 biquad with its banks and follower
 .subckt antsix_section_262 inp inn outp outn t0 t1 t2 t3 vbn vdd vss
-xbiquad inp inn xp xn vcp vcn vbn vdd vss antsix_biquad
+xbiquad inp inn xp xn vcp vcn ep en vbn vdd vss antsix_biquad
+xloads vcp vcn xp xn ep en vdd vss antsix_loads
 
 * CA and CB banks, fitted with the chain so that tt trims to code 6
 xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=11.17 lf=11.17 wu=4.06 lu=4.06

@@ -1,7 +1,9 @@
 * antsix_section_370: 370 MHz, Q 1.79 biquad with its banks
 * No follower here, because a second VGS drop would leave the outputs near 0.2 V at slow_cold.
-.subckt antsix_section_370 inp inn outp outn t0 t1 t2 t3 vbn vdd vss
-xbiquad inp inn outp outn vcp vcn vbn vdd vss antsix_biquad
+* Devices only, as the reference of the drawn section. Its estimated loads sit in antsix_filter,
+* which reaches vc and e through the ports.
+.subckt antsix_section_370 inp inn outp outn vcp vcn ep en t0 t1 t2 t3 vbn vdd vss
+xbiquad inp inn outp outn vcp vcn ep en vbn vdd vss antsix_biquad
 
 * CA and CB banks, fitted with the chain so that tt trims to code 6
 xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=9.33 lf=9.33 wu=3.83 lu=3.83

@@ -15,13 +15,6 @@ T {RS, four units and three in parallel between the sources
 2 RS = 1.68 kOhm, GM*RC near 1.06} 460 -275 0 0 0.3 0.3 {}
 T {Tails, 25 times the bias diode
 VDSAT about 0.1 V at tt} 460 -165 0 0 0.3 0.3 {}
-T {Well junctions at ep and en, 112 um2 and 46 um
-of p-well on deep n-well at 0.8 V reverse} -660 160 0 0 0.3 0.3 {}
-T {Deep n-well to substrate, 600 um2 and 140 um} -660 395 0 0 0.3 0.3 {}
-T {The kit's p-well to deep n-well diode stops the ngspice transient,
-because its series resistance scales to about 1e-11 Ohm. The junction is
-therefore an estimated load from the kit's junction parameters at 0.8 V reverse.} -660 540 0 0 0.25 0.25 {}
-T {Wire loads} 60 160 0 0 0.3 0.3 {}
 T {MOSFET junction areas are the values the sizes were tuned with. nrd and nrs
 are set to the model default 0.14/W, because the symbol default 0.29/W lowers
 the DC gain by 0.2 %.} 60 340 0 0 0.25 0.25 {}
@@ -205,9 +198,9 @@ nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} -400 -560 0 0 {name=l7
+C {devices/iopin.sym} -400 -560 0 1 {name=p10
 lab=ep}
-C {devices/lab_pin.sym} 400 -560 0 1 {name=l8
+C {devices/iopin.sym} 400 -560 0 0 {name=p11
 lab=en}
 C {devices/lab_pin.sym} -300 -480 0 1 {name=l9
 lab=ep}
@@ -331,67 +324,6 @@ C {devices/lab_pin.sym} -400 -140 0 0 {name=l21
 lab=vss}
 C {devices/lab_pin.sym} 400 -140 0 1 {name=l22
 lab=vss}
-C {devices/capa.sym} -600 240 2 1 {name=cjp
-m=1
-value="\{(112*sw_pw_dnw_cj*0.747 + 46*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12\}"}
-C {devices/lab_pin.sym} -600 210 0 0 {name=l23
-lab=vdd}
-C {devices/lab_pin.sym} -600 270 0 0 {name=l24
-lab=ep}
-C {devices/capa.sym} -600 340 2 1 {name=cjn
-m=1
-value="\{(112*sw_pw_dnw_cj*0.747 + 46*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12\}"}
-C {devices/lab_pin.sym} -600 310 0 0 {name=l25
-lab=vdd}
-C {devices/lab_pin.sym} -600 370 0 0 {name=l26
-lab=en}
-C {devices/capa.sym} -600 480 0 0 {name=cdw
-m=1
-value="\{(600*sw_dnw_sub_cj*0.6 + 140*8.1664e-4*sw_func_dnw_sub_cj*0.7)*1e-12\}"}
-C {devices/lab_pin.sym} -600 450 0 0 {name=l27
-lab=vdd}
-C {devices/lab_pin.sym} -600 510 0 0 {name=l28
-lab=vss}
-C {devices/capa.sym} 100 240 0 0 {name=cwvp
-m=1
-value=5f}
-C {devices/lab_pin.sym} 100 210 0 0 {name=l29
-lab=vcp}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l30
-lab=vss}
-C {devices/capa.sym} 220 240 0 0 {name=cwvn
-m=1
-value=5f}
-C {devices/lab_pin.sym} 220 210 0 0 {name=l31
-lab=vcn}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l32
-lab=vss}
-C {devices/capa.sym} 340 240 0 0 {name=cwxp
-m=1
-value=8f}
-C {devices/lab_pin.sym} 340 210 0 0 {name=l33
-lab=outp}
-C {devices/lab_pin.sym} 340 270 0 0 {name=l34
-lab=vss}
-C {devices/capa.sym} 460 240 0 0 {name=cwxn
-m=1
-value=8f}
-C {devices/lab_pin.sym} 460 210 0 0 {name=l35
-lab=outn}
-C {devices/lab_pin.sym} 460 270 0 0 {name=l36
-lab=vss}
-C {devices/capa.sym} 580 240 0 0 {name=cwep
-m=1
-value=3f}
-C {devices/lab_pin.sym} 580 210 0 0 {name=l37
-lab=ep}
-C {devices/lab_pin.sym} 580 270 0 0 {name=l38
-lab=vss}
-C {devices/capa.sym} 700 240 0 0 {name=cwen
-m=1
-value=3f}
-C {devices/lab_pin.sym} 700 210 0 0 {name=l39
-lab=en}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l40
 lab=vss}
 C {devices/lab_pin.sym} 210 -250 3 0 {name=l40
