@@ -4,8 +4,8 @@ xbiquad inp inn xp xn vcp vcn ep en vbn vdd vss antsix_biquad
 xloads vcp vcn xp xn ep en vdd vss antsix_loads
 
 * CA and CB banks, fitted with the chain so that tt trims to code 6
-xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=11.17 lf=11.17 wu=4.06 lu=4.06
-xbank_b xp xn t0 t1 t2 t3 vss antsix_capbank wf=13.83 lf=13.83 wu=4.11 lu=4.11
+xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=9.81 lf=9.81 wu=3.56 lu=3.56
+xbank_b xp xn t0 t1 t2 t3 vss antsix_capbank wf=10.88 lf=10.88 wu=3.25 lu=3.25
 
 xfollower xp xn outp outn vbn vdd vss antsix_follower
 .ends antsix_section_262

@@ -4,17 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {RC, three RD units in series (1.16 kOhm)
-I*RC about 0.27 V at tt, set by THD} 460 -820 0 0 0.3 0.3 {}
+T {RC, three RD units in series (1.22 kOhm)
+I*RC about 0.30 V at tt, set by THD} 460 -820 0 0 0.3 0.3 {}
 T {M2 in isolated p-wells, body at source
 2.5 uA/um for a low VGS at fast_hot} 460 -585 0 0 0.3 0.3 {}
-T {RD, one unit, I*RD about 0.09 V} 460 -465 0 0 0.3 0.3 {}
-T {M1, lvt for headroom
-1 uA/um at 0.24 mA keeps VGS near 0.52 V at tt} 460 -365 0 0 0.3 0.3 {}
+T {RD, one unit, I*RD about 0.10 V} 460 -465 0 0 0.3 0.3 {}
+T {M1, lvt for headroom, 1.6 uA/um
+narrower M1 gave less distortion in the chain} 460 -365 0 0 0.3 0.3 {}
 T {RS, four units and three in parallel between the sources
-2 RS = 1.68 kOhm, GM*RC near 1.06} 460 -275 0 0 0.3 0.3 {}
+2 RS = 1.76 kOhm, GM*RC near 1.06} 460 -275 0 0 0.3 0.3 {}
 T {Tails, 25 times the bias diode
-VDSAT about 0.1 V at tt} 460 -165 0 0 0.3 0.3 {}
+0.63 uA/um for a low VDSAT at slow_cold} 460 -165 0 0 0.3 0.3 {}
 T {MOSFET junction areas are the values the sizes were tuned with. nrd and nrs
 are set to the model default 0.14/W, because the symbol default 0.29/W lowers
 the DC gain by 0.2 %.} 60 340 0 0 0.25 0.25 {}
@@ -120,42 +120,42 @@ C {devices/iopin.sym} -380 -60 0 1 {name=p9
 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -300 -880 2 0 {name=rcp1
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -880 2 1 {name=rcn1
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} -300 -780 2 0 {name=rcp2
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -780 2 1 {name=rcn2
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} -300 -680 2 0 {name=rcp3
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -680 2 1 {name=rcn3
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -208,14 +208,14 @@ C {devices/lab_pin.sym} 300 -480 0 0 {name=l10
 lab=en}
 C {sky130_fd_pr/res_high_po.sym} -300 -450 0 1 {name=rdp
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -450 0 0 {name=rdn
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -226,26 +226,26 @@ C {devices/lab_pin.sym} 280 -450 0 0 {name=l12
 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 -340 0 0 {name=m1p
 L=0.15
-W=240
-nf=48
+W=160
+nf=32
 mult=1
-ad=36
-as=36
-pd=290
-ps=290
+ad=24
+as=24
+pd=193
+ps=193
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -340 0 1 {name=m1n
 L=0.15
-W=240
-nf=48
+W=160
+nf=32
 mult=1
-ad=36
-as=36
-pd=290
-ps=290
+ad=24
+as=24
+pd=193
+ps=193
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8_lvt
@@ -260,28 +260,28 @@ C {devices/lab_pin.sym} 300 -250 0 1 {name=l16
 lab=sn}
 C {sky130_fd_pr/res_high_po.sym} -180 -250 1 0 {name=rs1
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} -60 -250 1 0 {name=rs2
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 60 -250 1 0 {name=rs3
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 180 -250 1 0 {name=rs4
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -296,26 +296,26 @@ C {devices/lab_pin.sym} 0 -290 1 0 {name=l20
 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -280 -140 0 1 {name=tp
 L=0.5
-W=100
-nf=20
+W=400
+nf=80
 mult=1
-ad=15
-as=15
-pd=120
-ps=120
+ad=60
+as=60
+pd=480
+ps=480
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -140 0 0 {name=tn
 L=0.5
-W=100
-nf=20
+W=400
+nf=80
 mult=1
-ad=15
-as=15
-pd=120
-ps=120
+ad=60
+as=60
+pd=480
+ps=480
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
@@ -330,7 +330,7 @@ C {devices/lab_pin.sym} 210 -250 3 0 {name=l40
 lab=s4}
 C {sky130_fd_pr/res_high_po.sym} -120 30 1 0 {name=rs5a
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -342,7 +342,7 @@ C {devices/lab_pin.sym} -90 30 0 1 {name=l42
 lab=sn}
 C {sky130_fd_pr/res_high_po.sym} 0 30 1 0 {name=rs5b
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 30 30 0 1 {name=l44
 lab=sn}
 C {sky130_fd_pr/res_high_po.sym} 120 30 1 0 {name=rs5c
 W=2.85
-L=2.15
+L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
