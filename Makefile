@@ -3,8 +3,11 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 BENCHES := function startup trim thd noise stability
+CROSSINGS_OUT ?= build/crossings
+PRODUCTION_OUT ?= build/production
+CROSSINGS_NETLIST ?= schematic
 
-.PHONY: all netlists sim blocks test unit signoff clean
+.PHONY: all netlists sim blocks crossings production-trim test unit signoff clean
 
 all: netlists
 
@@ -25,10 +28,17 @@ sim: netlists
 blocks: netlists
 	signoff sim signoff/antsix.toml blocks --corner $(CORNER) --samples 0 --out build/blocks
 
+# outside CI: the crossings, and a trim at 27 C and 1.8 V kept over temperature and supply
+crossings: netlists
+	tclsh benches/crossings/antsix_crossings.tcl crossings $(CROSSINGS_OUT) $(CROSSINGS_NETLIST)
+
+production-trim: netlists
+	tclsh benches/crossings/antsix_crossings.tcl production $(PRODUCTION_OUT) $(CROSSINGS_NETLIST)
+
 unit:
 	tclsh tests/run_tests.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		signoff run $$config || exit 1; \
@@ -37,6 +47,24 @@ signoff: netlists
 test: netlists unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# drawn 370 MHz section
+# Magic exits 0 even when its script fails, so the rule checks that the GDS was written.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/antsix_section_370.gds
+
+build/layout/antsix_section_370.gds: layout/antsix_section_370.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
+layout-png: build/layout/antsix_section_370.gds
+	$(PYTHON_EXE) layout/antsix_section_370_png.py $< doc/antsix_section_370.png 800
 
 clean:
 	rm -rf build spec

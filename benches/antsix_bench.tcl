@@ -3,17 +3,17 @@
 namespace eval antsix::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable parents {
+        cells/antsix_loads.spice
         cells/antsix_section_195.spice
         cells/antsix_section_262.spice
-        cells/antsix_section_370.spice
         cells/antsix_filter.spice
         benches/antsix_fixture.spice
     }
     variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-    # transistors whose VDS - VDSAT is watched over the tone
+    # transistors whose VDS - VDSAT is watched over the tone, less those of section_370
     variable watched {}
-    foreach section {1 2 3} {
+    foreach section {1 2} {
         foreach device {m1p m1n tp tn m2p m2n} {
             set model [expr {[string match t* $device] ? "nfet_01v8" : "nfet_01v8_lvt"}]
             lappend watched xdut.xsection$section.xbiquad.x$device $model
@@ -21,6 +21,16 @@ namespace eval antsix::bench {
     }
     foreach stage {xsection1.xfollower xsection2.xfollower xoutbuf} {
         lappend watched xdut.$stage.xsp nfet_01v8 xdut.$stage.xsn nfet_01v8
+    }
+
+    # section_370 roles by drain, gate and source, as Magic names the nets
+    variable roles370 {
+        tp {xbiquad_sp vbn vss nfet_01v8}
+        tn {xbiquad_sn vbn vss nfet_01v8}
+        m1p {vcp inp xbiquad_sp nfet_01v8_lvt}
+        m1n {vcn inn xbiquad_sn nfet_01v8_lvt}
+        m2p {outn outp ep nfet_01v8_lvt}
+        m2n {outp outn en nfet_01v8_lvt}
     }
 
     # A stable chain is past -400 degrees at 1 GHz. A right-half-plane pair
@@ -46,6 +56,35 @@ proc antsix::bench::setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
+# Corner params of the crossings; a corner without them runs the specification's own values.
+proc antsix::bench::parameter {name default} {
+    if {![info exists ::env(SIGNOFF_$name)]} {
+        return $default
+    }
+    set value $::env(SIGNOFF_$name)
+    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        Fail "SIGNOFF_$name = \"$value\" is not a number"
+    }
+    return $value
+}
+
+proc antsix::bench::tia_cm {} {
+    return [parameter TIA_CM 0.9]
+}
+
+proc antsix::bench::iref_ptat {} {
+    set value [parameter IREF_PTAT 1]
+    if {$value != 0 && $value != 1} {
+        Fail "SIGNOFF_IREF_PTAT = $value; expected 1 (PTAT) or 0 (constant 10 uA)"
+    }
+    return [expr {int($value)}]
+}
+
+proc antsix::bench::conditions {} {
+    set law [expr {[iref_ptat] ? "PTAT" : "constant 10 uA"}]
+    return "conditions: TIA common mode [tia_cm] V, iref $law"
+}
+
 # circuit
 
 # title, corner models, the configured cells and the levels above them
@@ -62,13 +101,79 @@ proc antsix::bench::includes {title} {
     return $lines
 }
 
-proc antsix::bench::circuit {title code stimulus} {
+# Lines of the subcircuit antsix_section_370, continuations joined
+proc antsix::bench::section370_body {text} {
+    if {![regexp -indices -nocase {(?n)^\.subckt\s+antsix_section_370\s} $text start]} {
+        Fail "the netlist holds no antsix_section_370"
+    }
+    set from [lindex $start 1]
+    if {![regexp -indices -nocase -start $from {(?n)^\.ends} $text end]} {
+        Fail "antsix_section_370 has no .ends"
+    }
+    return [string map [list "\n+" " "] [string range $text $from [expr {[lindex $end 0] - 1}]]]
+}
+
+# Capacitance between e and vdd of the section_370 that signoff supplies, in F,
+# or an empty string when it is the devices-only schematic. Magic gives the
+# drawn p-well only its area term there.
+proc antsix::bench::extracted_e {text} {
+    set body [section370_body $text]
+    set capacitors 0
+    array set total {ep 0.0 en 0.0}
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            continue
+        }
+        incr capacitors
+        set farad [spice_number $value]
+        foreach {node other} [list $a $b $b $a] {
+            if {[info exists total($node)] && $other eq "vdd"} {
+                set total($node) [expr {$total($node) + $farad}]
+            }
+        }
+    }
+    if {$capacitors == 0} {
+        return ""
+    }
+    if {$total(ep) <= 0 || $total(en) <= 0} {
+        Fail "the extracted antsix_section_370 has no capacitance between e and vdd"
+    }
+    return [expr {($total(ep) + $total(en)) / 2.0}]
+}
+
+# A SPICE value with an optional scale suffix, in base units
+proc antsix::bench::spice_number {value} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$} $value -> number suffix]} {
+        Fail "\"$value\" is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+}
+
+# filter instance with the loads of section_370 that the netlist leaves out
+proc antsix::bench::filter {} {
+    set channel [open [setting NETLIST] r]
+    set text [read $channel]
+    close $channel
+    set given [extracted_e $text]
+    if {$given eq ""} {
+        puts "section_370: schematic, estimated wire and well loads"
+        return "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter"
+    }
+    puts [format "section_370: extracted, %.1f fF between e and vdd, the rest of the well junction added" [expr {$given*1e15}]]
+    return "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter given370=$given wire370=0"
+}
+
+proc antsix::bench::circuit {title code stimulus {supply "vdd vdd 0 {vdd}"}} {
     set lines [includes $title]
     lappend lines {} \
         ".param code=$code" \
-        "vdd vdd 0 {vdd}" \
-        "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter" \
-        "xiref iref vdd 0 antsix_iref_gen" \
+        $supply \
+        [filter] \
+        "xiref iref vdd 0 antsix_iref_gen ptat=[iref_ptat]" \
         "xtrim trim0 trim1 trim2 trim3 0 antsix_trim_drive code={code}" \
         "cloadp outp 0 0.5p" \
         "cloadn outn 0 0.5p" \
@@ -78,9 +183,10 @@ proc antsix::bench::circuit {title code stimulus} {
 
 proc antsix::bench::source_ac {{noisy 1}} {
     set flag [expr {$noisy ? "" : " noisy=0"}]
+    set level [tia_cm]
     return [list \
-        "vsp sp 0 dc 0.9 ac 0.5" \
-        "vsn sn 0 dc 0.9 ac 0.5 180" \
+        "vsp sp 0 dc $level ac 0.5" \
+        "vsn sn 0 dc $level ac 0.5 180" \
         "rsp sp inp 200$flag" \
         "rsn sn inn 200$flag"]
 }
@@ -154,14 +260,16 @@ proc antsix::bench::read_csv {path} {
 
 # trim search
 
-proc antsix::bench::search_lines {} {
+# The lines in reset rebuild the circuit for each code; a search at other
+# conditions than the corner's sets them there.
+proc antsix::bench::search_lines {{reset reset}} {
     variable codes
     set lines [list .control "set num_threads=1" \
         {echo "code,gain25_db,gain250_db" > table.csv} \
         {echo "code,phase1g_deg" > phase.csv} \
         "foreach code $codes" \
         "alterparam code=\$code" \
-        reset \
+        {*}$reset \
         "ac dec 100 1e6 2e9" \
         "let gain = db(v(outp)-v(outn))" \
         "let phase = 180/pi*cph(v(outp)-v(outn))" \
@@ -208,8 +316,8 @@ proc antsix::bench::rhp_codes {text} {
 }
 
 # Returns code, whether the procedure accepted it, and the codes with a right-half-plane pair.
-proc antsix::bench::search {} {
-    simulate search [list {*}[circuit "antsix trim search" 6 [source_ac]] {*}[search_lines]]
+proc antsix::bench::search {{reset reset}} {
+    set text [simulate search [list {*}[circuit "antsix trim search" 6 [source_ac]] {*}[search_lines $reset]]]
     set directory [setting DIR]
     set table [read_csv [file join $directory table.csv]]
     set rhp [rhp_codes [read_csv [file join $directory phase.csv]]]
@@ -220,9 +328,9 @@ proc antsix::bench::search {} {
         }
         puts stderr "trim: $code"
         lassign [antsix::trim::nearest [antsix::trim::parse $table]] code
-        return [list $code 0 $rhp]
+        return [list $code 0 $rhp $text]
     }
-    return [list $code 1 $rhp]
+    return [list $code 1 $rhp $text]
 }
 
 # measurements at one code
@@ -285,12 +393,48 @@ proc antsix::bench::spectrum_lines {node frequency} {
     return $lines
 }
 
+# Devices of section_370 to watch. signoff renumbers the devices of an
+# extracted netlist, so each role is found by its terminals there, and one
+# finger in the forward direction stands for the device.
+proc antsix::bench::watched370 {text} {
+    variable roles370
+    if {[extracted_e $text] eq ""} {
+        set devices {}
+        dict for {role terminals} $roles370 {
+            lappend devices xdut.xsection3.xbiquad.x$role [lindex $terminals 3]
+        }
+        return $devices
+    }
+    set body [section370_body $text]
+    set devices {}
+    dict for {role terminals} $roles370 {
+        lassign $terminals drain gate source model
+        set found ""
+        foreach line [split $body \n] {
+            if {[regexp -nocase "^(x\\S+)\\s+$drain\\s+$gate\\s+$source\\s+\\S+\\s+sky130_fd_pr__$model\\s" $line -> name]} {
+                set found [string tolower $name]
+                break
+            }
+        }
+        if {$found eq ""} {
+            Fail "the extracted antsix_section_370 has no $model with drain $drain, gate $gate and source $source"
+        }
+        lappend devices xdut.xsection3.$found $model
+    }
+    return $devices
+}
+
 proc antsix::bench::thd_lines {} {
     variable watched
+    set channel [open [setting NETLIST] r]
+    set text [read $channel]
+    close $channel
+    set extracted [expr {[extracted_e $text] ne ""}]
+    puts [expr {$extracted ? "section_370 headroom: VDS and VDSAT of one finger of each extracted device" : "section_370 headroom: schematic devices"}]
     set saves {}
     set margins {}
     set index 0
-    foreach {device model} $watched {
+    foreach {device model} [list {*}$watched {*}[watched370 $text]] {
         set path "@m.$device.msky130_fd_pr__$model"
         lappend saves "save $path\[vds\] $path\[vdsat\]"
         lappend margins "let margin = $path\[vds\] - $path\[vdsat\]" \
@@ -361,11 +505,86 @@ proc antsix::bench::decay_lines {} {
 }
 
 proc antsix::bench::source_step {} {
+    set level [tia_cm]
+    set high [expr {$level + 0.025}]
+    set low [expr {$level - 0.025}]
+    return [list \
+        "vsp sp 0 dc $level ac 0.5 pwl(0 $level 20n $level 20.1n $high)" \
+        "vsn sn 0 dc $level ac 0.5 180 pwl(0 $level 20n $level 20.1n $low)" \
+        "rsp sp inp 200" \
+        "rsn sn inn 200"]
+}
+
+# whole chain at the reset code, no trim
+
+proc antsix::bench::function_lines {} {
     return {
-        "vsp sp 0 dc 0.9 ac 0.5 pwl(0 0.9 20n 0.9 20.1n 0.925)"
-        "vsn sn 0 dc 0.9 ac 0.5 180 pwl(0 0.9 20n 0.9 20.1n 0.875)"
-        "rsp sp inp 200"
-        "rsn sn inn 200"
+        .control
+        "set num_threads=1"
+        "save v(sp) v(sn) v(outp) v(outn)"
+        "tran 50p 400n"
+        "let vin = v(sp)-v(sn)"
+        "let vout = v(outp)-v(outn)"
+        "meas tran vin_pp pp vin from=250n to=400n"
+        "meas tran vout_pp pp vout from=250n to=400n"
+        "meas tran vout_avg avg vout from=250n to=400n"
+        "let gain_db = 20*log10(vout_pp/vin_pp)"
+        "let offset_mv = 1000*vout_avg"
+        "print gain_db offset_mv"
+        .endc
+    }
+}
+
+# The TIA rises with the supply and holds full scale until 1.5 us, in each
+# polarity, so a section that latches keeps its state through the ramp.
+proc antsix::bench::startup_lines {} {
+    return {
+        .control
+        "set num_threads=1"
+        "save v(outp) v(outn) i(vdd)"
+        "tran 1n 3u 0 2n"
+        "let vout = v(outp)-v(outn)"
+        "meas tran vod_positive avg vout from=2.8u to=3u"
+        "meas tran idd_positive avg i(vdd) from=2.8u to=3u"
+        "set first_vod = \"$&vod_positive\""
+        "set first_idd = \"$&idd_positive\""
+        "alterparam polarity=-1"
+        reset
+        "tran 1n 3u 0 2n"
+        "let vout = v(outp)-v(outn)"
+        "meas tran vod_negative avg vout from=2.8u to=3u"
+        "let vod_mv = 1000*max(abs($first_vod), abs(vod_negative))"
+        "let idd_ma = -1000*$first_idd"
+        "print vod_mv idd_ma"
+        .endc
+    }
+}
+
+proc antsix::bench::untrimmed {bench} {
+    set level [tia_cm]
+    switch -- $bench {
+        function {
+            set stimulus [list \
+                "vsp sp 0 dc $level sin($level 25m 20meg)" \
+                "vsn sn 0 dc $level sin($level -25m 20meg)" \
+                "rsp sp inp 200" \
+                "rsn sn inn 200"]
+            set text [simulate function [list {*}[circuit "antsix function" 6 $stimulus] {*}[function_lines]]]
+            return [figures $text {gain_db offset_mv}]
+        }
+        startup {
+            set high "{$level+0.1*polarity}"
+            set low "{$level-0.1*polarity}"
+            set stimulus [list \
+                ".param polarity=1" \
+                "vsp sp 0 pwl(0 0 1u $high 1.5u $high 1.6u $level 10u $level)" \
+                "vsn sn 0 pwl(0 0 1u $low 1.5u $low 1.6u $level 10u $level)" \
+                "rsp sp inp 200" \
+                "rsn sn inn 200"]
+            set supply "vdd vdd 0 pwl(0 0 1u {vdd} 10u {vdd})"
+            set text [simulate startup [list {*}[circuit "antsix startup" 6 $stimulus $supply] {*}[startup_lines]]]
+            return [figures $text {vod_mv idd_ma}]
+        }
     }
 }
 
@@ -373,6 +592,13 @@ proc antsix::bench::source_step {} {
 
 proc antsix::bench::run {bench} {
     cd [setting DIR]
+    puts [conditions]
+    if {$bench in {function startup}} {
+        dict for {name value} [untrimmed $bench] {
+            puts "$name = $value"
+        }
+        return
+    }
     lassign [search] code accepted rhp
     puts "trim_code = $code"
 
@@ -383,12 +609,12 @@ proc antsix::bench::run {bench} {
             dict set result in_window [in_window $result $accepted $rhp]
         }
         thd {
-            set stimulus {
-                "vsp sp 0 dc 0.9 sin(0.9 0.1 40meg)"
-                "vsn sn 0 dc 0.9 sin(0.9 -0.1 40meg)"
-                "rsp sp inp 200"
-                "rsn sn inn 200"
-            }
+            set level [tia_cm]
+            set stimulus [list \
+                "vsp sp 0 dc $level sin($level 0.1 40meg)" \
+                "vsn sn 0 dc $level sin($level -0.1 40meg)" \
+                "rsp sp inp 200" \
+                "rsn sn inn 200"]
             set text [simulate thd [list {*}[circuit "antsix thd at code $code" $code $stimulus] {*}[thd_lines]]]
             set result [figures $text {thd_dbc spur_dbc}]
             lassign [headroom $text] least device
@@ -410,7 +636,7 @@ proc antsix::bench::run {bench} {
             set result [dict create decay_db [worst_decay $decays]]
         }
         default {
-            Fail "unknown bench \"$bench\"; expected trim, thd, noise or stability"
+            Fail "unknown bench \"$bench\"; expected function, startup, trim, thd, noise or stability"
         }
     }
     dict for {name value} $result {
@@ -440,7 +666,7 @@ proc antsix::bench::worst_decay {decays} {
 # script mode
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh [file tail [info script]] trim|thd|noise|stability"
+        puts stderr "usage: tclsh [file tail [info script]] function|startup|trim|thd|noise|stability"
         exit 1
     }
     if {[catch {antsix::bench::run [lindex $argv 0]} message]} {

@@ -6,7 +6,7 @@ namespace eval antsix::blocks {
     # section, its output nodes inside the deck, and the stage that loads it
     variable sections {
         195 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln t0 t1 t2 t3 vbn vdd 0 antsix_section_262"
-        262 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln lvp lvn lep len t0 t1 t2 t3 vbn vdd 0 antsix_section_370\nxloadwires lvp lvn lp ln lep len vdd 0 antsix_loads"
+        262 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln lvp lvn lep len t0 t1 t2 t3 vbn vdd 0 antsix_section_370"
         370 {v(op) v(on)} "xload op on lp ln vbn vdd 0 antsix_outbuf\ncloadp lp 0 0.5p\ncloadn ln 0 0.5p"
     }
 }
@@ -15,9 +15,21 @@ namespace eval antsix::blocks {
 proc antsix::blocks::section {section} {
     if {$section == 370} {
         return [list "xdut inp inn op on vp vn ep en t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
-            "xloads vp vn op on ep en vdd 0 antsix_loads"]
+            [section370_loads]]
     }
     return [list "xdut inp inn op on t0 t1 t2 t3 vbn vdd 0 antsix_section_$section"]
+}
+
+# loads of section_370 that its netlist leaves out, as in antsix_filter
+proc antsix::blocks::section370_loads {} {
+    set channel [open [antsix::bench::setting NETLIST] r]
+    set text [read $channel]
+    close $channel
+    set given [antsix::bench::extracted_e $text]
+    if {$given eq ""} {
+        return "xloads vp vn op on ep en vdd 0 antsix_loads"
+    }
+    return "xloads vp vn op on ep en vdd 0 antsix_loads given=$given wire=0"
 }
 
 proc antsix::blocks::deck {section load} {

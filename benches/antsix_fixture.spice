@@ -1,11 +1,13 @@
 * antsix bench fixture: bias generator and trim drive
 
 * PTAT/R reference of the chip's bias generator, outside the macro
-.subckt antsix_iref_gen iref vdd vss
+* ptat=0 swaps it for a constant 10 uA. The PTAT branch still runs, so v(ptat) shows the temperature.
+.subckt antsix_iref_gen iref vdd vss ptat=1
 bptat ptat vss v={0.1*(temper+273.15)/300.15}
 xrsense ptat sense vss sky130_fd_pr__res_high_po w=2.85 l=86.4
 vsense sense vss 0
-fmirror vdd iref vsense 1
+fmirror vdd iref vsense {ptat}
+iconst vdd iref {10u*(1-ptat)}
 rout iref vss 1meg
 cout iref vss 0.5p
 .ends antsix_iref_gen
