@@ -113,44 +113,59 @@ proc antsix::bench::section370_body {text} {
     return [string map [list "\n+" " "] [string range $text $from [expr {[lindex $end 0] - 1}]]]
 }
 
-# Capacitance between e and vdd of the section_370 that signoff supplies, in F,
-# or an empty string when it is the devices-only schematic. Magic gives the
-# drawn p-well only its area term there.
-proc antsix::bench::extracted_e {text} {
-    set body [section370_body $text]
-    set capacitors 0
-    array set total {ep 0.0 en 0.0}
-    foreach line [split $body \n] {
-        if {![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
-            continue
-        }
-        incr capacitors
-        set farad [spice_number $value]
-        foreach {node other} [list $a $b $b $a] {
-            if {[info exists total($node)] && $other eq "vdd"} {
-                set total($node) [expr {$total($node) + $farad}]
-            }
-        }
+# A SPICE number with its scale letter. A trailing F after the scale is read
+# as farads (17.2fF), while a lone F is femto, as SPICE reads it.
+proc antsix::bench::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?f?$} $text -> number scale]} {
+        Fail "capacitor value \"$text\" is not a number"
     }
-    if {$capacitors == 0} {
-        return ""
+    set factor 1.0
+    if {$scale ne ""} {
+        set factor [dict get $scales [string tolower $scale]]
     }
-    if {$total(ep) <= 0 || $total(en) <= 0} {
-        Fail "the extracted antsix_section_370 has no capacitance between e and vdd"
-    }
-    return [expr {($total(ep) + $total(en)) / 2.0}]
+    return [expr {double($number) * $factor}]
 }
 
-# A SPICE value with an optional scale suffix, in base units
-proc antsix::bench::spice_number {value} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?$} $value -> number suffix]} {
-        Fail "\"$value\" is not a SPICE number"
+# Sum of every capacitor between two nets, in farads, in either node order
+proc antsix::bench::capacitance {text net other} {
+    regsub -all {\n[ \t]*\+} $text " " text
+    set wanted [lsort [list [string tolower $net] [string tolower $other]]]
+    set total 0.0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase {c*} [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            Fail "capacitor line \"[string trim $line]\" is not \"name node node value\""
+        }
+        lassign $words name first second value
+        if {[lsort [list [string tolower $first] [string tolower $second]]] ne $wanted} {
+            continue
+        }
+        set total [expr {$total + [spice_value $value]}]
+        incr count
     }
-    if {$suffix eq ""} {
-        return [expr {double($number)}]
+    if {$count == 0} {
+        Fail "no capacitor between $net and $other in the extracted netlist"
     }
-    return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    if {$total <= 0} {
+        Fail "capacitance between $net and $other is $total F"
+    }
+    return $total
+}
+
+# Capacitance between e and vdd of the section_370 that signoff supplies, in F
+# (the mean of both sides), or an empty string when it is the devices-only
+# schematic. Magic gives the drawn p-well only its area term there.
+proc antsix::bench::extracted_e {text} {
+    set body [section370_body $text]
+    if {![regexp -nocase -line {^\s*c\S*\s} $body]} {
+        return ""
+    }
+    return [expr {([capacitance $body ep vdd] + [capacitance $body en vdd]) / 2.0}]
 }
 
 # filter instance with the loads of section_370 that the netlist leaves out
@@ -424,17 +439,11 @@ proc antsix::bench::watched370 {text} {
     return $devices
 }
 
-proc antsix::bench::thd_lines {} {
-    variable watched
-    set channel [open [setting NETLIST] r]
-    set text [read $channel]
-    close $channel
-    set extracted [expr {[extracted_e $text] ne ""}]
-    puts [expr {$extracted ? "section_370 headroom: VDS and VDSAT of one finger of each extracted device" : "section_370 headroom: schematic devices"}]
+proc antsix::bench::thd_lines {{devices {}}} {
     set saves {}
     set margins {}
     set index 0
-    foreach {device model} [list {*}$watched {*}[watched370 $text]] {
+    foreach {device model} $devices {
         set path "@m.$device.msky130_fd_pr__$model"
         lappend saves "save $path\[vds\] $path\[vdsat\]"
         lappend margins "let margin = $path\[vds\] - $path\[vdsat\]" \
@@ -444,7 +453,7 @@ proc antsix::bench::thd_lines {} {
     }
     return [list .control "set num_threads=1" \
         "save v(outp) v(outn)" {*}$saves \
-        "tran 20p 250n 150n 20p" \
+        "tran 50p 250n 150n 50p" \
         {*}$margins \
         "let vout = v(outp)-v(outn)" \
         {*}[spectrum_lines vout 40e6] \
@@ -522,7 +531,7 @@ proc antsix::bench::function_lines {} {
         .control
         "set num_threads=1"
         "save v(sp) v(sn) v(outp) v(outn)"
-        "tran 50p 400n"
+        "tran 100p 400n"
         "let vin = v(sp)-v(sn)"
         "let vout = v(outp)-v(outn)"
         "meas tran vin_pp pp vin from=250n to=400n"
@@ -615,7 +624,17 @@ proc antsix::bench::run {bench} {
                 "vsn sn 0 dc $level sin($level -0.1 40meg)" \
                 "rsp sp inp 200" \
                 "rsn sn inn 200"]
-            set text [simulate thd [list {*}[circuit "antsix thd at code $code" $code $stimulus] {*}[thd_lines]]]
+            set channel [open [setting NETLIST] r]
+            set netlist [read $channel]
+            close $channel
+            if {[extracted_e $netlist] eq ""} {
+                puts "section_370 headroom: schematic devices"
+            } else {
+                puts "section_370 headroom: VDS and VDSAT of one finger of each extracted device"
+            }
+            variable watched
+            set devices [list {*}$watched {*}[watched370 $netlist]]
+            set text [simulate thd [list {*}[circuit "antsix thd at code $code" $code $stimulus] {*}[thd_lines $devices]]]
             set result [figures $text {thd_dbc spur_dbc}]
             lassign [headroom $text] least device
             puts "least VDS - VDSAT over the tone: $device"

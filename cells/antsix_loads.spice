@@ -2,7 +2,8 @@
 * The kit's p-well to deep n-well diode stops ngspice's transient, because its series resistance
 * scales to about 1e-11 Ohm. The well junctions are therefore capacitors from the kit's own junction
 * parameters at about 0.8 V of reverse bias. They follow the process corner but not the signal.
-.subckt antsix_loads vcp vcn xp xn ep en vdd vss well=116 wellper=44 dnw=427 dnwper=99 given=0 wire=1
+.subckt antsix_loads vcp vcn xp xn ep en vdd vss well=116.09 wellper=43.66 dnw=427.08 dnwper=98.52
++ given=0 wire=1
 
 * p-well of each M2 to its deep n-well, at the drawn size, less what an extraction already holds
 cjp ep vdd {(well*sw_pw_dnw_cj*0.747 + wellper*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12 - given}

@@ -50,8 +50,8 @@ with it in place.
 Values
 ------
 
-All resistors are res_high_po units of 2.85 by 2.15 um (388 Ohm at tt), so RC, RD and RS track.
-The tail current is 25 times the bias diode's, 0.23 mA per side at tt.
+All resistors are res_high_po units of 2.85 by 2.55 um (406 Ohm at tt), so RC, RD and RS track.
+The tail current is 25 times the bias diode's, about 0.25 mA per side at tt.
 
 .. list-table::
    :header-rows: 1
@@ -60,32 +60,31 @@ The tail current is 25 times the bias diode's, 0.23 mA per side at tt.
      - Value
      - Why
    * - RC
-     - 3 units, 1.16 kOhm
-     - I·RC of 0.27 V at tt, which sets the swing against distortion
+     - 3 units, 1.22 kOhm
+     - I·RC of about 0.30 V at tt, which sets the swing against distortion
    * - RD
      - 1 unit
-     - I·RD of 0.09 V, small for M1's VDS at fast_hot, r near 0.5
+     - I·RD of about 0.10 V, small for M1's VDS at fast_hot, r near 0.5
    * - RS
      - 4⅓ units between the sources (three units in parallel make the third)
-     - GM·RC of 1.06, so the chain's passband gain is close to 0 dB
+     - GM·RC near 1.09, so the chain's passband gain stays within 1 dB of 0 dB
    * - M1
-     - nfet_01v8_lvt 240/0.15 um
-     - 1 uA/um, VGS near 0.52 V at tt
+     - nfet_01v8_lvt 160/0.15 um
+     - 1.6 uA/um; a wider M1 lowers VGS but raised the chain's distortion (design notes)
    * - M2
      - nfet_01v8_lvt 100/0.15 um
-     - 2.3 uA/um, 1/gm2 of 212 Ohm at tt
+     - 2.5 uA/um, 1/gm2 near 210 Ohm at tt
    * - tails
-     - nfet_01v8 100/0.5 um
-     - VDSAT near 0.1 V at tt
+     - nfet_01v8 400/0.5 um
+     - 0.63 uA/um, a low VDSAT for the tail's headroom at slow_cold
 
 Each bank (``antsix_capbank``) has a fixed cap_mim_m3_1 and 15 unit capacitors in binary groups,
-each group switched to vss by an nfet. The unit is 6% of the whole node capacitance at code 0, so
-the node at code 15 is 1.9 times the node at code 0, and the unit is the same share of the node on
-vc and on x, which keeps a, and so Q, the same at every code. The sizes come from fitting each
-section alone (f0 and Q at code 6, f0 ratio of codes 0 and 15, equal Q at codes 0 and 15) and then
-fitting the whole chain at tt and code 6 to the pole set scaled by 0.943. The scale puts the
-chain's -3 dB point, relative to 25 MHz, at 250 MHz with the design-centre Q of 0.63, 1.05 and 1.79,
-so that tt trims to code 6.
+each group switched to vss by an nfet. The unit is about 6% of the whole node capacitance at code
+0, so the node at code 15 is about 1.9 times the node at code 0. The six bank sizes were fitted on
+the whole chain at tt and code 6, against the relative gain of the first cut's chain at 14
+frequencies from 25 to 600 MHz, which trims to 250 MHz at code 6 (design notes). The fixed plates of
+section_370 were then cut to make up for the wiring of the drawn section, so that the extracted
+section has the schematic's f0 and Q at code 6.
 
 .. list-table:: Bank sizes (square MIM sides in um)
    :header-rows: 1
@@ -96,25 +95,62 @@ so that tt trims to code 6.
      - CB fixed
      - CB unit
    * - 195
-     - 11.72
-     - 4.13
-     - 19.61
-     - 5.32
+     - 11.21
+     - 3.96
+     - 17.95
+     - 4.86
    * - 262
-     - 11.17
-     - 4.06
-     - 13.83
-     - 4.11
+     - 9.81
+     - 3.56
+     - 10.88
+     - 3.25
+   * - 370 (drawn)
+     - 7.21
+     - 3.69
+     - 6.48
+     - 2.79
+
+Q over codes and corners
+------------------------
+
+The ``blocks`` bench reads f0 at the -90 degree point of each section's x, with its real load, and
+Q as the gain there over the gain at 1 MHz. The table comes from one run of ``make blocks`` at each
+corner (``CORNER=tt``, ``slow_cold``, ``fast_hot``), with section_370 extracted and the rest
+schematic.
+
+.. list-table:: Q at codes 0, 6 and 15
+   :header-rows: 1
+
+   * - Section
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 195
+     - 0.60, 0.62, 0.63
+     - 0.62, 0.64, 0.66
+     - 0.58, 0.60, 0.61
+   * - 262
+     - 0.99, 1.08, 1.15
+     - 1.06, 1.15, 1.22
+     - 0.92, 1.00, 1.06
    * - 370
-     - 9.33
-     - 3.83
-     - 8.45
-     - 3.14
+     - 2.08, 2.03, 2.08
+     - 2.39, 2.25, 2.23
+     - 1.74, 1.75, 1.82
+
+Q370 spreads by +11% and -14% around tt at code 6, because about half of its damping term is
+parasitic and follows the process. The ±6% window of the plan is out of reach by construction, so
+the Q budget is judged by the rows after trim (cutoff, ripple, attenuation and trim_yield), which
+hold at every corner. The chain fit gave section_262 a unit share that differs between vc and x, so
+its Q now moves by 16% from code 0 to code 15, against 3% in the first cut. This reading of Q is
+biased by the phase of the input network, so the values are not the Q of the pole set.
+M2's output conductance was not reduced in this round.
 
 Equations against simulation
 ----------------------------
 
-The first-order equations are checked at tt and code 6 with RC = 1.16 kOhm, RD = 388 Ohm and
+The first-order equations were checked on the first cut (resistor unit 2.15 um, M1 240 um), at tt
+and code 6, with RC = 1.16 kOhm, RD = 388 Ohm and
 1/gm2 = 212 Ohm from the operating point, so r = 0.515. CA and CB are the MIM capacitance plus the
 node's own parasitics, which were found by fitting the simulated section response with ideal
 capacitors in place of the banks (0.26 pF at vc, 0.15 pF at x). The simulated values are from the
@@ -151,6 +187,6 @@ Q as the gain there over the gain at 1 MHz.
 
 The resonance agrees within 8%, but the equations overestimate Q, most at Q 1.7. The
 fit of the simulated section needs about 0.18 more in the damping term a + r - 1 than the element
-values give (with it, the equation gives Q of 0.67, 0.99 and 1.61). The first-order analysis leaves out M2's output conductance, M2's Cgd from x to e, the
-well junction at e and the follower's input, and each of them damps the resonance. This is why
+values give (with it, the equation gives Q of 0.67, 0.99 and 1.61). The first-order analysis leaves out M2's output conductance, M2's Cgd from x to e and the
+follower's input, which damp the resonance, and the well junction at e, which lowers the damping. This is why
 the banks were sized by simulation of the real netlist, with the equations as the starting point.

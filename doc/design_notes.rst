@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while the first cut was built, with its cause and what was done. Figures
+Each note is a failure met while the design was built, with its cause and what was done. Figures
 are from the schematic.
 
 Well junction stops the transient
@@ -87,6 +87,89 @@ the negative peak of the tone. Its VDS is x - VGS(follower) - VGS(M1), while M1'
 VGS(follower) + VGS(M1) - VGS(M2) - I·RD, so the follower's level shift trades one against the
 other, and at slow_cold the tail is the one that runs out. Closing this is work for the corners: a
 smaller level shift, a wider M2 and a lower I·RD raise the node vc that both share.
+
+Closing the corners
+-------------------
+
+The fourth attempt on the distortion row moved the level shift, the tails and I·R together, each
+step checked with the thd bench at slow_cold, at ss/1.62 V/85 C, at fast_hot and at ff/1.62 V/85 C
+(schematic, banks not yet refitted, so the trim codes moved too).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - THD at slow_cold
+     - Least tail margin, slow_cold and ss at 85 C
+   * - first cut
+     - -32.7 dBc
+     - 23 and 2 mV
+   * - resistor unit 2.15 to 2.75 um (I·R +19%)
+     - -32.3 dBc
+     - -6 and -39 mV
+   * - followers 120 to 360 um
+     - -35.8 dBc
+     - 19 and -4 mV
+   * - tails and bias diode twice as wide
+     - -36.1 dBc
+     - 32 and 17 mV
+   * - followers at 50 uA
+     - -36.6 dBc
+     - 49 and 42 mV
+   * - M1 240 to 160 um
+     - -37.8 dBc
+     - 40 and 28 mV
+   * - tails four times as wide, resistor unit 2.55 um, banks refitted
+     - -37.0 dBc
+     - 58 and 57 mV
+
+With the banks fitted on the chain and section_370 extracted, the thd row reads -36.6 dBc at
+slow_cold. The stretch of -40 dBc is not reached there.
+
+Wider M1 raised the distortion
+------------------------------
+
+Doubling M1 to 480 um gave 20 mV more tail headroom but 3 dB more distortion at every corner, and
+narrowing it to 160 um gave 1.2 dB less for 13 mV of headroom. We kept 160 um. The larger gate
+capacitance loads the follower and the previous x node, and the effect is bigger than the change in
+the pair's own linearity.
+
+Shorter mirror lost current
+---------------------------
+
+Shortening the tails, sinks and bias diode from 0.5 to 0.3 um gave 25 mV more tail headroom but cost
+1.2 dB of distortion, because the tails, at a lower VDS than the diode, then carry less current than
+the mirror ratio says. The mirror went back to 0.5 um and was made wider instead.
+
+Slow followers
+--------------
+
+A 600 um follower at 50 uA has about 170 fF of its own well junction on its output and dropped 2 dB
+at 250 MHz relative to 25 MHz. Fitting the sections to their old f0 and Q then left the chain at
+code 0 with the cutoff at 215 MHz. The follower was cut to 360 um. It still adds phase at 250 MHz,
+and it spreads the trim codes over process (slow_cold trims to code 1 and fast_hot to 14 with
+section_370 extracted, against 3 and 10 in the first cut), because its gm and its well capacitance
+move in opposite directions over process.
+
+Fitting each section alone
+--------------------------
+
+With the new followers and M1, fitting each section to the f0 and Q that its block bench gave in
+the first cut left 1.2 dB of ripple in the chain. The block bench reads Q from the gain at the -90
+degree point, which depends on the phase of the input network, so the same reading no longer meant
+the same section. The six bank sizes were then fitted on the whole chain at tt and code 6, by
+Gauss-Newton on the relative gain at 14 frequencies from 25 to 600 MHz, against the first cut's
+chain response. The fit matched within 0.1 dB in the passband, and the chain trims to code 6 at tt
+on the schematic.
+
+Wiring of the drawn section
+---------------------------
+
+Extracted, section_370 carries about 104 fF of wiring on each vc and 71 fF on each x, against the
+10 and 13 fF of the schematic's estimate, and with the schematic's banks the chain trimmed to code 9
+at tt. The fixed plates of its banks were cut from 9.02 to 7.21 um (CA) and from 7.47 to 6.48 um
+(CB), which brings the extracted section to within 0.2% of the schematic's f0 and 1% of its Q at
+code 6 (blocks bench, tt).
 
 Passband gain after the resistor change
 ---------------------------------------

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed. Reviewers who had no part in it got the
 requirements and the plan only, worked concrete cases through it by hand with the kit's model files,
-and reported the faults they could show. A second review of the same plan added the cases C1 to C3.
+and reported the faults they could show. A second review of the same plan added the cases R13 to R15. After the first cut, a review of its
+corners (R16 to R20) and a review of the plan for closing them and drawing section_370 (R21 to
+R25) followed.
 The table keeps each failing case, its severity, what was done about it, and the run that covers
 it. "Open" means the fix is planned but the run does not pass yet, and the item stands in
 ``signoff/pending``.
@@ -97,7 +99,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - major
      - I·RD is 0.09 V at tt. M1's margin is printed with the others.
      - ``thd`` bench at fast_hot (least margin 187 mV, on a tail).
-   * - C1
+   * - R13
      - The p-well junction of M2 at node e is in no netlist, and 30 fF there lifts Q370 by 14%.
      - major
      - Every isolated well carries its junction to the deep n-well and the deep n-well's junction
@@ -106,17 +108,89 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
        model stops every transient, so the junction is an estimated capacitor (design notes).
      - ``blocks`` bench; the layout step must keep the junction (pending
        ``antsix_section_370-layout``).
-   * - C2
+   * - R14
      - The startup bench's differential condition decays before the pairs conduct, so a latching
        section would read 0 mV.
      - major
      - A full-scale differential input is held through the ramp in each polarity and released at
        1.5 us. The output is read from 2.8 to 3 us.
      - ``startup`` row at every corner.
-   * - C3
+   * - R15
      - With a short kick, a healthy chain at slow_cold and code 15 decays only about 26 dB in 10 ns.
      - major
      - The kick is a held 50 mV differential step. ``decay_db`` is the step height over the
        largest error from 10 ns after the half-height crossing to 80 ns, against the settled value
        that the small-signal gain predicts.
      - ``stability`` row: 47.3 dB at slow_cold, worst of codes 0, 3 and 15.
+   * - R16
+     - THD at -40 C misses at every process even with headroom to spare (tt at -40 C gives
+       -35.3 dBc), because the PTAT reference shrinks I·R by 22% there. A constant I·R would move
+       the cutoff at a fixed code by ±6% over temperature.
+     - blocker
+     - The PTAT law is kept. I·R is 13% higher at 27 C (resistor unit 2.15 to 2.55 um long), and M1
+       is narrower (240 to 160 um), which gave 1.2 dB less distortion in the chain at slow_cold.
+     - ``thd`` row at every corner, ``thd_seeds`` at slow_cold; ``trim_drift`` row;
+       ``make crossings`` (doc/crossings.rst).
+   * - R17
+     - Headroom is split badly: at slow_cold the tails of sections 262 and 370 keep 23 and 30 mV
+       and their M1 0.47 V, and at ss, 1.62 V and 85 C the section_262 tail keeps 2 mV.
+     - blocker
+     - The followers run at 0.14 uA/um (360 um at 50 uA instead of 120 um at 100 uA), and every
+       tail and sink is four times wider at the same mirror ratio (bias diode 16 um), which lowers
+       their VDSAT. The shift in front of sections 262 and 370 is about 90 mV smaller at slow_cold.
+     - ``headroom`` row at every corner; ``make crossings``.
+   * - R18
+     - Q370 spreads about ±10% over the process corners because half of its damping is parasitic.
+     - major
+     - Judged by the rows after trim at every corner and seed (R25). M2's output conductance was
+       not reduced in this round, so the spread stands; the Q of every section at codes 0, 6 and 15
+       is tabled in doc/biquad.rst.
+     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; ``blocks`` bench.
+   * - R19
+     - Only trim_yield and the offset run mismatch, so a latch or a clipped tail in one seed would
+       go unseen.
+     - major
+     - Project rows with 30 fixed seeds at slow_cold for thd, stability and startup, each sample
+       held to the specification's limit.
+     - ``thd_seeds``, ``stability_seeds``, ``startup_seeds``.
+   * - R20
+     - doc/biquad.rst said that the well junction at e damps the resonance, and the README did not
+       say what the noise figure includes.
+     - minor
+     - Both corrected.
+     - reading
+   * - R21
+     - Taking 0.2 V off the level shift leaves M1 of sections 262 and 370 at about 40 mV at
+       fast_hot.
+     - blocker
+     - The shift came down by about 90 mV at slow_cold (follower density), and the tails gained
+       room through a lower VDSAT instead. M1 keeps well over 50 mV at fast_hot.
+     - ``headroom`` row at fast_hot; ``make crossings`` at ff, 1.62 V, 85 C.
+   * - R22
+     - A part trimmed once at 27 C at code 3 leaves the window at ss and 85 C.
+     - major
+     - The project row holds the drift at a fixed code within ±2.5%, and the one-time trim is
+       reported code by code.
+     - ``trim_drift`` row; ``make production-trim`` (doc/crossings.rst).
+   * - R23
+     - Magic gives the isolated p-well only its area term over the deep n-well, and node e was not
+       a port, so its estimated loads could not move out of the drawn section.
+     - blocker
+     - antsix_biquad has the ports ep and en, and antsix_section_370 brings vc and e out. The
+       estimated loads live in antsix_loads, outside every drawn cell. The benches read the
+       capacitance between e and vdd from the extracted netlist and add the kit's junction at the
+       drawn well less that value.
+     - ``q370_shift`` row of signoff/antsix_section_370.toml, which prints both values.
+   * - R24
+     - The thd bench probed device names that signoff renumbers in an extracted netlist.
+     - major
+     - For the extracted section the bench finds each tail, M1 and M2 by its drain, gate and source
+       nets in the netlist signoff supplies, and reads VDS and VDSAT of one finger of each. It
+       prints which source it used.
+     - ``headroom`` row with section_370 extracted.
+   * - R25
+     - At Q 1.79 the damping term can be at most 0.39 and about 0.18 of it is parasitic, so the ±6%
+       Q window is out of reach.
+     - major
+     - The Q budget is judged by the rows after trim at every corner and seed.
+     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; ``blocks`` bench.

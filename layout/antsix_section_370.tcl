@@ -10,7 +10,7 @@ set m2_w 100
 set m2_nf 20
 set m2_l 0.15
 set tail_w 400
-set tail_nf 80
+set tail_nf 20
 set tail_l 0.5
 set switch_w 2
 set bank_a {wf 7.21 lf 7.21 wu 3.69 lu 3.69}

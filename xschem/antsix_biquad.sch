@@ -297,12 +297,12 @@ lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -280 -140 0 1 {name=tp
 L=0.5
 W=400
-nf=80
+nf=20
 mult=1
-ad=60
-as=60
-pd=480
-ps=480
+ad=58
+as=58
+pd=406
+ps=406
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
@@ -310,12 +310,12 @@ spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -140 0 0 {name=tn
 L=0.5
 W=400
-nf=80
+nf=20
 mult=1
-ad=60
-as=60
-pd=480
-ps=480
+ad=58
+as=58
+pd=406
+ps=406
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
