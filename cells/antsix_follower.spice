@@ -6,9 +6,9 @@
 xmfp vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 nf=72 ad=54 as=54 pd=435 ps=435
 xmfn vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=360 l=0.15 nf=72 ad=54 as=54 pd=435 ps=435
 
-* sinks, 5 times the bias diode (50 uA)
-xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=12 as=12 pd=96 ps=96
-xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=12 as=12 pd=96 ps=96
+* sinks, 5 times the bias diode (50 uA), in 20 um fingers
+xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 
 * well junctions, 270 um2 and 100 um of p-well, 700 um2 of deep n-well
 * The kit's well diodes stop ngspice's transient, so these are estimated loads from its own junction parameters.

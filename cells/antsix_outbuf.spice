@@ -5,9 +5,9 @@
 xmfp vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=12 as=12 pd=96 ps=96
 xmfn vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=12 as=12 pd=96 ps=96
 
-* sinks, 40 times the bias diode (0.4 mA)
-xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=128 ad=96 as=96 pd=768 ps=768
-xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=128 ad=96 as=96 pd=768 ps=768
+* sinks, 40 times the bias diode (0.4 mA), in 20 um fingers
+xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=32 ad=92.8 as=92.8 pd=659 ps=659
+xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=32 ad=92.8 as=92.8 pd=659 ps=659
 
 * well junctions, 90 um2 and 40 um of p-well, 250 um2 of deep n-well
 * The kit's well diodes stop ngspice's transient, so these are estimated loads from its own junction parameters.

@@ -6,6 +6,6 @@
 xbiquad inp inn outp outn vcp vcn ep en vbn vdd vss antsix_biquad
 
 * CA and CB banks, fitted with the chain so that tt trims to code 6
-xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=7.21 lf=7.21 wu=3.69 lu=3.69
-xbank_b outp outn t0 t1 t2 t3 vss antsix_capbank wf=6.48 lf=6.48 wu=2.79 lu=2.79
+xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=7.26 lf=7.26 wu=3.71 lu=3.71
+xbank_b outp outn t0 t1 t2 t3 vss antsix_capbank wf=6.50 lf=6.50 wu=2.79 lu=2.79
 .ends antsix_section_370

@@ -51,7 +51,8 @@ Values
 ------
 
 All resistors are res_high_po units of 2.85 by 2.55 um (406 Ohm at tt), so RC, RD and RS track.
-The tail current is 25 times the bias diode's, about 0.25 mA per side at tt.
+The tail current is 27.5 times the bias diode's by area, 0.25 mA per side at tt, where the diode
+carries 9.4 uA (the tails sit at a lower VDS than the diode, so the ratio reads about 26).
 
 .. list-table::
    :header-rows: 1
@@ -61,22 +62,23 @@ The tail current is 25 times the bias diode's, about 0.25 mA per side at tt.
      - Why
    * - RC
      - 3 units, 1.22 kOhm
-     - I·RC of about 0.30 V at tt, which sets the swing against distortion
+     - I·RC of 0.30 V at tt, which sets the swing against distortion
    * - RD
      - 1 unit
      - I·RD of about 0.10 V, small for M1's VDS at fast_hot, r near 0.5
    * - RS
-     - 4⅓ units between the sources (three units in parallel make the third)
-     - GM·RC near 1.09, so the chain's passband gain stays within 1 dB of 0 dB
+     - 4½ units between the sources (two units in parallel make the half)
+     - GM·RC of 1.07, so the chain's passband gain is close to 0 dB
    * - M1
      - nfet_01v8_lvt 160/0.15 um
      - 1.6 uA/um; a wider M1 lowers VGS but raised the chain's distortion (design notes)
    * - M2
      - nfet_01v8_lvt 100/0.15 um
-     - 2.5 uA/um, 1/gm2 near 210 Ohm at tt
+     - 2.5 uA/um, 1/gm2 of 195 Ohm at tt
    * - tails
-     - nfet_01v8 400/0.5 um
-     - 0.63 uA/um, a low VDSAT for the tail's headroom at slow_cold
+     - nfet_01v8 440/0.5 um, 22 fingers of 20 um
+     - 0.56 uA/um, VDSAT of 62 mV at tt for the tail's headroom at slow_cold; fingers as wide as the
+       bias diode's, so the mirror holds its ratio
 
 Each bank (``antsix_capbank``) has a fixed cap_mim_m3_1 and 15 unit capacitors in binary groups,
 each group switched to vss by an nfet. The unit is about 6% of the whole node capacitance at code
@@ -95,19 +97,19 @@ section has the schematic's f0 and Q at code 6.
      - CB fixed
      - CB unit
    * - 195
-     - 11.21
-     - 3.96
-     - 17.95
-     - 4.86
+     - 11.38
+     - 4.02
+     - 18.20
+     - 4.92
    * - 262
-     - 9.81
-     - 3.56
-     - 10.88
-     - 3.25
+     - 9.92
+     - 3.61
+     - 10.85
+     - 3.24
    * - 370 (drawn)
-     - 7.21
-     - 3.69
-     - 6.48
+     - 7.26
+     - 3.71
+     - 6.50
      - 2.79
 
 Q over codes and corners

@@ -9,12 +9,12 @@ set m1_l 0.15
 set m2_w 100
 set m2_nf 20
 set m2_l 0.15
-set tail_w 400
-set tail_nf 20
+set tail_w 440
+set tail_nf 22
 set tail_l 0.5
 set switch_w 2
-set bank_a {wf 7.21 lf 7.21 wu 3.69 lu 3.69}
-set bank_b {wf 6.48 lf 6.48 wu 2.79 lu 2.79}
+set bank_a {wf 7.26 lf 7.26 wu 3.71 lu 3.71}
+set bank_b {wf 6.50 lf 6.50 wu 2.79 lu 2.79}
 
 set m1_fw [expr {double($m1_w) / $m1_nf}]
 set m2_fw [expr {double($m2_w) / $m2_nf}]
@@ -444,10 +444,11 @@ foreach side {-1 1} suffix {p n} {
 }
 
 # Resistor array: RS, RD, RC and RS again, p and n interleaved, a dummy at each end
+# Unit 13 is a dummy shorted on s4, which leaves two units in parallel from s4 to sn.
 
 set res_count 17
 set bottom_nets {vss sp s2 s2 s4 vcp vdd vdd rp2 rn2 rp2 rn2 vcn s4 s4 s4 vss}
-set top_nets {vss s1 s1 s3 s3 ep rp1 rn1 rp1 rn1 outn outp en sn sn sn vss}
+set top_nets {vss s1 s1 s3 s3 ep rp1 rn1 rp1 rn1 outn outp en s4 sn sn vss}
 set track_y [dict create]
 set y [expr {$m1_ring_top + 1.0}]
 foreach net {vdd s4 rn2 rp2} {
@@ -508,6 +509,7 @@ proc head_over {i side y} {
 foreach i {8 10} {head_to_track $i -1 [dict get $track_y rp2]}
 foreach i {9 11} {head_over $i -1 [dict get $track_y rn2]}
 foreach i {4 13} {head_over $i -1 [dict get $track_y s4]}
+head_over 13 1 [dict get $track_y s4]
 head_over 6 -1 [dict get $track_y vdd]
 foreach i {6 8} {head_to_track $i 1 [dict get $track_y rp1]}
 foreach i {7 9} {head_over $i 1 [dict get $track_y rn1]}

@@ -11,10 +11,10 @@ T {M2 in isolated p-wells, body at source
 T {RD, one unit, I*RD about 0.10 V} 460 -465 0 0 0.3 0.3 {}
 T {M1, lvt for headroom, 1.6 uA/um
 narrower M1 gave less distortion in the chain} 460 -365 0 0 0.3 0.3 {}
-T {RS, four units and three in parallel between the sources
-2 RS = 1.76 kOhm, GM*RC near 1.06} 460 -275 0 0 0.3 0.3 {}
-T {Tails, 25 times the bias diode
-0.63 uA/um for a low VDSAT at slow_cold} 460 -165 0 0 0.3 0.3 {}
+T {RS, four units and two in parallel between the sources
+2 RS = 1.83 kOhm, GM*RC near 1.07} 460 -275 0 0 0.3 0.3 {}
+T {Tails, 27.5 times the bias diode, 20 um fingers like it
+0.56 uA/um for a low VDSAT at slow_cold} 460 -165 0 0 0.3 0.3 {}
 T {MOSFET junction areas are the values the sizes were tuned with. nrd and nrs
 are set to the model default 0.14/W, because the symbol default 0.29/W lowers
 the DC gain by 0.2 %.} 60 340 0 0 0.25 0.25 {}
@@ -296,26 +296,26 @@ C {devices/lab_pin.sym} 0 -290 1 0 {name=l20
 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -280 -140 0 1 {name=tp
 L=0.5
-W=400
-nf=20
+W=440
+nf=22
 mult=1
-ad=58
-as=58
-pd=406
-ps=406
+ad=64
+as=64
+pd=447
+ps=447
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -140 0 0 {name=tn
 L=0.5
-W=400
-nf=20
+W=440
+nf=22
 mult=1
-ad=58
-as=58
-pd=406
-ps=406
+ad=64
+as=64
+pd=447
+ps=447
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
@@ -352,19 +352,7 @@ C {devices/lab_pin.sym} -30 30 0 0 {name=l43
 lab=s4}
 C {devices/lab_pin.sym} 30 30 0 1 {name=l44
 lab=sn}
-C {sky130_fd_pr/res_high_po.sym} 120 30 1 0 {name=rs5c
-W=2.85
-L=2.55
-model=res_high_po
-spiceprefix=X
-mult=1
-format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
-N 120 10 120 -10 {}
-C {devices/lab_pin.sym} 90 30 0 0 {name=l45
-lab=s4}
-C {devices/lab_pin.sym} 150 30 0 1 {name=l46
-lab=sn}
-N -120 -10 120 -10 {}
-C {devices/lab_pin.sym} 120 -10 0 1 {name=l47
+N -120 -10 0 -10 {}
+C {devices/lab_pin.sym} 0 -10 0 1 {name=l47
 lab=vss}
-T {RS, third part: three units in parallel from s4 to sn} 200 25 0 0 0.3 0.3 {}
+T {RS, last part: two units in parallel from s4 to sn} 200 25 0 0 0.3 0.3 {}
