@@ -128,25 +128,25 @@ schematic.
      - slow_cold
      - fast_hot
    * - 195
-     - 0.60, 0.62, 0.63
-     - 0.62, 0.64, 0.66
-     - 0.58, 0.60, 0.61
+     - 0.58, 0.60, 0.63
+     - 0.60, 0.63, 0.65
+     - 0.57, 0.59, 0.60
    * - 262
-     - 0.99, 1.08, 1.15
-     - 1.06, 1.15, 1.22
-     - 0.92, 1.00, 1.06
+     - 0.99, 1.10, 1.18
+     - 1.07, 1.18, 1.25
+     - 0.92, 1.01, 1.09
    * - 370
-     - 2.08, 2.03, 2.08
-     - 2.39, 2.25, 2.23
-     - 1.74, 1.75, 1.82
+     - 2.18, 2.11, 2.15
+     - 2.51, 2.35, 2.32
+     - 1.82, 1.81, 1.88
 
-Q370 spreads by +11% and -14% around tt at code 6, because about half of its damping term is
+Q370 at code 6 spreads by +11% and -14% around tt, because about half of its damping term is
 parasitic and follows the process. The ±6% window of the plan is out of reach by construction, so
 the Q budget is judged by the rows after trim (cutoff, ripple, attenuation and trim_yield), which
-hold at every corner. The chain fit gave section_262 a unit share that differs between vc and x, so
-its Q now moves by 16% from code 0 to code 15, against 3% in the first cut. This reading of Q is
-biased by the phase of the input network, so the values are not the Q of the pole set.
-M2's output conductance was not reduced in this round.
+hold at every corner and seed. The chain fit gave section_262 a unit share that differs between vc
+and x, so its Q moves by 19% from code 0 to code 15, against 3% in the first cut. This reading of Q
+is biased by the phase of the input network, so the values are not the Q of the pole set. M2's
+output conductance was not reduced in this round.
 
 Equations against simulation
 ----------------------------

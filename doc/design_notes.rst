@@ -123,8 +123,10 @@ step checked with the thd bench at slow_cold, at ss/1.62 V/85 C, at fast_hot and
      - -37.0 dBc
      - 58 and 57 mV
 
-With the banks fitted on the chain and section_370 extracted, the thd row reads -36.6 dBc at
-slow_cold. The stretch of -40 dBc is not reached there.
+After the later changes below (matched mirror fingers, 10% more tail current, RS of 4½ units) and
+with section_370 extracted, the thd row reads -38.2 dBc at slow_cold and -37.0 dBc at the worst of
+30 seeds there, with 59 mV of headroom (signoff run). The stretch of -40 dBc is not reached at
+slow_cold.
 
 Wider M1 raised the distortion
 ------------------------------
@@ -147,9 +149,9 @@ Slow followers
 A 600 um follower at 50 uA has about 170 fF of its own well junction on its output and dropped 2 dB
 at 250 MHz relative to 25 MHz. Fitting the sections to their old f0 and Q then left the chain at
 code 0 with the cutoff at 215 MHz. The follower was cut to 360 um. It still adds phase at 250 MHz,
-and it spreads the trim codes over process (slow_cold trims to code 1 and fast_hot to 14 with
+and it spreads the trim codes over process (slow_cold trims to code 1 and fast_hot to 15 with
 section_370 extracted, against 3 and 10 in the first cut), because its gm and its well capacitance
-move in opposite directions over process.
+move in opposite directions over process. The trim range is therefore used from end to end.
 
 Fitting each section alone
 --------------------------
@@ -167,9 +169,49 @@ Wiring of the drawn section
 
 Extracted, section_370 carries about 104 fF of wiring on each vc and 71 fF on each x, against the
 10 and 13 fF of the schematic's estimate, and with the schematic's banks the chain trimmed to code 9
-at tt. The fixed plates of its banks were cut from 9.02 to 7.21 um (CA) and from 7.47 to 6.48 um
-(CB), which brings the extracted section to within 0.2% of the schematic's f0 and 1% of its Q at
-code 6 (blocks bench, tt).
+at tt. The fixed plates of its banks were cut by the area of that wiring, 29 um² on CA and 14 um²
+on CB. In the final fit the schematic section has plates of 9.06 and 7.49 um, and the drawn one
+7.26 and 6.50 um, which puts the extracted section within 0.4% of the schematic's f0 and 0.7% of
+its Q at code 6 (blocks bench, tt).
+
+The wiring is not all to ground. The drawn section couples e to its own x through M2's interleaved
+source and drain metal (18 fF), vc to the tail node through M1's (28 fF), and x and vc to the bank
+bottom plates. With the schematic's estimates the q370_shift row reads up to +5.6% at fast_hot.
+Lumping the extracted totals to ground instead gives -5.5% at slow_cold, so neither simple estimate
+predicts the drawn Q within 5% at every corner, and the row stays open.
+
+Mirror fingers of different widths
+----------------------------------
+
+To cut the simulation time of the extracted section, the tails were drawn in 20 fingers of 20 um
+instead of 80 of 5 um, while the bias diode kept its 4 um fingers. The narrow diode then set the
+wide tails about 4% higher than their ratio, and the whole chain moved: the passband gain at tt
+read +0.99 dB, the noise at fast_hot 0.78 mVrms, and the tails at slow_cold kept only 30 mV. The
+diode and every sink now use fingers of 16 to 20 um. With the ratio restored, slow_cold lost 1.2 dB
+of distortion, so the tails were widened by 10% (440 um, 27.5 times the diode), and the banks were
+fitted again on the chain and on the drawn section.
+
+Gain and noise after the wider tails
+------------------------------------
+
+With the extra tail current the chain's gain at 20 MHz read +0.91 dB at tt and the noise at
+fast_hot 0.806 mVrms, just over the specification's 0.8. RS went from 4⅓ to 4½ units (the third
+parallel unit is a shorted dummy in the layout), which brought the gain to +0.10 dB at tt and the
+noise to 0.79 mVrms. The noise follows the gain only weakly, because most of it comes from the
+tails and the last section. The tails run at 0.56 uA/um for their headroom, which raises their gm
+and so their noise current, which reaches the output through RC. The first cut, with tails at
+2.5 uA/um and a shorter resistor unit, gave 0.59 mVrms.
+
+Cutoff drift at a fixed code
+----------------------------
+
+The project's trim_drift row trims at 27 C and 1.8 V at the corner's process, keeps the code, and
+reads the cutoff at the corner's own supply and temperature. It gives +0.2% at slow_cold and -2.6%
+at fast_hot against ±2.5% (signoff run). The cutoff follows 1/R of the res_high_po units (+0.05%/K)
+almost fully, because the PTAT reference keeps gm·R and not R·C. In the first cut the followers and
+the input pairs, whose poles move with gm, took back part of it, and the estimate then was -1.8% at
+85 C. The slower followers of the corner work take back less. One attempt is recorded here; the row
+stands in signoff/pending.
 
 Passband gain after the resistor change
 ---------------------------------------

@@ -37,23 +37,23 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
    * - R3
      - HD3 grows as (swing/I·RC)³, and with I·RC of 0.148 V the in-phase sum misses -36 dBc.
      - blocker
-     - I·RC is 0.27 V at tt and the section gain is 1.06, so the inner swings stay at full scale.
-       Open at slow_cold.
+     - I·RC is 0.30 V at tt and the section gain is 1.07, so the inner swings stay at full scale.
+       The row is met at every corner (R16, R17).
      - ``thd`` row at every corner; ``blocks`` bench per-section THD.
    * - R4
      - Headroom was closed with one VGS for every device and no body effect, and the tails run
        out of VDS on the negative peak.
      - blocker
-     - Densities set per device (follower 0.8 uA/um, M1 1 uA/um). Open: 23 mV of VDS - VDSAT is
-       left on the section_262 tail at slow_cold, against 50 mV asked.
-     - ``thd`` bench prints the least VDS - VDSAT of every tail, sink, M1 and M2 over the tone
-       (``headroom_mv``).
+     - Densities set per device (follower 0.14 uA/um, M1 1.6 uA/um, tails 0.56 uA/um), with the
+       body effect of M1 counted by the simulation.
+     - ``headroom`` row at every corner (least VDS - VDSAT of every tail, sink, M1 and M2 over the
+       tone); crossings in doc/crossings.rst.
    * - R5
      - A -3% Q window ignored the half step of the trim.
      - major
      - Design centre 5% above the pole set, each Q held within ±6% of it. The chain is fitted so
-       that code 6 trims to 250 MHz with the pole set scaled by 0.943. Open over corners: Q370
-       reads 1.77 at tt and 1.93 at slow_cold.
+       that code 6 trims to 250 MHz. The ±6% is out of reach for Q370 (R25), so the rows after trim
+       judge the Q budget.
      - ``blocks`` bench at codes 0, 6 and 15; ``ripple`` and ``attenuation`` rows.
    * - R6
      - A right-half-plane pair at code 15 leaves the magnitude response unchanged, and a 20 ns
@@ -74,31 +74,33 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
    * - R8
      - One trim at 27 C drifts by +2.9% and -3.2% over temperature.
      - major
-     - The rows trim at each corner, as specified. The production trim is a crossing run. Not run
-       yet.
-     - Pending (``production-trim``).
+     - The rows trim at each corner, as specified. The drift at a fixed code is the project's
+       ``trim_drift`` row, and the production trim is a separate run reported code by code.
+     - ``trim_drift`` row; ``make production-trim`` (doc/crossings.rst).
    * - R9
      - Fixed Cgd at x moves a between codes and costs 11% of Q.
      - major
      - Each bank's unit is the same share of its whole node at code 0, so a holds over codes.
-     - ``blocks`` bench: Q over codes 0 to 15 moves by 3.3% (195), 3.3% (262) and 2.0% (370) at tt.
+     - ``blocks`` bench: in the first cut Q moved by 3.3% (195), 3.3% (262) and 2.0% (370) over codes
+       0 to 15 at tt. The chain fit of the corner work gave up the equal share, and at tt Q now moves
+       by 8% (195), 19% (262) and 3% (370); the rows after trim hold at every corner.
    * - R10
      - A symmetric startup bench can never fail, and a floating bank node powers up wrong.
      - minor
      - The input is held at full scale during the supply ramp, in both polarities, and released
-       before the output is read. Bank switches go to vss. The check of one bank's capacitance
-       after power-up is not built yet.
-     - ``startup`` row at every corner; pending (``bank-powerup``).
+       before the output is read. Bank switches go to vss. One bank's capacitance after a supply
+       ramp is compared with its capacitance in AC, code by code.
+     - ``startup`` row at every corner; ``bank_powerup`` row.
    * - R11
      - A short res_high_po is mostly head resistance, so RD would not track RC.
      - minor
-     - RD, RC and RS are built of one unit (2.85 by 2.15 um).
+     - RD, RC and RS are built of one unit (2.85 by 2.55 um).
      - ``blocks`` bench at slow_cold and fast_hot (resistors high and low).
    * - R12
      - At fast_hot M1 is left at its VDSAT when I·RD is near 0.2 V.
      - major
-     - I·RD is 0.09 V at tt. M1's margin is printed with the others.
-     - ``thd`` bench at fast_hot (least margin 187 mV, on a tail).
+     - I·RD is 0.10 V at tt. M1's margin is printed with the others.
+     - ``headroom`` row at fast_hot; ``make crossings`` at ff, 1.62 V, 85 C.
    * - R13
      - The p-well junction of M2 at node e is in no netlist, and 30 fF there lifts Q370 by 14%.
      - major
@@ -106,8 +108,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
        to the substrate, from the kit's own junction parameters and the estimated well area and
        perimeter. The sections were sized by simulation with these loads in place. The kit's diode
        model stops every transient, so the junction is an estimated capacitor (design notes).
-     - ``blocks`` bench; the layout step must keep the junction (pending
-       ``antsix_section_370-layout``).
+     - ``blocks`` bench; the drawn section keeps the junction through the benches (R23).
    * - R14
      - The startup bench's differential condition decays before the pairs conduct, so a latching
        section would read 0 mV.
