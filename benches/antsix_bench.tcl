@@ -169,11 +169,20 @@ proc antsix::bench::extracted_e {text} {
 }
 
 # filter instance with the loads of section_370 that the netlist leaves out
-proc antsix::bench::filter {} {
-    set channel [open [setting NETLIST] r]
+# the cells that signoff supplies to this run
+proc antsix::bench::netlist {} {
+    set path [setting NETLIST]
+    if {![file readable $path]} {
+        Fail "$path can't be read"
+    }
+    set channel [open $path r]
     set text [read $channel]
     close $channel
-    set given [extracted_e $text]
+    return $text
+}
+
+proc antsix::bench::filter {} {
+    set given [extracted_e [netlist]]
     if {$given eq ""} {
         puts "section_370: schematic, estimated wire and well loads"
         return "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter"
@@ -624,9 +633,7 @@ proc antsix::bench::run {bench} {
                 "vsn sn 0 dc $level sin($level -0.1 40meg)" \
                 "rsp sp inp 200" \
                 "rsn sn inn 200"]
-            set channel [open [setting NETLIST] r]
-            set netlist [read $channel]
-            close $channel
+            set netlist [netlist]
             if {[extracted_e $netlist] eq ""} {
                 puts "section_370 headroom: schematic devices"
             } else {

@@ -22,10 +22,7 @@ proc antsix::blocks::section {section} {
 
 # loads of section_370 that its netlist leaves out, as in antsix_filter
 proc antsix::blocks::section370_loads {} {
-    set channel [open [antsix::bench::setting NETLIST] r]
-    set text [read $channel]
-    close $channel
-    set given [antsix::bench::extracted_e $text]
+    set given [antsix::bench::extracted_e [antsix::bench::netlist]]
     if {$given eq ""} {
         return "xloads vp vn op on ep en vdd 0 antsix_loads"
     }

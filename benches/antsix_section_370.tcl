@@ -22,16 +22,6 @@ proc antsix::section370::Fail {message} {
     return -code error -errorcode {ANTSIX BENCH} $message
 }
 
-proc antsix::section370::read_file {path} {
-    if {![file readable $path]} {
-        Fail "$path can't be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # decks
 
 # The section at the trim code, driven and loaded as in the block bench
@@ -116,7 +106,7 @@ proc antsix::section370::run {} {
     puts [antsix::bench::conditions]
 
     # One given serves both sides in antsix_loads, so it takes their mean.
-    set netlist [read_file [antsix::bench::setting NETLIST]]
+    set netlist [antsix::bench::netlist]
     set plus [antsix::bench::capacitance $netlist ep vdd]
     set minus [antsix::bench::capacitance $netlist en vdd]
     set given [expr {($plus + $minus) / 2.0}]

@@ -109,7 +109,9 @@ test section370-2.7 {a capacitance that is not positive fails} -body {
 } -match glob -result {{capacitance between ep and vdd is 0.0 F} {capacitance between ep and vdd is -1.7e-14 F}}
 
 test section370-2.8 {a missing netlist fails} -body {
-    failure {antsix::section370::read_file [file join $cases no_such_netlist.spice]}
+    withSettings [list NETLIST [file join $cases no_such_netlist.spice]] {
+        failure {antsix::bench::netlist}
+    }
 } -match glob -result {*no_such_netlist.spice can't be read}
 
 # decks
