@@ -168,7 +168,6 @@ proc antsix::bench::extracted_e {text} {
     return [expr {([capacitance $body ep vdd] + [capacitance $body en vdd]) / 2.0}]
 }
 
-# filter instance with the loads of section_370 that the netlist leaves out
 # the cells that signoff supplies to this run
 proc antsix::bench::netlist {} {
     set path [setting NETLIST]
@@ -181,6 +180,7 @@ proc antsix::bench::netlist {} {
     return $text
 }
 
+# filter instance with the loads of section_370 that the netlist leaves out
 proc antsix::bench::filter {} {
     set given [extracted_e [netlist]]
     if {$given eq ""} {

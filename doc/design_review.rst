@@ -128,17 +128,20 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
        -35.3 dBc), because the PTAT reference shrinks I·R by 22% there. A constant I·R would move
        the cutoff at a fixed code by ±6% over temperature.
      - blocker
-     - The PTAT law is kept. I·R is 13% higher at 27 C (resistor unit 2.15 to 2.55 um long), and M1
-       is narrower (240 to 160 um), which gave 1.2 dB less distortion in the chain at slow_cold.
+     - The PTAT law is kept. I·RC is 0.30 V at tt against 0.27 V in the first cut (resistor unit
+       2.15 to 2.55 um long, tails 10% above the old ratio), RS is 4½ units, and M1 is narrower (240
+       to 160 um), which gave 1.2 dB less distortion in the chain at slow_cold. THD at slow_cold is
+       -38.2 dBc, -37.0 dBc at the worst of 30 seeds.
      - ``thd`` row at every corner, ``thd_seeds`` at slow_cold; ``trim_drift`` row;
        ``make crossings`` (doc/crossings.rst).
    * - R17
      - Headroom is split badly: at slow_cold the tails of sections 262 and 370 keep 23 and 30 mV
        and their M1 0.47 V, and at ss, 1.62 V and 85 C the section_262 tail keeps 2 mV.
      - blocker
-     - The followers run at 0.14 uA/um (360 um at 50 uA instead of 120 um at 100 uA), and every
-       tail and sink is four times wider at the same mirror ratio (bias diode 16 um), which lowers
-       their VDSAT. The shift in front of sections 262 and 370 is about 90 mV smaller at slow_cold.
+     - The followers run at 0.14 uA/um (360 um at 50 uA instead of 120 um at 100 uA), and the tails
+       run at 0.56 uA/um (440 um from a 16 um diode, every mirror device in fingers of 16 to 20 um),
+       which lowers their VDSAT. The tails keep 59 mV at slow_cold; at ss, 1.62 V and 85 C they keep
+       46 mV, which doc/crossings.rst records.
      - ``headroom`` row at every corner; ``make crossings``.
    * - R18
      - Q370 spreads about ±10% over the process corners because half of its damping is parasitic.

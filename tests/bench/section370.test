@@ -206,3 +206,30 @@ test section370-4.4 {the shift is extracted over schematic, in percent} -body {
 
 file delete -force $scratch
 cleanupTests
+
+# the section_370 that the filter benches see
+
+test section370-5.1 {capacitance at e is the mean of both sides} -body {
+    # ep: 12 + 4.5 + 0.75 + 0.25 fF, en: 17.1803 + 0.2 fF
+    within [expr {[antsix::bench::extracted_e [caseText section370_extracted.spice]] * 1e15}] 17.44015 1e-6
+} -result ok
+
+test section370-5.2 {a devices-only section is the schematic} -body {
+    antsix::bench::extracted_e ".subckt antsix_section_370 inp inn outp outn vcp vcn ep en t0 t1 t2 t3 vbn vdd vss\nxbiquad inp inn outp outn vcp vcn ep en vbn vdd vss antsix_biquad\n.ends"
+} -result {}
+
+test section370-5.3 {a netlist without the section fails} -body {
+    failure {antsix::bench::extracted_e ".subckt antsix_biquad a b\n.ends"}
+} -result {the netlist holds no antsix_section_370}
+
+test section370-5.4 {each watched device is a forward finger, found by its nets} -body {
+    antsix::bench::watched370 [caseText section370_devices.spice]
+} -result {xdut.xsection3.x2 nfet_01v8 xdut.xsection3.x3 nfet_01v8 xdut.xsection3.x5 nfet_01v8_lvt xdut.xsection3.x6 nfet_01v8_lvt xdut.xsection3.x9 nfet_01v8_lvt xdut.xsection3.x10 nfet_01v8_lvt}
+
+test section370-5.5 {a device missing from the extraction fails} -body {
+    failure {antsix::bench::watched370 [string map {"X6 vcn inn" "X6 vcn vcn"} [caseText section370_devices.spice]]}
+} -result {the extracted antsix_section_370 has no nfet_01v8_lvt with drain vcn, gate inn and source xbiquad_sn}
+
+test section370-5.6 {the schematic section is watched by its own device names} -body {
+    lrange [antsix::bench::watched370 ".subckt antsix_section_370 a\nxbiquad a antsix_biquad\n.ends"] 0 3
+} -result {xdut.xsection3.xbiquad.xtp nfet_01v8 xdut.xsection3.xbiquad.xtn nfet_01v8}
