@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := function startup trim thd noise stability
 CROSSINGS_OUT ?= build/crossings
 PRODUCTION_OUT ?= build/production
-CROSSINGS_NETLIST ?= schematic
+CROSSINGS_NETLIST ?= extracted
 
 .PHONY: all netlists sim blocks crossings production-trim test unit signoff clean
 

@@ -7,9 +7,11 @@ its own trim search at its corner. A part on the tester is trimmed once, at 27 C
 then lives at every other temperature and supply, and the two extreme corners hide the mixed cases
 where the faults of the first cut came from. Two make targets cover this outside CI:
 ``make crossings`` and ``make production-trim``. Both print their tables in the form used below.
-They run every block from its schematic (``signoff sim --schematic``), section_370 included, and
-``CROSSINGS_NETLIST=extracted`` runs the drawn section from its extraction instead. The tables in
-this document come from one run of each target on the schematic netlists.
+They run section_370 from its extraction, as CI does, and every other block from its schematic.
+``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic instead (``signoff sim
+--schematic``), which trims about three codes lower, because the schematic leaves out most of the
+drawn section's wiring. The tables in this document come from one run of each target with
+section_370 extracted (``make crossings`` and ``make production-trim``).
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
 ``signoff/antsix.toml``, so the locked corners and rows come in unchanged through that include
@@ -74,20 +76,34 @@ and the bench measures that code anyway.
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
 Crossing                  Code           THD dBc  Headroom mV  Least headroom          Cutoff MHz  Ripple dB  Atten. dB  Q195  Q262  Q370
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
-tt, -40 C                 4              -39.8    147          xsection1.xbiquad.xtn   248.8       0.25       24.4       0.62  1.09  2.00
-tt, 85 C                  2              -47.4    160          xsection1.xbiquad.xtn   252.3       0.23       21.3       0.60  1.08  2.01
-ss, 1.62 V, 85 C          0 (rejected)   -47.8    46           xsection2.xbiquad.xtp   236.5       0.42       24.3       0.61  1.16  2.34
-ff, 1.62 V, -40 C         12             -39.4    174          xsection1.xbiquad.xtn   250.9       0.25       28.1       0.61  1.02  1.75
-ff, 1.62 V, 85 C          10             -46.5    102          xsection1.xbiquad.xm1n  248.6       0.32       26.6       0.59  1.00  1.73
-ss, R and MIM low         15 (rejected)  -37.7    32           xsection2.xbiquad.xtp   282.7       1.33       31.0       0.65  1.19  2.55
-ff, R and MIM high        0 (rejected)   -46.9    133          xsection2.xbiquad.xm1n  190.6       1.52       27.4       0.57  0.99  1.63
-tt, TIA at 0.85 V         4              -44.4    114          xsection1.xbiquad.xtn   248.9       0.26       24.5       0.60  1.08  2.02
-tt, TIA at 0.95 V         3              -44.7    197          xsection1.xbiquad.xtn   252.9       0.21       22.4       0.60  1.08  2.02
-slow_cold, TIA at 0.85 V  0 (rejected)   -38.7    62           xsection2.xbiquad.xtp   240.2       0.40       23.2       0.63  1.16  2.28
-slow_cold, TIA at 0.95 V  0 (rejected)   -39.3    56           xsection2.xbiquad.xtp   238.9       0.37       23.4       0.63  1.16  2.27
-tt, constant iref, -40 C  9              -42.9    129          xsection1.xbiquad.xtn   253.3       0.49       31.2       0.59  1.10  2.11
-tt, constant iref, 85 C   0 (rejected)   -45.6    176          xsection1.xbiquad.xtn   238.3       0.41       20.5       0.61  1.07  1.93
+tt, -40 C                 7              -38.8    147          xsection1.xbiquad.xtn   253.0       0.59       33.2       0.62  1.10  2.09
+tt, 85 C                  6              -46.1    160          xsection1.xbiquad.xtn   252.7       0.53       32.7       0.60  1.09  2.10
+ss, 1.62 V, 85 C          1              -46.0    46           xsection2.xbiquad.xtn   250.8       0.77       30.0       0.61  1.18  2.40
+ff, 1.62 V, -40 C         15             -38.7    174          xsection1.xbiquad.xtn   255.3       0.50       35.0       0.61  1.03  1.85
+ff, 1.62 V, 85 C          14             -45.4    98           xsection1.xbiquad.xm1n  250.2       0.35       35.3       0.59  1.01  1.83
+ss, R and MIM low         15 (rejected)  -37.1    32           xsection2.xbiquad.xtn   297.8       1.79       33.2       0.65  1.21  2.66
+ff, R and MIM high        0 (rejected)   -46.5    133          xsection2.xbiquad.xm1p  204.4       1.15       28.5       0.57  1.00  1.69
+tt, TIA at 0.85 V         8              -43.0    114          xsection1.xbiquad.xtn   249.0       0.64       35.7       0.60  1.10  2.12
+tt, TIA at 0.95 V         7              -43.5    197          xsection1.xbiquad.xtn   252.8       0.57       33.5       0.60  1.10  2.11
+slow_cold, TIA at 0.85 V  1              -37.8    61           xsection3.x83           253.8       0.74       28.5       0.63  1.18  2.35
+slow_cold, TIA at 0.95 V  1              -38.4    56           xsection2.xbiquad.xtn   252.5       0.70       28.7       0.63  1.17  2.35
+tt, constant iref, -40 C  13             -41.4    129          xsection1.xbiquad.xtn   250.6       0.95       41.1       0.59  1.12  2.20
+tt, constant iref, 85 C   1              -45.1    176          xsection1.xbiquad.xtn   251.8       0.22       23.6       0.61  1.08  2.03
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
+
+Where the crossings fail
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every crossing of temperature, supply and TIA common mode trims into the window and meets the THD
+row. Four cases miss, and each stands in ``signoff/pending``:
+
+- ss at 1.62 V and 85 C keeps 46 mV on the section_262 tail, short of the 50 mV of the headroom
+  row.
+- ss with resistors and MIM low is too fast for code 15 (298 MHz, 1.79 dB of ripple), and ff with
+  resistors and MIM high too slow for code 0 (204 MHz). The bank's ratio of 1.9 covers the process
+  corners with their own passives from code 1 to 15, and the slower followers spread the process
+  further than the plan's estimate of the R·C range.
+- A constant iref at 85 C leaves 23.6 dB at 500 MHz, because Q falls with the lower gm·R there.
 
 Production trim
 ---------------
@@ -107,40 +123,44 @@ the bench checks both against the move. A search at fast_hot moved to 27 C and 1
 code and reads the same cutoff as ``signoff sim ... trim --corner fast_hot --at temp=27 --at
 vdd=1.8``.
 
-==================  =======  ============  ======  ======  ======
-Process             Temp. C  Code          1.62 V  1.80 V  1.98 V
-==================  =======  ============  ======  ======  ======
-tt                  -40      4             248.0   248.8   250.1
-tt                  27       4             248.4   248.5   249.1
-tt                  85       4             242.0   242.5   242.9
-ss, R and MIM high  -40      0 (rejected)  239.4   237.2   238.0
-ss, R and MIM high  27       0 (rejected)  241.1   237.9   237.8
-ss, R and MIM high  85       0 (rejected)  236.5   233.0   232.7
-ff, R and MIM low   -40      12            250.9   252.7   254.2
-ff, R and MIM low   27       12            249.3   250.8   251.8
-ff, R and MIM low   85       12            240.4   243.1   244.0
-==================  =======  ============  ======  ======  ======
+==================  =======  ====  ======  ======  ======
+Process             Temp. C  Code  1.62 V  1.80 V  1.98 V
+==================  =======  ====  ======  ======  ======
+tt                  -40      7     251.4   253.0   254.9
+tt                  27       7     252.2   253.2   254.3
+tt                  85       7     245.7   247.1   247.9
+ss, R and MIM high  -40      1     253.0   251.1   252.2
+ss, R and MIM high  27       1     255.4   252.4   252.4
+ss, R and MIM high  85       1     250.8   247.7   246.6
+ff, R and MIM low   -40      15    255.3   257.8   259.8
+ff, R and MIM low   27       15    254.4   256.5   258.0
+ff, R and MIM low   85       15    245.5   248.5   249.8
+==================  =======  ====  ======  ======  ======
 
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 Code  tt -40 C  tt 27 C  tt 85 C  ss -40 C  ss 27 C  ss 85 C  ff -40 C  ff 27 C  ff 85 C
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
-0     268.4     268.5    262.5    237.2     237.9    233.0    307.2     305.9    297.8
-1     263.4     263.4    257.4    232.0     232.5    227.6    302.4     300.9    292.7
-2     258.5     258.3    252.3    226.9     227.3    222.4    297.5     295.9    287.7
-3     253.6     253.3    247.4    221.9     222.2    217.4    292.7     291.0    282.8
-4     248.8     248.5    242.5    217.0     217.3    212.6    288.0     286.2    277.9
-5     244.1     243.7    237.8    212.3     212.5    207.9    283.3     281.4    273.2
-6     239.5     239.1    233.3    207.7     207.9    203.4    278.6     276.7    268.6
-7     235.0     234.6    228.8    203.3     203.5    199.0    274.1     272.2    264.0
-8     230.7     230.2    224.5    199.1     199.2    194.8    269.6     267.7    259.6
-9     226.4     226.0    220.3    195.0     195.1    190.8    265.2     263.3    255.3
-10    222.3     221.9    216.3    191.0     191.2    186.9    261.0     259.0    251.1
-11    218.3     217.8    212.3    187.1     187.4    183.2    256.8     254.9    247.0
-12    214.3     214.0    208.5    183.4     183.7    179.6    252.7     250.8    243.1
-13    210.5     210.2    204.8    179.8     180.1    176.2    248.7     246.8    239.2
-14    206.9     206.5    201.2    176.3     176.7    172.8    244.8     243.0    235.4
-15    203.3     203.0    197.8    172.9     173.3    169.5    241.0     239.2    231.7
+0     290.3     291.0    284.8    256.8     258.3    253.6    331.7     330.9    321.6
+1     284.8     285.4    279.2    251.1     252.4    247.7    326.5     325.5    316.2
+2     279.7     280.1    273.9    245.7     246.9    242.2    321.5     320.4    311.1
+3     273.7     274.0    267.8    239.6     240.7    235.9    315.6     314.4    305.1
+4     269.1     269.4    263.1    234.9     236.0    231.3    311.3     310.0    300.7
+5     263.8     264.0    257.7    229.5     230.5    225.9    306.0     304.6    295.4
+6     258.7     258.9    252.7    224.4     225.4    220.8    301.0     299.6    290.5
+7     253.0     253.2    247.1    218.7     219.7    215.2    295.3     293.8    284.8
+8     248.6     248.8    242.7    214.2     215.0    210.5    290.9     289.5    280.6
+9     243.6     243.8    237.8    209.2     210.0    205.6    286.0     284.5    275.7
+10    238.9     239.1    233.2    204.5     205.3    200.9    281.3     279.9    271.2
+11    233.8     234.0    228.2    199.5     200.3    196.0    276.0     274.6    266.1
+12    229.4     229.6    223.8    195.0     195.7    191.6    271.7     270.3    261.9
+13    224.8     225.0    219.3    190.5     191.2    187.1    267.0     265.7    257.4
+14    220.4     220.6    215.0    186.1     186.7    182.7    262.6     261.3    253.1
+15    215.8     216.0    210.5    181.8     182.3    178.4    257.8     256.5    248.5
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
+
+After one trim at 27 C and 1.8 V, the cutoff stays between 245.5 and 259.8 MHz over -40 to 85 C and
+1.62 to 1.98 V at every process, inside the ±4% window. The slow process trims to code 1 and the
+fast one to code 15, so the trim range is used from end to end.
 
 Rows in CI
 ----------

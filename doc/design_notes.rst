@@ -176,8 +176,9 @@ its Q at code 6 (blocks bench, tt).
 
 The wiring is not all to ground. The drawn section couples e to its own x through M2's interleaved
 source and drain metal (18 fF), vc to the tail node through M1's (28 fF), and x and vc to the bank
-bottom plates. With the schematic's estimates the q370_shift row reads up to +5.6% at fast_hot.
-Lumping the extracted totals to ground instead gives -5.5% at slow_cold, so neither simple estimate
+bottom plates. With the schematic's estimates the q370_shift row reads up to +5.9% at fast_hot.
+Lumping the extracted totals to ground instead gave -5.5% at slow_cold (on the layout before the
+last bank fit), so neither simple estimate
 predicts the drawn Q within 5% at every corner, and the row stays open.
 
 Mirror fingers of different widths
