@@ -98,7 +98,7 @@ picture), signoff, Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. A whole run
-takes about 16 minutes on 8 cores, most of it in the 30-seed runs with the extracted section.
+takes about 15 minutes on 8 cores, most of it in the 30-seed runs with the extracted section.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
