@@ -170,14 +170,7 @@ proc antsix::bench::extracted_e {text} {
 
 # the cells that signoff supplies to this run
 proc antsix::bench::netlist {} {
-    set path [setting NETLIST]
-    if {![file readable $path]} {
-        Fail "$path can't be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
+    read_text [setting NETLIST] "can't be read"
 }
 
 # filter instance with the loads of section_370 that the netlist leaves out
@@ -272,14 +265,19 @@ proc antsix::bench::figures {text names} {
     return $found
 }
 
-proc antsix::bench::read_csv {path} {
-    if {![file exists $path]} {
-        Fail "$path was not written"
+# A file's text; a missing file fails with the problem given
+proc antsix::bench::read_text {path problem} {
+    if {![file readable $path]} {
+        Fail "$path $problem"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
     return $text
+}
+
+proc antsix::bench::read_csv {path} {
+    read_text $path "was not written"
 }
 
 # trim search

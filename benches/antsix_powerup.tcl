@@ -54,9 +54,7 @@ proc antsix::powerup::bank_sizes {text instance} {
 proc antsix::powerup::bank_line {} {
     variable section
     variable instance
-    set channel [open [file join $antsix::bench::root $section] r]
-    set text [read $channel]
-    close $channel
+    set text [antsix::bench::read_text [file join $antsix::bench::root $section] "can't be read"]
     return "xbank p n t0 t1 t2 t3 0 antsix_capbank [join [bank_sizes $text $instance]]"
 }
 
