@@ -33,7 +33,8 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - Bank sized on the whole node capacitance, code 15 about 1.9 times code 0, step 6% at code 0,
        nominal and reset code 6. The first bank was sized to a ratio of 1.378 in f0 by mistake
        (design notes) and has been refitted to 1.9.
-     - ``trim`` bench at every corner (codes 3, 6 and 10); ``trim_yield`` at slow_cold (30 of 30 seeds).
+     - ``trim`` bench at every corner (codes 7, 1 and 15 with section_370 extracted); ``trim_yield`` at
+       slow_cold (29 of 30 seeds); ``make crossings`` against the opposite passives (open).
    * - R3
      - HD3 grows as (swing/I·RC)³, and with I·RC of 0.148 V the in-phase sum misses -36 dBc.
      - blocker
@@ -62,8 +63,10 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - The trim bench clears ``in_window`` when the phase at 1 GHz is above -360 degrees at any
        code. The stability bench kicks at codes 0, 15 and the trimmed code and measures 10 ns after
        the half-height crossing. The thd bench prints its largest non-harmonic bin.
-     - Planted fault ``section370_cb_on_vc`` (CB bank on vc) fails ``stability`` with -19.6 dB;
-       its trim run reports ``in_window = 0``.
+     - Planted fault ``section262_cb_on_vc`` (CB bank of section_262 on vc) fails ``stability``
+       with -21.4 dB at fast_hot and below -18.8 dB at every corner. It moved from section_370,
+       which is now simulated from its layout, so a patch of its schematic no longer reaches the
+       benches.
    * - R7
      - The trim procedure accepted hex, octal, inf and nan, resolved ties by row order, and
        returned a code 2 dB off.
@@ -122,7 +125,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - The kick is a held 50 mV differential step. ``decay_db`` is the step height over the
        largest error from 10 ns after the half-height crossing to 80 ns, against the settled value
        that the small-signal gain predicts.
-     - ``stability`` row: 47.3 dB at slow_cold, worst of codes 0, 3 and 15.
+     - ``stability`` row: 42.0 dB at slow_cold, worst of codes 0, 1 and 15; ``stability_seeds``.
    * - R16
      - THD at -40 C misses at every process even with headroom to spare (tt at -40 C gives
        -35.3 dBc), because the PTAT reference shrinks I·R by 22% there. A constant I·R would move
