@@ -184,14 +184,17 @@ proc antsix::bench::filter {} {
     return "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter given370=$given wire370=0"
 }
 
-proc antsix::bench::circuit {title code stimulus {supply "vdd vdd 0 {vdd}"}} {
+proc antsix::bench::circuit {title code stimulus {supply "vdd vdd 0 {vdd}"} {drive {}}} {
+    if {![llength $drive]} {
+        set drive [list "xtrim trim0 trim1 trim2 trim3 0 antsix_trim_drive code={code}"]
+    }
     set lines [includes $title]
     lappend lines {} \
         ".param code=$code" \
         $supply \
         [filter] \
         "xiref iref vdd 0 antsix_iref_gen ptat=[iref_ptat]" \
-        "xtrim trim0 trim1 trim2 trim3 0 antsix_trim_drive code={code}" \
+        {*}$drive \
         "cloadp outp 0 0.5p" \
         "cloadn outn 0 0.5p" \
         {*}$stimulus
@@ -283,8 +286,9 @@ proc antsix::bench::read_csv {path} {
 # trim search
 
 # The lines in reset rebuild the circuit for each code; a search at other
-# conditions than the corner's sets them there.
-proc antsix::bench::search_lines {{reset reset}} {
+# conditions than the corner's sets them there. The lines in record run after
+# each code's sweep, with the code in $code.
+proc antsix::bench::search_lines {{reset reset} {record {}}} {
     variable codes
     set lines [list .control "set num_threads=1" \
         {echo "code,gain25_db,gain250_db" > table.csv} \
@@ -300,6 +304,7 @@ proc antsix::bench::search_lines {{reset reset}} {
         "meas ac p1g find phase at=1e9" \
         {echo "$code,$&g25,$&g250" >> table.csv} \
         {echo "$code,$&p1g" >> phase.csv} \
+        {*}$record \
         end .endc]
     return $lines
 }
@@ -338,8 +343,8 @@ proc antsix::bench::rhp_codes {text} {
 }
 
 # Returns code, whether the procedure accepted it, and the codes with a right-half-plane pair.
-proc antsix::bench::search {{reset reset}} {
-    set text [simulate search [list {*}[circuit "antsix trim search" 6 [source_ac]] {*}[search_lines $reset]]]
+proc antsix::bench::search {{reset reset} {record {}}} {
+    set text [simulate search [list {*}[circuit "antsix trim search" 6 [source_ac]] {*}[search_lines $reset $record]]]
     set directory [setting DIR]
     set table [read_csv [file join $directory table.csv]]
     set rhp [rhp_codes [read_csv [file join $directory phase.csv]]]
@@ -357,8 +362,10 @@ proc antsix::bench::search {{reset reset}} {
 
 # measurements at one code
 
-proc antsix::bench::response_lines {} {
-    return {
+# With a data file named, the complex response over the source is written
+# there as frequency, real and imaginary.
+proc antsix::bench::response_lines {{data ""}} {
+    set lines {
         .control
         "set num_threads=1"
         "ac dec 200 1e5 2e9"
@@ -373,8 +380,12 @@ proc antsix::bench::response_lines {} {
         "let ripple_db = pass_max - pass_min"
         "let atten500_db = -gain500"
         "print f3db_mhz ripple_db atten500_db"
-        .endc
     }
+    if {$data ne ""} {
+        lappend lines "let response = (v(outp)-v(outn))/(v(sp)-v(sn))" "wrdata $data response"
+    }
+    lappend lines .endc
+    return $lines
 }
 
 # Harmonics 2 to 9 and every other bin of a four-period window, by direct DFT.
@@ -485,21 +496,27 @@ proc antsix::bench::headroom {text} {
     return [list [expr {1000.0*$least}] $worst]
 }
 
-proc antsix::bench::noise_lines {} {
-    return {
+# The density is in the plot before the integrated noise, so the data file
+# is written from there.
+proc antsix::bench::noise_lines {{data ""}} {
+    set lines {
         .control
         "set num_threads=1"
         "noise v(outp,outn) vsp dec 50 1e6 250e6"
         "let noise_mvrms = 1000*onoise_total"
         "print noise_mvrms"
-        .endc
     }
+    if {$data ne ""} {
+        lappend lines "setplot previous" "wrdata $data onoise_spectrum"
+    }
+    lappend lines .endc
+    return $lines
 }
 
 # Held differential step; the error is taken against the settled value that
 # the small-signal gain predicts, so a section that latches cannot pass.
-proc antsix::bench::decay_lines {} {
-    return {
+proc antsix::bench::decay_lines {{data ""}} {
+    set lines {
         .control
         "set num_threads=1"
         "ac lin 1 1e5 1e5"
@@ -516,8 +533,22 @@ proc antsix::bench::decay_lines {} {
         "meas tran error_max max error from=$&start to=80n"
         "let decay_db = 20*log10(abs(final - v0)/error_max)"
         "print decay_db"
-        .endc
     }
+    if {$data ne ""} {
+        lappend lines "wrdata $data vout"
+    }
+    lappend lines .endc
+    return $lines
+}
+
+# Differential tone at 40 MHz, amplitude in volts on each side
+proc antsix::bench::source_tone {amplitude} {
+    set level [tia_cm]
+    return [list \
+        "vsp sp 0 dc $level sin($level $amplitude 40meg)" \
+        "vsn sn 0 dc $level sin($level -$amplitude 40meg)" \
+        "rsp sp inp 200" \
+        "rsn sn inn 200"]
 }
 
 proc antsix::bench::source_step {} {
@@ -544,9 +575,11 @@ proc antsix::bench::function_lines {} {
         "meas tran vin_pp pp vin from=250n to=400n"
         "meas tran vout_pp pp vout from=250n to=400n"
         "meas tran vout_avg avg vout from=250n to=400n"
+        "let common = (v(outp)+v(outn))/2"
+        "meas tran output_cm_v avg common from=250n to=400n"
         "let gain_db = 20*log10(vout_pp/vin_pp)"
         "let offset_mv = 1000*vout_avg"
-        "print gain_db offset_mv"
+        "print gain_db offset_mv output_cm_v"
         .endc
     }
 }
@@ -554,25 +587,91 @@ proc antsix::bench::function_lines {} {
 # The TIA rises with the supply and holds full scale until 1.5 us, in each
 # polarity, so a section that latches keeps its state through the ramp.
 proc antsix::bench::startup_lines {} {
-    return {
+    set lines {
         .control
         "set num_threads=1"
-        "save v(outp) v(outn) i(vdd)"
+        "save v(outp) v(outn) i(vdd) v(vdd) v(trim0) v(trim1) v(trim2) v(trim3)"
         "tran 1n 3u 0 2n"
         "let vout = v(outp)-v(outn)"
-        "meas tran vod_positive avg vout from=2.8u to=3u"
-        "meas tran idd_positive avg i(vdd) from=2.8u to=3u"
-        "set first_vod = \"$&vod_positive\""
-        "set first_idd = \"$&idd_positive\""
-        "alterparam polarity=-1"
-        reset
-        "tran 1n 3u 0 2n"
-        "let vout = v(outp)-v(outn)"
-        "meas tran vod_negative avg vout from=2.8u to=3u"
-        "let vod_mv = 1000*max(abs($first_vod), abs(vod_negative))"
-        "let idd_ma = -1000*$first_idd"
-        "print vod_mv idd_ma"
+        "meas tran vod_v avg vout from=2.8u to=3u"
+        "meas tran idd_a avg i(vdd) from=2.8u to=3u"
+        "meas tran supply avg v(vdd) from=2.8u to=3u"
+    }
+    set sum {}
+    foreach bit {0 1 2 3} {
+        lappend lines "meas tran level$bit avg v(trim$bit) from=2.8u to=3u"
+        lappend sum "[expr {1 << $bit}]*(level$bit gt supply/2)"
+    }
+    lappend lines "let trim_code = [join $sum { + }]" \
+        "print vod_v idd_a trim_code" \
         .endc
+    return $lines
+}
+
+# Icarus
+
+# Compiles SystemVerilog sources of the project into DIR/name.vvp
+proc antsix::bench::compile_verilog {name sources {top ""}} {
+    variable root
+    if {[auto_execok iverilog] eq "" || [auto_execok vvp] eq ""} {
+        Fail "Icarus Verilog (iverilog, vvp) is not installed"
+    }
+    set image [file join [setting DIR] $name.vvp]
+    set files [lmap source $sources {file join $root $source}]
+    set options [list -g2012 -I [file join $root benches]]
+    if {$top ne ""} {
+        lappend options -s $top
+    }
+    if {[catch {exec iverilog {*}$options -o $image {*}$files 2>@1} message]} {
+        Fail "iverilog failed on $name: $message"
+    }
+    return $image
+}
+
+# Runs a compiled testbench; $fatal, $error and a non-zero exit fail the bench.
+proc antsix::bench::run_vvp {image arguments} {
+    set name [file rootname [file tail $image]]
+    if {[catch {exec vvp -n $image {*}$arguments 2>@1} output]} {
+        Fail "$name failed: $output"
+    }
+    if {[regexp {(?m)^(FATAL|ERROR)[^\n]*} $output line]} {
+        Fail "$name failed: $line"
+    }
+    return $output
+}
+
+proc antsix::bench::trim_register {} {
+    compile_verilog antsix_trim_cosim {rtl/antsix_trim_reg.sv benches/antsix_trim_cosim.sv} antsix_trim_cosim
+}
+
+# Power-on reset with a 1 ns edge at 1.2 us, the register's code on d_cosim's
+# outputs, and a pad driver on each trim pin. d_cosim lists a vector's bits
+# from the most significant one.
+proc antsix::bench::trim_drive {compiled} {
+    set lines [list \
+        "vreset reset 0 pwl(0 0 1.2u 0 1.201u {vdd} 10u {vdd})" \
+        "areset \[reset\] \[rst_n\] antsix_reset_sense" \
+        ".model antsix_reset_sense adc_bridge in_low={vdd/2} in_high={vdd/2}" \
+        "aregister \[rst_n\] \[code3 code2 code1 code0\] antsix_trim_cosim" \
+        ".model antsix_trim_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$compiled\"\]"]
+    foreach bit {0 1 2 3} {
+        lappend lines "xpad$bit code$bit trim$bit vdd 0 antsix_trim_pad"
+    }
+    return $lines
+}
+
+# d_cosim reports a missing library or a port count that does not fit as a
+# message only, and the run goes on with every output low.
+proc antsix::bench::check_cosim {name text} {
+    foreach pattern {
+        {(?m)^[^\n]*d_cosim failed[^\n]*}
+        {(?m)^[^\n]*Cannot open[^\n]*}
+        {(?m)^[^\n]*mismatched XSPICE/co-simulator[^\n]*}
+        {(?m)^[^\n]*can not be reused[^\n]*}
+    } {
+        if {[regexp $pattern $text line]} {
+            Fail "d_cosim on $name: [string trim $line]"
+        }
     }
 }
 
@@ -586,20 +685,37 @@ proc antsix::bench::untrimmed {bench} {
                 "rsp sp inp 200" \
                 "rsn sn inn 200"]
             set text [simulate function [list {*}[circuit "antsix function" 6 $stimulus] {*}[function_lines]]]
-            return [figures $text {gain_db offset_mv}]
+            return [figures $text {gain_db offset_mv output_cm_v}]
         }
         startup {
             set high "{$level+0.1*polarity}"
             set low "{$level-0.1*polarity}"
             set stimulus [list \
-                ".param polarity=1" \
                 "vsp sp 0 pwl(0 0 1u $high 1.5u $high 1.6u $level 10u $level)" \
                 "vsn sn 0 pwl(0 0 1u $low 1.5u $low 1.6u $level 10u $level)" \
                 "rsp sp inp 200" \
                 "rsn sn inn 200"]
             set supply "vdd vdd 0 pwl(0 0 1u {vdd} 10u {vdd})"
-            set text [simulate startup [list {*}[circuit "antsix startup" 6 $stimulus $supply] {*}[startup_lines]]]
-            return [figures $text {vod_mv idd_ma}]
+            set lines [circuit "antsix startup" 6 $stimulus $supply [trim_drive [trim_register]]]
+
+            # libvvp refuses a second run in one ngspice process, and the run hangs
+            # after a reset. Each polarity is therefore a deck by itself.
+            set runs [dict create]
+            foreach {name polarity} {positive 1 negative -1} {
+                set text [simulate startup_$name [list {*}$lines ".param polarity=$polarity" {*}[startup_lines]]]
+                check_cosim startup_$name $text
+                dict set runs $name [figures $text {vod_v idd_a trim_code}]
+            }
+
+            set codes [lmap name {positive negative} {dict get $runs $name trim_code}]
+            if {[lindex $codes 0] != [lindex $codes 1]} {
+                Fail "the trim pins end at code [lindex $codes 0] in the positive run and [lindex $codes 1] in the negative one"
+            }
+            lassign [lmap name {positive negative} {dict get $runs $name vod_v}] first second
+            return [dict create \
+                vod_mv [format %.10e [expr {1000.0*max(abs($first), abs($second))}]] \
+                idd_ma [format %.10e [expr {-1000.0*[dict get $runs positive idd_a]}]] \
+                trim_code [expr {int([lindex $codes 0])}]]
         }
     }
 }
@@ -615,22 +731,22 @@ proc antsix::bench::run {bench} {
         }
         return
     }
-    lassign [search] code accepted rhp
+    # Only the trim bench keeps each code's response, for the plot of cutoff against code.
+    set record {}
+    if {$bench eq "trim"} {
+        set record [list "wrdata magnitude_c\$code gain"]
+    }
+    lassign [search reset $record] code accepted rhp
     puts "trim_code = $code"
 
     switch -- $bench {
         trim {
-            set text [simulate response [list {*}[circuit "antsix response at code $code" $code [source_ac]] {*}[response_lines]]]
+            set text [simulate response [list {*}[circuit "antsix response at code $code" $code [source_ac]] {*}[response_lines response_c$code]]]
             set result [figures $text {f3db_mhz ripple_db atten500_db}]
             dict set result in_window [in_window $result $accepted $rhp]
         }
         thd {
-            set level [tia_cm]
-            set stimulus [list \
-                "vsp sp 0 dc $level sin($level 0.1 40meg)" \
-                "vsn sn 0 dc $level sin($level -0.1 40meg)" \
-                "rsp sp inp 200" \
-                "rsn sn inn 200"]
+            set stimulus [source_tone 0.1]
             set netlist [netlist]
             if {[extracted_e $netlist] eq ""} {
                 puts "section_370 headroom: schematic devices"
@@ -646,13 +762,14 @@ proc antsix::bench::run {bench} {
             dict set result headroom_mv $least
         }
         noise {
-            set text [simulate noise [list {*}[circuit "antsix noise at code $code" $code [source_ac 0]] {*}[noise_lines]]]
+            set text [simulate noise [list {*}[circuit "antsix noise at code $code" $code [source_ac 0]] {*}[noise_lines noise_density]]]
             set result [figures $text {noise_mvrms}]
         }
         stability {
             set decays {}
             foreach kick [lsort -unique -integer [list 0 15 $code]] {
-                set text [simulate stability_$kick [list {*}[circuit "antsix kick at code $kick" $kick [source_step]] {*}[decay_lines]]]
+                set data [expr {$kick == $code ? "step_c$code" : ""}]
+                set text [simulate stability_$kick [list {*}[circuit "antsix kick at code $kick" $kick [source_step]] {*}[decay_lines $data]]]
                 set decay [dict get [figures $text {decay_db}] decay_db]
                 puts "decay_code$kick = $decay"
                 lappend decays $decay

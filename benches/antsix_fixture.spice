@@ -25,3 +25,15 @@ rbit1 level1 trim1 1k
 rbit2 level2 trim2 1k
 rbit3 level3 trim3 1k
 .ends antsix_trim_drive
+
+* one trim pin driven from the logic, through two kit inverters and the pad resistance
+* The inverters run from the bench supply, so the pin follows the supply ramp as a pad does.
+.subckt antsix_trim_pad bit trim vdd vss
+abit [bit] [level] antsix_pad_bridge
+.model antsix_pad_bridge dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+xn1 middle level vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xp1 middle level vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+rpad out trim 1k
+.ends antsix_trim_pad

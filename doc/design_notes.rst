@@ -221,3 +221,27 @@ Attempt 2 lengthened every resistor, which left the section gain GM·RC at 1.13 
 gain at 20 MHz at +1.6 dB, outside the ±1 dB of ``gain_typical``. RS went from four units to four
 and a third (three units in parallel), which brought the section gain to 1.06 and the chain to
 -0.07 dB at tt. The extra degeneration also lowered the distortion (attempt 3).
+
+Model cutoff 9% low with plain biquads
+--------------------------------------
+
+The first model fitted each section, measured from its input to its follower's output, with a
+second-order low-pass (A, f0 and Q) over 1 to 600 MHz. Each fit was off by 0.1 to 0.4 dB rms, and
+the errors added up in one direction, so the model's cutoff came out 5.8%, 9.3% and 9.6% below the
+chain's at codes 0, 6 and 15 (model bench, tt). Two shapes were missing. Section_370's x node has a
+zero near 520 MHz, from the resistor in series with the active inductor, and the followers of
+sections 195 and 262 roll off like a real pole near 450 MHz with a dip where the next section
+resonates. Each section is now a biquad with a zero (section_370) or with its follower's pole
+(sections 195 and 262), fitted only below that dip (1 to 250 MHz) and the error is under 0.2 dB
+rms. f0 no longer follows a straight line in 1/f0 either, so 1/f0², Q and the pole go through the
+three measured codes. The cutoff then agreed within 0.3% at tt.
+
+Block benches at the wrong common mode
+--------------------------------------
+
+With the shapes fixed, the product of the three measured block responses still put the cutoff
+0.3% to 0.8% above the chain's. Every block was driven at the TIA's 0.90 V, while sections 262 and
+370 sit at the 1.03 V and 1.02 V that the follower ahead of them gives in the chain, so their
+pairs ran at another operating point. The model bench now reads those levels from the chain's
+operating point and drives each block there, which left -0.3% to +0.2% between the measured blocks
+and the chain.
