@@ -65,13 +65,20 @@ rows with 30 seeds run mismatch at slow_cold (the offset at tt).
 | cutoff drift at the 27 C code | 0.0% | +0.2% | -2.6% | ±2.5% (project) | missed at fast_hot |
 | bank capacitance after power-up | -0.32 LSB | -0.28 LSB | -0.41 LSB | ±0.5 LSB (project) | met |
 | Q370 extracted against schematic, code 6 | +4.8% | +3.2% | +5.9% | ±5% (project) | missed at fast_hot |
+| code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
+| model against the chain on the -3 dB point, codes 0, 6 and 15 | 0.30% | 0.36% | 0.64% | at most 3% | met |
+| peak SNDR of the model over input level (noise estimated from .noise) | 40.5 dB | 38.8 dB | 41.1 dB | reported (stretch) | |
+| logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
+| register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.66 ns, 0.099 ns | | | 0, at least 0, at least 0 | met |
 | offset, sigma of 30 seeds (untrimmed) | 7.6 mV | | | reported | |
+| output common mode | 0.87 V | 0.72 V | 1.01 V | reported | |
 | area of section_370 (drawn) | 13075 um² | | | reported | |
 
 The noise row is integrated from .noise at the output with the TIA's 200 Ohm source resistors made
 noiseless, so it holds the noise of the macro alone, every device and resistor of the chain
-included. The model, the trim register, its flow and the datasheet are not built yet. Every open
-item, with its figure and cause, is listed in [signoff/pending](signoff/pending).
+included. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin
+and source, and the plots. Every open item, with its figure and cause, is listed in
+[signoff/pending](signoff/pending).
 
 ## Sign-off
 
@@ -80,10 +87,25 @@ every row of the specification from the project's own benches. Only a run whose 
 `SIGNOFF PASS` is signed off. Today the runs end `SIGNOFF OPEN`, because the items in
 `signoff/pending` are still open.
 
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
+the faults check passes only when the named check fails on that copy.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-21.4 dB at fast_hot) |
+| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff`: the chain's cutoff moves and the model, fitted on the block benches, does not |
+| `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` |
+| `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | LVS of `antsix_section_370` |
+
 ## Building and testing
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout (for DRC inside signoff and the layout
-picture), signoff, Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK_ROOT`.
+picture), Icarus Verilog 13 (the model, the logic benches and the register in the startup bench),
+Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the register's flow), signoff,
+Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot
+(Debian's gnuplot-nox).
 
 | Command | What it does |
 |---|---|
@@ -94,6 +116,9 @@ picture), signoff, Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK
 | `make blocks` | runs the block bench of each section at one corner: f0 and Q at codes 0, 6 and 15, and THD at 40 MHz |
 | `make crossings` | runs the shortest bench of each block at the crossings, outside CI |
 | `make production-trim` | trims once at 27 C and 1.8 V at each process and reports the cutoff over temperature and supply, outside CI |
+| `make model-params` | runs the model bench at tt and writes `model/antsix_filter_tt.params` for the logic bench |
+| `make thd-levels` | runs THD against input level on the transistors at the three corners, outside CI |
+| `make plots` | draws the datasheet's plots in `doc/plots/` from a signoff run (`PLOT_RUNS`), the THD levels and the production trim |
 | `make unit` | runs the Tcl test suites (`tests/run_tests.tcl`) |
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
@@ -118,6 +143,53 @@ $ tclsh trim/antsix_trim.tcl measured.csv
 From Tcl, `source trim/antsix_trim.tcl` and call `antsix::trim::pick_file measured.csv` or
 `antsix::trim::pick $text`.
 
+## Trim register
+
+`rtl/antsix_trim_reg.sv` holds the code on the chip. The configuration interface puts a code on
+`data` and raises `load` for one cycle of `clk`, and the code is taken on that rising edge. An
+active-low `rst_n` returns the code to 6 at once, whatever the clock does, and is released in step
+with `clk`. The code reaches the banks as static levels, so a new code changes the cutoff on the
+spot, and codes should be written while the channel is idle.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | configuration clock, at most 50 MHz |
+| rst_n | in | asynchronous reset to code 6, active low |
+| load | in | takes `data` on the next rising edge of `clk` |
+| data[3:0] | in | new code |
+| trim[3:0] | out | code to the six banks (`trim0` to `trim3` of antsix_filter) |
+
+The interface timing comes from the register's stock OpenROAD flow on sky130hd (flow bench), at
+its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate and 0.2 ns of
+clock uncertainty, measured at the ports against `clk`.
+
+| Parameter | Min | Unit |
+|---|---|---|
+| `clk` period | 20 | ns |
+| `data` setup to `clk` | 3.4 | ns |
+| `load` setup to `clk` | 2.6 | ns |
+| `data`, `load` hold after `clk` | 0 | ns |
+| `rst_n` release before `clk` (recovery) | 2.2 | ns |
+| `rst_n` release after `clk` (removal) | 0 | ns |
+
+The flow's own hold figures are negative (-1.13 ns for `data` at the slow corner), so a hold of
+zero keeps a margin. The setup figures include the hold buffers that the fast corner needs.
+
+## Model
+
+`model/antsix_filter.sv` is a real-number SystemVerilog model of the chain for records that are
+too long for the transistors. Each section is a second-order state space with its f0, Q, gain, a
+zero or its follower's pole, a cubic input term and an input-referred noise density, and the
+output buffer is a gain with one pole. The model bench (`benches/antsix_model.tcl`) simulates each
+section at the corner with its real load and at the common mode that the stage before it gives in
+the chain, at codes 0, 6 and 15, fits the model to those runs, and runs the model in Icarus. It
+prints the worst difference between the model's -3 dB point and the chain's at those codes
+(`cutoff_error_pct`), and the peak SNDR over input level from records of 65536 samples at 1 GS/s
+(`dr_db`). The model's noise is an estimate from .noise, white at each section input.
+
+`model/antsix_filter_tt.params` holds the parameters at tt for the logic bench. It is written by
+`make model-params` and must not be edited by hand.
+
 ## Files
 
 | Folder | Contents |
@@ -125,8 +197,11 @@ From Tcl, `source trim/antsix_trim.tcl` and call `antsix::trim::pick_file measur
 | `xschem/` | the biquad leaf and its symbol |
 | `cells/` | the other cells as SPICE subcircuits, the sections, the estimated loads, `antsix_filter` and `antsix.spice`, which includes them all |
 | `layout/` | the Magic script that draws section_370, and the script of its picture |
-| `benches/` | the bench fixture, the Tcl command benches, and the crossings configuration |
+| `benches/` | the bench fixture, the Tcl command benches, their SystemVerilog testbenches, and the configurations of the crossings and the THD levels |
+| `model/` | the real-number model and its parameters at tt |
+| `rtl/` | the trim register |
+| `flow/` | the register's stock OpenROAD flow: its configuration, constraints and script |
 | `trim/` | the trim procedure |
 | `signoff/` | the configurations, the locked limits and the open items |
 | `tests/` | Tcl test suites, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design documents |
+| `doc/` | the datasheet, design documents, and the plots with their generator in `doc/plots/` |
