@@ -95,8 +95,8 @@ the faults check passes only when the named check fails on that copy.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-21.4 dB at fast_hot) |
-| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff`: the chain's cutoff moves and the model, fitted on the block benches, does not |
-| `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` |
+| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (21.1% to 24.7%): the chain's cutoff moves and the model, fitted on the block benches, does not |
+| `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` (4 failed checks) |
 | `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | LVS of `antsix_section_370` |
 
 ## Building and testing
