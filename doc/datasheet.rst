@@ -122,18 +122,19 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml`` (``make signoff``) on commit bdc106f with the benches of this
-datasheet's commit, at tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and
-fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows after trim run their own trim search at the
-corner. The margin is taken at the worst corner. The source column says where a figure comes from:
+``signoff/antsix_section_370.toml`` (``make signoff``) on commit bdc106f, and the clean CI run of
+commit 8486118 gave the same figures. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C, resistors and MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
+trim run their own trim search at the corner. The margin is taken at the worst corner. The source
+column says where a figure comes from:
 
 - T: the transistors in ngspice, section_370 extracted from its layout by Magic and every other
-  cell from its schematic with estimated wire and well loads;
-- E: section_370 alone, extracted against its schematic (its own configuration);
-- M: the real-number model in Icarus, fitted at the corner by the model bench;
-- L: the trim register's testbenches in Icarus;
+  cell from its schematic with estimated wire and well loads
+- E: section_370 alone, extracted against its schematic (its own configuration)
+- M: the real-number model in Icarus, fitted at the corner by the model bench
+- L: the trim register's testbenches in Icarus
 - F: the register's stock OpenROAD flow on sky130hd, timed at its slow and fast corners with a 5%
-  derate.
+  derate
 
 .. list-table::
    :header-rows: 1
