@@ -287,15 +287,15 @@ proc antsix::model::solve {matrix vector} {
         set swap [lindex $matrix $column]
         lset matrix $column [lindex $matrix $pivot]
         lset matrix $pivot $swap
-        set lead [lindex $matrix $column $column]
-        if {$lead == 0.0} {
+        set diagonal [lindex $matrix $column $column]
+        if {$diagonal == 0.0} {
             antsix::bench::Fail "the fit's normal equations are singular"
         }
         for {set row 0} {$row < $size} {incr row} {
             if {$row == $column} {
                 continue
             }
-            set factor [expr {[lindex $matrix $row $column] / $lead}]
+            set factor [expr {[lindex $matrix $row $column] / $diagonal}]
             for {set k $column} {$k <= $size} {incr k} {
                 lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
             }
