@@ -245,3 +245,13 @@ With the shapes fixed, the product of the three measured block responses still p
 pairs ran at another operating point. The model bench now reads those levels from the chain's
 operating point and drives each block there, which left -0.3% to +0.2% between the measured blocks
 and the chain.
+
+Register in the startup bench hangs on the second polarity
+----------------------------------------------------------
+
+The startup bench used to run both input polarities in one deck, with ``alterparam`` and
+``reset`` between them. With the trim register in Icarus under d_cosim, the second run printed
+"This VVP simulation has already run and can not be reused" and ngspice then waited with no CPU use
+until the time-out. d_cosim can't restart its simulator, so each polarity is now a deck of its own.
+ngspice also exits with 0 when it can't load the Icarus library and runs on with every digital
+output low, so the bench fails on that message itself.
