@@ -279,6 +279,32 @@ proc antsix::bench::read_text {path problem} {
     return $text
 }
 
+# Rows of a wrdata file, each of exactly count numbers
+proc antsix::bench::read_columns {path count} {
+    set rows {}
+    set number 0
+    foreach line [split [read_text $path "is missing"] \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != $count} {
+            Fail "line $number of $path has [llength $fields] columns, expected $count"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
+                Fail "line $number of $path holds \"$field\", not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    if {[llength $rows] < 2} {
+        Fail "$path holds [llength $rows] rows of data"
+    }
+    return $rows
+}
+
 proc antsix::bench::read_csv {path} {
     read_text $path "was not written"
 }
@@ -362,17 +388,22 @@ proc antsix::bench::search {{reset reset} {record {}}} {
 
 # measurements at one code
 
-# With a data file named, the complex response over the source is written
-# there as frequency, real and imaginary.
-proc antsix::bench::response_lines {{data ""}} {
-    set lines {
-        .control
-        "set num_threads=1"
+# The chain's sweep and its -3 dB point against the gain at 100 kHz
+proc antsix::bench::cutoff_lines {} {
+    return {
         "ac dec 200 1e5 2e9"
         "let gain = db(v(outp)-v(outn))"
         "meas ac dc_db find gain at=1e5"
         "let relative = gain - dc_db"
         "meas ac f3db when relative=-3 fall=1"
+    }
+}
+
+# With a data file named, the complex response over the source is written
+# there as frequency, real and imaginary.
+proc antsix::bench::response_lines {{data ""}} {
+    set lines [list .control "set num_threads=1" {*}[cutoff_lines]]
+    lappend lines {*}{
         "meas ac pass_max max relative from=1e6 to=150e6"
         "meas ac pass_min min relative from=1e6 to=150e6"
         "meas ac gain500 find relative at=500e6"

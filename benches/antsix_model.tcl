@@ -122,11 +122,7 @@ proc antsix::model::chain_lines {} {
         "foreach code $codes" \
         "alterparam code=\$code" \
         reset \
-        "ac dec 200 1e5 2e9" \
-        "let gain = db(v(outp)-v(outn))" \
-        "meas ac dc_db find gain at=1e5" \
-        "let relative = gain - dc_db" \
-        "meas ac f3db when relative=-3 fall=1" \
+        {*}[antsix::bench::cutoff_lines] \
         "let f3db_mhz = f3db/1e6" \
         "echo \"chain_f3db_c\$code = \$&f3db_mhz\"" \
         end \
@@ -141,29 +137,7 @@ proc antsix::model::chain_lines {} {
 
 # responses
 
-# frequency, real and imaginary part a line, as wrdata writes them
-proc antsix::model::read_response {path} {
-    set rows {}
-    foreach line [split [antsix::bench::read_text $path "was not written"] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {[llength $line] != 3} {
-            antsix::bench::Fail "$path: \"$line\" is not a frequency and a complex value"
-        }
-        foreach value $line {
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                antsix::bench::Fail "$path: \"$value\" is not a number"
-            }
-        }
-        lappend rows $line
-    }
-    if {[llength $rows] < 20} {
-        antsix::bench::Fail "$path holds [llength $rows] points"
-    }
-    return $rows
-}
-
+# frequency and magnitude of the complex rows inside the band
 proc antsix::model::magnitudes {rows low high} {
     set points {}
     foreach row $rows {
@@ -171,6 +145,9 @@ proc antsix::model::magnitudes {rows low high} {
         if {$frequency >= $low && $frequency <= $high} {
             lappend points $frequency [expr {hypot($re, $im)}]
         }
+    }
+    if {[llength $points] < 20} {
+        antsix::bench::Fail "[expr {[llength $points] / 2}] points from $low to $high Hz are too few for a fit"
     }
     return $points
 }
@@ -338,7 +315,7 @@ proc antsix::model::section_parameters {section text} {
     set shape [expr {$section == 370 ? "with_zero" : "with_follower"}]
     set fits [dict create]
     foreach code $codes {
-        set rows [read_response [file join $dir response_${section}_c$code]]
+        set rows [antsix::bench::read_columns [file join $dir response_${section}_c$code] 3]
         set start [list {*}[biquad_start $rows] [expr {log(0.3e-9)}]]
         lassign [fit antsix::model::$shape $start [magnitudes $rows {*}[dict get $fitBands $section]]] parameters rms
         set values {}
@@ -412,7 +389,7 @@ proc antsix::model::section_parameters {section text} {
 
 proc antsix::model::buffer_parameters {} {
     variable bufferShape
-    set rows [read_response [file join [antsix::bench::setting DIR] buffer_c6]]
+    set rows [antsix::bench::read_columns [file join [antsix::bench::setting DIR] buffer_c6] 3]
     lassign [lindex $rows 0] -> re im
     set start [list [expr {log(hypot($re, $im))}] [expr {log(2e9)}]]
     lassign [fit antsix::model::pole $start [magnitudes $rows 1e6 2e9]] bufferShape rms

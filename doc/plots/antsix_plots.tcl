@@ -33,42 +33,6 @@ proc antsix::plots::Fail {message} {
 
 # reading the runs
 
-proc antsix::plots::read_text {path} {
-    if {![file readable $path]} {
-        Fail "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# Rows of a wrdata file, each of exactly count numbers
-proc antsix::plots::columns {path count} {
-    set rows {}
-    set number 0
-    foreach line [split [read_text $path] \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        if {[llength $fields] != $count} {
-            Fail "line $number of $path has [llength $fields] columns, expected $count"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *n* $field]} {
-                Fail "line $number of $path holds \"$field\", not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    if {[llength $rows] < 2} {
-        Fail "$path holds [llength $rows] rows of data"
-    }
-    return $rows
-}
-
 # Folder and log of one bench at one corner, as signoff lays out its runs
 proc antsix::plots::run_folder {runs bench corner} {
     set folder [file join $runs spec $bench $corner]
@@ -79,7 +43,7 @@ proc antsix::plots::run_folder {runs bench corner} {
 }
 
 proc antsix::plots::log {folder} {
-    read_text [file join $folder command.log]
+    antsix::bench::read_text [file join $folder command.log] "is missing"
 }
 
 proc antsix::plots::figure {text name} {
@@ -246,10 +210,10 @@ proc antsix::plots::gather {runs levelRuns production} {
             set folder [run_folder $runs trim $corner]
             set text [log $folder]
             set code [trim_code $text]
-            set response [columns [file join $folder response_c$code] 3]
+            set response [antsix::bench::read_columns [file join $folder response_c$code] 3]
             set cutoffs {}
             foreach each $antsix::bench::codes {
-                lappend cutoffs $each [cutoff_mhz [columns [file join $folder magnitude_c$each] 2]]
+                lappend cutoffs $each [cutoff_mhz [antsix::bench::read_columns [file join $folder magnitude_c$each] 2]]
             }
             dict set data trim $corner [dict create folder $folder source [source $text] code $code \
                 f3db [figure $text f3db_mhz] ripple [figure $text ripple_db] \
@@ -263,7 +227,7 @@ proc antsix::plots::gather {runs levelRuns production} {
             set text [log $folder]
             dict set data noise $corner [dict create folder $folder source [source $text] \
                 code [trim_code $text] total [figure $text noise_mvrms] \
-                density [columns [file join $folder noise_density] 2]]
+                density [antsix::bench::read_columns [file join $folder noise_density] 2]]
         } message]} {
             lappend problems "noise, $corner: $message (make signoff, or PLOT_RUNS)"
         }
@@ -273,7 +237,7 @@ proc antsix::plots::gather {runs levelRuns production} {
             set text [log $folder]
             set code [trim_code $text]
             dict set data stability $corner [dict create folder $folder source [source $text] \
-                code $code step [columns [file join $folder step_c$code] 2]]
+                code $code step [antsix::bench::read_columns [file join $folder step_c$code] 2]]
         } message]} {
             lappend problems "stability, $corner: $message (make signoff, or PLOT_RUNS)"
         }

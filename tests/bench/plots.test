@@ -60,7 +60,7 @@ set rc [list \
 
 test plots-1.1 {response file of the trim bench gives the RC cutoff} -body {
     simulate "response" [list {*}[antsix::bench::source_ac] {*}$rc {*}[antsix::bench::response_lines response_c7]]
-    set rows [antsix::plots::columns [file join $scratch response_c7] 3]
+    set rows [antsix::bench::read_columns [file join $scratch response_c7] 3]
     within [antsix::plots::cutoff_mhz [antsix::plots::magnitude_db $rows]] 250.0 1.0
 } -result ok
 
@@ -73,14 +73,14 @@ test plots-1.2 {the data file leaves the printed figures as they were} -body {
 
 test plots-1.3 {noise density file, white noise of the source resistors} -body {
     set text [simulate "noise" [list {*}[antsix::bench::source_ac] {*}$rc {*}[antsix::bench::noise_lines noise_density]]]
-    set rows [antsix::plots::columns [file join $scratch noise_density] 2]
+    set rows [antsix::bench::read_columns [file join $scratch noise_density] 2]
     # 4kTR of 400 ohm at 1 MHz, far below the pole: sqrt(4*1.380649e-23*300.15*400) = 2.5746 nV/sqrt(Hz)
     list [within [expr {1e9*[lindex $rows 0 1]}] 2.5746 0.01] [llength [antsix::bench::figures $text noise_mvrms]]
 } -result {ok 2}
 
 test plots-1.4 {step file of the stability bench settles at the step} -body {
     simulate "step" [list {*}[antsix::bench::source_step] {*}$rc {*}[antsix::bench::decay_lines step_c3]]
-    set rows [antsix::plots::step_mv [antsix::plots::columns [file join $scratch step_c3] 2]]
+    set rows [antsix::plots::step_mv [antsix::bench::read_columns [file join $scratch step_c3] 2]]
     # 50 mV differential step, tau 0.64 ns, settled long before 60 ns
     set last [lindex $rows end]
     list [within [lindex $last 0] 60.0 0.01] [within [lindex $last 1] 50.0 0.01]
@@ -92,7 +92,7 @@ test plots-1.5 {one magnitude file for each code of the search} -body {
         {*}[antsix::bench::search_lines {} [list "wrdata magnitude_c\$code gain"]]]
     simulate "search" $lines
     set cutoffs [lmap code $antsix::bench::codes {
-        within [antsix::plots::cutoff_mhz [antsix::plots::columns [file join $scratch magnitude_c$code] 2]] 250.0 1.0
+        within [antsix::plots::cutoff_mhz [antsix::bench::read_columns [file join $scratch magnitude_c$code] 2]] 250.0 1.0
     }]
     lsort -unique $cutoffs
 } -result ok
@@ -100,14 +100,14 @@ test plots-1.5 {one magnitude file for each code of the search} -body {
 # readers
 
 test plots-2.1 {columns of a wrdata file} -body {
-    antsix::plots::columns [scratchFile good " 1.0e+06  2.5e-01 \n 2.0e+06 -1.0e-01 \n\n"] 2
+    antsix::bench::read_columns [scratchFile good " 1.0e+06  2.5e-01 \n 2.0e+06 -1.0e-01 \n\n"] 2
 } -result {{1.0e+06 2.5e-01} {2.0e+06 -1.0e-01}}
 
 test plots-2.2 {wrong column count, a nan, too few rows and no file} -body {
-    list [failure {antsix::plots::columns [scratchFile three "1 2 3\n4 5 6\n"] 2}] \
-        [failure {antsix::plots::columns [scratchFile nan "1 2\n3 nan\n"] 2}] \
-        [failure {antsix::plots::columns [scratchFile one "1 2\n"] 2}] \
-        [failure {antsix::plots::columns [file join $scratch none] 2}]
+    list [failure {antsix::bench::read_columns [scratchFile three "1 2 3\n4 5 6\n"] 2}] \
+        [failure {antsix::bench::read_columns [scratchFile nan "1 2\n3 nan\n"] 2}] \
+        [failure {antsix::bench::read_columns [scratchFile one "1 2\n"] 2}] \
+        [failure {antsix::bench::read_columns [file join $scratch none] 2}]
 } -match glob -result {{line 1 of */three has 3 columns, expected 2} {line 2 of */nan holds "nan", not a number} {*/one holds 1 rows of data} {*/none is missing}}
 
 test plots-2.3 {cutoff of a response that never falls 3 dB} -body {
