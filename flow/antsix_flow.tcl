@@ -32,7 +32,7 @@ proc require_env {name} {
 # Folders
 set project [file normalize [file join [file dirname [info script]] ..]]
 set flow_home [require_env FLOW_HOME]
-set pdk_root [require_env PDK_ROOT]
+require_env PDK_ROOT
 
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
     set work [file normalize $env(SIGNOFF_DIR)]
@@ -151,10 +151,15 @@ foreach path [list $env(FINAL_ODB) $env(FINAL_SPEF)] {
     }
 }
 
-set library_dir [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd lib]
-set corner_libs [dict create \
-    slow [file join $library_dir sky130_fd_sc_hd__ss_100C_1v60.lib] \
-    fast [file join $library_dir sky130_fd_sc_hd__ff_n40C_1v95.lib]]
+# the corners' Liberty as config.mk gives it to the flow
+set corner_libs [dict create]
+foreach {corner variable} {slow SLOW_LIB_FILES fast FAST_LIB_FILES} {
+    if {[catch {exec {*}$make_command print-$variable} printed]
+            || ![regexp -line "^$variable: (\\S+)\\s*$" $printed -> library] || ![file isfile $library]} {
+        fail "config.mk gives no readable $variable"
+    }
+    dict set corner_libs $corner $library
+}
 
 set figure_names {setup_slack hold_slack data_setup data_hold load_setup load_hold rst_n_setup rst_n_hold}
 dict for {corner library} $corner_libs {
