@@ -10,6 +10,11 @@ The table keeps each failing case, its severity, what was done about it, and the
 it. "Open" means the fix is planned but the run does not pass yet, and the item stands in
 ``signoff/pending``.
 
+The ``blocks`` bench is listed in ``signoff/antsix.toml``, but no row reads it, so CI does not run
+it. It runs with ``make blocks`` (and at the crossings with ``make crossings``). In CI the model
+bench covers the same ground at every corner: it simulates each section with its real load at codes
+0, 6 and 15 and prints the fitted f0 and Q, and the HD3 at 40 MHz, of every section in its log.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 32 25
@@ -25,7 +30,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - blocker
      - M2 and every follower sit in isolated p-wells with the body tied to the source. The
        stability condition is a + r > 1, and CB < CA is allowed.
-     - ``blocks`` bench (f0 and Q of each section at codes 0, 6 and 15); M2's body is wired to its
+     - ``blocks`` bench and the model bench (f0 and Q of each section at codes 0, 6 and 15); M2's body is wired to its
        source in the schematic, so VSB is zero by construction.
    * - R2
      - A bank of 1.8 centred on code 8 cannot reach R·C of 0.75 at fast_hot.
@@ -40,7 +45,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - blocker
      - I·RC is 0.30 V at tt and the section gain is 1.07, so the inner swings stay at full scale.
        The row is met at every corner (R16, R17).
-     - ``thd`` row at every corner; ``blocks`` bench per-section THD.
+     - ``thd`` row at every corner; per-section HD3 of the model bench (CI) and the ``blocks`` bench.
    * - R4
      - Headroom was closed with one VGS for every device and no body effect, and the tails run
        out of VDS on the negative peak.
@@ -55,7 +60,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - Design centre 5% above the pole set, each Q held within ±6% of it. The chain is fitted so
        that code 6 trims to 250 MHz. The ±6% is out of reach for Q370 (R25), so the rows after trim
        judge the Q budget.
-     - ``blocks`` bench at codes 0, 6 and 15; ``ripple`` and ``attenuation`` rows.
+     - model bench and ``blocks`` bench at codes 0, 6 and 15; ``ripple`` and ``attenuation`` rows.
    * - R6
      - A right-half-plane pair at code 15 leaves the magnitude response unchanged, and a 20 ns
        ring-down passes any Q up to 5.
@@ -98,7 +103,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - A short res_high_po is mostly head resistance, so RD would not track RC.
      - minor
      - RD, RC and RS are built of one unit (2.85 by 2.55 um).
-     - ``blocks`` bench at slow_cold and fast_hot (resistors high and low).
+     - model bench (CI) and ``blocks`` bench at slow_cold and fast_hot (resistors high and low).
    * - R12
      - At fast_hot M1 is left at its VDSAT when I·RD is near 0.2 V.
      - major
@@ -111,7 +116,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
        to the substrate, from the kit's own junction parameters and the estimated well area and
        perimeter. The sections were sized by simulation with these loads in place. The kit's diode
        model stops every transient, so the junction is an estimated capacitor (design notes).
-     - ``blocks`` bench; the drawn section keeps the junction through the benches (R23).
+     - model bench and ``blocks`` bench; the drawn section keeps the junction through the benches (R23).
    * - R14
      - The startup bench's differential condition decays before the pairs conduct, so a latching
        section would read 0 mV.
@@ -152,7 +157,7 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
      - Judged by the rows after trim at every corner and seed (R25). M2's output conductance was
        not reduced in this round, so the spread stands; the Q of every section at codes 0, 6 and 15
        is tabled in doc/biquad.rst.
-     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; ``blocks`` bench.
+     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; model bench and ``blocks`` bench.
    * - R19
      - Only trim_yield and the offset run mismatch, so a latch or a clipped tail in one seed would
        go unseen.
@@ -165,7 +170,8 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
        say what the noise figure includes.
      - minor
      - Both corrected.
-     - reading
+     - No run, being a fix of the text. It was checked by reading the analysis in doc/biquad.rst
+       and the paragraph under the README's results table.
    * - R21
      - Taking 0.2 V off the level shift leaves M1 of sections 262 and 370 at about 40 mV at
        fast_hot.
@@ -200,4 +206,4 @@ it. "Open" means the fix is planned but the run does not pass yet, and the item 
        Q window is out of reach.
      - major
      - The Q budget is judged by the rows after trim at every corner and seed.
-     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; ``blocks`` bench.
+     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; model bench and ``blocks`` bench.

@@ -90,7 +90,9 @@ every row of the specification from the project's own benches. Only a run whose 
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
-the faults check passes only when the named check fails on that copy.
+the faults check passes only when the named check fails on that copy. The figures are those of the
+faults check in the signoff run of the results above, with section_370 extracted and the other
+cells from their schematics.
 
 | Fault | Slip | Caught by |
 |---|---|---|
