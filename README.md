@@ -125,7 +125,7 @@ Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK_ROOT`. The plots n
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. A whole run
-took 23 to 26 minutes on 8 cores (clean runs of commits 8486118 and 5de72e7), most of it in the 30-seed runs with the
+took 23 to 26 minutes on 8 cores (clean runs of commits 8486118, 5de72e7 and 9856095), most of it in the 30-seed runs with the
 extracted section, the model bench at three corners and the planted faults, which rerun the model
 bench.
 
