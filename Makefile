@@ -17,12 +17,16 @@ all: netlists
 
 netlists: build/xschem/antsix_biquad.spice
 
-# xschem writes the schematic's own path on the first line, so it is dropped
+# xschem writes the schematic's own path on the first line, so it is dropped. It writes no
+# parameters on the top .subckt line either, so those of the symbol's template are added there.
+# Netgen flattens a call with the defaults, so the default is the drawn section's own scale.
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) -N $(@F) $<
 	@test -s $@ && grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $*" >&2; rm -f $@; exit 1; }
 	sed -i '1{/^\*\* sch_path:/d}' $@
+	parameters=$$(sed -n 's/^template="name=[^ ]*\(.*\)"$$/\1/p' $(word 2,$^)); \
+		sed -i "s/^\(\.subckt $* .*\)$$/\1$$parameters/" $@
 
 sim: netlists
 	@status=0; for bench in $(BENCHES); do \
@@ -90,7 +94,9 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/antsix_section_370.gds
 
-build/layout/antsix_section_370.gds: layout/antsix_section_370.tcl
+# The script reads the sizes from the biquad netlist and the bank sizes from the section.
+build/layout/antsix_section_370.gds: layout/antsix_section_370.tcl build/xschem/antsix_biquad.spice \
+		cells/antsix_section_370.spice cells/antsix_capbank.spice
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

@@ -25,10 +25,10 @@ namespace eval antsix::bench {
 
     # section_370 roles by drain, gate and source, as Magic names the nets
     variable roles370 {
-        tp {xbiquad_sp vbn vss nfet_01v8}
-        tn {xbiquad_sn vbn vss nfet_01v8}
-        m1p {vcp inp xbiquad_sp nfet_01v8_lvt}
-        m1n {vcn inn xbiquad_sn nfet_01v8_lvt}
+        tp {sp vbn vss nfet_01v8}
+        tn {sn vbn vss nfet_01v8}
+        m1p {vcp inp sp nfet_01v8_lvt}
+        m1n {vcn inn sn nfet_01v8_lvt}
         m2p {outn outp ep nfet_01v8_lvt}
         m2n {outp outn en nfet_01v8_lvt}
     }
@@ -127,8 +127,9 @@ proc antsix::bench::spice_value {text} {
     return [expr {double($number) * $factor}]
 }
 
-# Sum of every capacitor between two nets, in farads, in either node order
-proc antsix::bench::capacitance {text net other} {
+# Sum of every capacitor between two nets, in farads, in either node order.
+# With required 0, nets that share no capacitor give 0.
+proc antsix::bench::capacitance {text net other {required 1}} {
     regsub -all {\n[ \t]*\+} $text " " text
     set wanted [lsort [list [string tolower $net] [string tolower $other]]]
     set total 0.0
@@ -149,6 +150,9 @@ proc antsix::bench::capacitance {text net other} {
         incr count
     }
     if {$count == 0} {
+        if {!$required} {
+            return 0.0
+        }
         Fail "no capacitor between $net and $other in the extracted netlist"
     }
     if {$total <= 0} {
@@ -595,24 +599,78 @@ proc antsix::bench::source_step {} {
 
 # whole chain at the reset code, no trim
 
-proc antsix::bench::function_lines {} {
-    return {
-        .control
-        "set num_threads=1"
-        "save v(sp) v(sn) v(outp) v(outn)"
-        "tran 100p 400n"
-        "let vin = v(sp)-v(sn)"
-        "let vout = v(outp)-v(outn)"
-        "meas tran vin_pp pp vin from=250n to=400n"
-        "meas tran vout_pp pp vout from=250n to=400n"
-        "meas tran vout_avg avg vout from=250n to=400n"
-        "let common = (v(outp)+v(outn))/2"
-        "meas tran output_cm_v avg common from=250n to=400n"
-        "let gain_db = 20*log10(vout_pp/vin_pp)"
-        "let offset_mv = 1000*vout_avg"
-        "print gain_db offset_mv output_cm_v"
-        .endc
+# Each tail and sink against the bias diode, current per width at the operating point.
+# Section_370 is drawn, and its tails are those of section_262 at nearly the same VDS.
+namespace eval antsix::bench {
+    variable mirrors {
+        tail xsection1.xbiquad.xtp
+        tail xsection1.xbiquad.xtn
+        tail xsection2.xbiquad.xtp
+        tail xsection2.xbiquad.xtn
+        sink xsection1.xfollower.xsp
+        sink xsection1.xfollower.xsn
+        sink xsection2.xfollower.xsp
+        sink xsection2.xfollower.xsn
+        sink xoutbuf.xsp
+        sink xoutbuf.xsn
     }
+}
+
+proc antsix::bench::mirror_lines {} {
+    variable mirrors
+    set device "@m.xdut.xbias.xmd.msky130_fd_pr__nfet_01v8"
+    set lines [list op "let replica = $device\[id\]/$device\[w\]"]
+    foreach {kind name} $mirrors {
+        set device "@m.xdut.$name.msky130_fd_pr__nfet_01v8"
+        lappend lines "let ratio = $device\[id\]/$device\[w\]/replica" \
+            "echo \"mirror $kind $name = \$&ratio\""
+    }
+    return $lines
+}
+
+# Worst departure of the tails from the diode's density, in percent, and the
+# smallest and largest density ratio of the sinks
+proc antsix::bench::mirror_figures {text} {
+    set tails {}
+    set sinks {}
+    foreach {line kind name value} [regexp -all -inline -line {^mirror (tail|sink) (\S+) = (\S+)$} $text] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
+            Fail "mirror ratio of $name is $value"
+        }
+        lappend ${kind}s $value
+    }
+    if {[llength $tails] != 4 || [llength $sinks] != 6} {
+        Fail "[llength $tails] tail and [llength $sinks] sink ratios were printed, expected 4 and 6"
+    }
+    set worst 0.0
+    foreach ratio $tails {
+        set worst [expr {max($worst, abs($ratio - 1.0))}]
+    }
+    set sinks [lsort -real $sinks]
+    return [dict create \
+        tail_mirror_pct [expr {100.0 * $worst}] \
+        sink_ratio_min [lindex $sinks 0] \
+        sink_ratio_max [lindex $sinks end]]
+}
+
+proc antsix::bench::function_lines {} {
+    return [list \
+        .control \
+        "set num_threads=1" \
+        {*}[mirror_lines] \
+        "save v(sp) v(sn) v(outp) v(outn)" \
+        "tran 100p 400n" \
+        "let vin = v(sp)-v(sn)" \
+        "let vout = v(outp)-v(outn)" \
+        "meas tran vin_pp pp vin from=250n to=400n" \
+        "meas tran vout_pp pp vout from=250n to=400n" \
+        "meas tran vout_avg avg vout from=250n to=400n" \
+        "let common = (v(outp)+v(outn))/2" \
+        "meas tran output_cm_v avg common from=250n to=400n" \
+        "let gain_db = 20*log10(vout_pp/vin_pp)" \
+        "let offset_mv = 1000*vout_avg" \
+        "print gain_db offset_mv output_cm_v" \
+        .endc]
 }
 
 # The TIA rises with the supply and holds full scale until 1.5 us, in each
@@ -677,14 +735,16 @@ proc antsix::bench::trim_register {} {
 
 # Power-on reset with a 1 ns edge at 1.2 us, the register's code on d_cosim's
 # outputs, and a pad driver on each trim pin. d_cosim lists a vector's bits
-# from the most significant one.
+# from the most significant one. ngspice lowercases the model line, so the compiled
+# register is named relative to the run folder, where ngspice runs, and a capital
+# letter higher up the path can't hide it.
 proc antsix::bench::trim_drive {compiled} {
     set lines [list \
         "vreset reset 0 pwl(0 0 1.2u 0 1.201u {vdd} 10u {vdd})" \
         "areset \[reset\] \[rst_n\] antsix_reset_sense" \
         ".model antsix_reset_sense adc_bridge in_low={vdd/2} in_high={vdd/2}" \
         "aregister \[rst_n\] \[code3 code2 code1 code0\] antsix_trim_cosim" \
-        ".model antsix_trim_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"$compiled\"\]"]
+        ".model antsix_trim_cosim d_cosim simulation=\"ivlng\" sim_args=\[\"[file tail $compiled]\"\]"]
     foreach bit {0 1 2 3} {
         lappend lines "xpad$bit code$bit trim$bit vdd 0 antsix_trim_pad"
     }
@@ -716,7 +776,7 @@ proc antsix::bench::untrimmed {bench} {
                 "rsp sp inp 200" \
                 "rsn sn inn 200"]
             set text [simulate function [list {*}[circuit "antsix function" 6 $stimulus] {*}[function_lines]]]
-            return [figures $text {gain_db offset_mv output_cm_v}]
+            return [dict merge [figures $text {gain_db offset_mv output_cm_v}] [mirror_figures $text]]
         }
         startup {
             set high "{$level+0.1*polarity}"

@@ -6,15 +6,15 @@ namespace eval antsix::blocks {
     # section, its output nodes inside the deck, and the stage that loads it
     variable sections {
         195 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln t0 t1 t2 t3 vbn vdd 0 antsix_section_262"
-        262 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln lvp lvn lep len t0 t1 t2 t3 vbn vdd 0 antsix_section_370"
+        262 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln lvp lvn lep len lsp lsn t0 t1 t2 t3 vbn vdd 0 antsix_section_370"
         370 {v(op) v(on)} "xload op on lp ln vbn vdd 0 antsix_outbuf\ncloadp lp 0 0.5p\ncloadn ln 0 0.5p"
     }
 }
 
-# section_370 brings vc and e out to its estimated loads
+# section_370 brings vc, e and the tail nodes out to its estimated loads
 proc antsix::blocks::section {section} {
     if {$section == 370} {
-        return [list "xdut inp inn op on vp vn ep en t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
+        return [list "xdut inp inn op on vp vn ep en tp tn t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
             [section370_loads]]
     }
     return [list "xdut inp inn op on t0 t1 t2 t3 vbn vdd 0 antsix_section_$section"]
@@ -24,9 +24,9 @@ proc antsix::blocks::section {section} {
 proc antsix::blocks::section370_loads {} {
     set given [antsix::bench::extracted_e [antsix::bench::netlist]]
     if {$given eq ""} {
-        return "xloads vp vn op on ep en vdd 0 antsix_loads"
+        return "xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads"
     }
-    return "xloads vp vn op on ep en vdd 0 antsix_loads given=$given wire=0"
+    return "xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads given=$given wire=0"
 }
 
 proc antsix::blocks::deck {section load} {

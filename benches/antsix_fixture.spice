@@ -4,7 +4,7 @@
 * ptat=0 swaps it for a constant 10 uA. The PTAT branch still runs, so v(ptat) shows the temperature.
 .subckt antsix_iref_gen iref vdd vss ptat=1
 bptat ptat vss v={0.1*(temper+273.15)/300.15}
-xrsense ptat sense vss sky130_fd_pr__res_high_po w=2.85 l=86.4
+xrsense ptat sense vss sky130_fd_pr__res_high_po w=2.85 l=81.6
 vsense sense vss 0
 fmirror vdd iref vsense {ptat}
 iconst vdd iref {10u*(1-ptat)}

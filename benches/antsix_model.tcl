@@ -7,7 +7,9 @@ namespace eval antsix::model {
     variable toneHz 40e6
     variable toneAmplitude 0.2
     # Each fit stops below the dip that the next section's resonance puts in the follower's
-    # load, which a real pole can't follow. Section_370 has no follower of its own.
+    # load, which a real pole can't follow. That dip moves with the code, so the top of a
+    # follower section's band is given at code 6 and scales with the section's f0.
+    # Section_370 has no follower of its own.
     variable fitBands {195 {1e6 250e6} 262 {1e6 250e6} 370 {1e6 600e6}}
     variable noiseMinHz 1e6
     variable noiseMaxHz 250e6
@@ -53,8 +55,8 @@ proc antsix::model::block_deck {section level} {
         262 {
             lappend lines \
                 "xdut inp inn op on t0 t1 t2 t3 vbn vdd 0 antsix_section_262" \
-                "xload op on lp ln lvp lvn lep len t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
-                [string map {"vp vn op on ep en" "lvp lvn lp ln lep len"} [antsix::blocks::section370_loads]]
+                "xload op on lp ln lvp lvn lep len lsp lsn t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
+                [string map {"vp vn op on ep en tp tn" "lvp lvn lp ln lep len lsp lsn"} [antsix::blocks::section370_loads]]
         }
         370 {
             lappend lines {*}[antsix::blocks::section 370] \
@@ -174,6 +176,12 @@ proc antsix::model::with_zero {parameters frequency} {
     magnitude [expr {exp($logGain)}] [expr {exp($logF0)}] [expr {exp($logQ)}] [expr {exp($logZero)}] 0.0 $frequency
 }
 
+# a section with its follower's pole held at heldPole, which the fit at code 15 sets
+proc antsix::model::with_held_pole {parameters frequency} {
+    variable heldPole
+    with_follower [list {*}$parameters $heldPole] $frequency
+}
+
 proc antsix::model::pole {parameters frequency} {
     lassign $parameters logGain logPole
     return [expr {exp($logGain) / sqrt(1.0 + ($frequency / exp($logPole))**2)}]
@@ -189,7 +197,9 @@ proc antsix::model::fit {shape start points} {
         set size [llength $parameters]
         set damped $matrix
         for {set i 0} {$i < $size} {incr i} {
-            lset damped $i $i [expr {[lindex $matrix $i $i] * (1.0 + $lambda)}]
+            # The added lambda keeps a parameter whose effect has vanished from making the
+            # matrix singular.
+            lset damped $i $i [expr {[lindex $matrix $i $i] * (1.0 + $lambda) + $lambda}]
         }
         set change [solve $damped $vector]
         set trial {}
@@ -311,13 +321,33 @@ proc antsix::model::section_parameters {section text} {
     variable noiseMinHz
     variable noiseMaxHz
 
-    set dir [antsix::bench::setting DIR]
     set shape [expr {$section == 370 ? "with_zero" : "with_follower"}]
+
+    # The follower's pole hardly moves with the code, and fitted at every code it trades
+    # against Q. It is fitted at code 15, where the resonance lies furthest below it, and held
+    # at the other codes.
+    variable heldPole
+    set dir [antsix::bench::setting DIR]
     set fits [dict create]
-    foreach code $codes {
+    set reference [lindex [biquad_start [antsix::bench::read_columns [file join $dir response_${section}_c6] 3]] 1]
+    foreach code [list 15 {*}[lsearch -all -inline -not $codes 15]] {
         set rows [antsix::bench::read_columns [file join $dir response_${section}_c$code] 3]
-        set start [list {*}[biquad_start $rows] [expr {log(0.3e-9)}]]
-        lassign [fit antsix::model::$shape $start [magnitudes $rows {*}[dict get $fitBands $section]]] parameters rms
+        lassign [dict get $fitBands $section] low high
+        if {$section != 370} {
+            set high [expr {$high * exp([lindex [biquad_start $rows] 1] - $reference)}]
+        }
+        set points [magnitudes $rows $low $high]
+        if {$section == 370} {
+            set start [list {*}[biquad_start $rows] [expr {log(0.3e-9)}]]
+            lassign [fit antsix::model::with_zero $start $points] parameters rms
+        } elseif {$code == 15} {
+            set start [list {*}[biquad_start $rows] [expr {log(0.3e-9)}]]
+            lassign [fit antsix::model::with_follower $start $points] parameters rms
+            set heldPole [lindex $parameters end]
+        } else {
+            lassign [fit antsix::model::with_held_pole [biquad_start $rows] $points] parameters rms
+            lappend parameters $heldPole
+        }
         set values {}
         foreach value $parameters {
             lappend values [expr {exp($value)}]

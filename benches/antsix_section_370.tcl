@@ -38,8 +38,8 @@ proc antsix::section370::deck {title includes loads} {
         "xiref iref vdd 0 antsix_iref_gen ptat=[antsix::bench::iref_ptat]" \
         "xbias iref vbn 0 antsix_bias" \
         "xtrim t0 t1 t2 t3 0 antsix_trim_drive code={code}" \
-        "xdut inp inn op on vp vn ep en t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
-        "xloads vp vn op on ep en vdd 0 antsix_loads $loads" \
+        "xdut inp inn op on vp vn ep en tp tn t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
+        "xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads $loads" \
         "xload op on lp ln vbn vdd 0 antsix_outbuf" \
         "cloadp lp 0 0.5p" \
         "cloadn ln 0 0.5p" \
@@ -92,6 +92,24 @@ proc antsix::section370::schematic_deck {} {
     return [list {*}[deck "antsix section_370 schematic, code $code" $includes $loads] {*}[control_lines]]
 }
 
+# Wiring of the drawn section that the schematic estimates, on both sides.
+# M2 of the p side has its drain on outn and its source on ep.
+proc antsix::section370::couplings {} {
+    return {
+        vcp vss  vcn vss
+        vcp sp   vcn sn
+        vcp sn   vcn sp
+        sp vss   sn vss
+        sp vbn   sn vbn
+        sp sn
+        outn vss outp vss
+        outn ep  outp en
+        outp ep  outn en
+        outp outn
+        ep vdd   en vdd
+    }
+}
+
 proc antsix::section370::shift_pct {extracted schematic} {
     if {$schematic <= 0} {
         Fail "schematic Q is $schematic"
@@ -111,6 +129,10 @@ proc antsix::section370::run {} {
     set minus [antsix::bench::capacitance $netlist en vdd]
     set given [expr {($plus + $minus) / 2.0}]
     puts [format "extracted e to vdd: ep %.3f fF, en %.3f fF" [expr {$plus * 1e15}] [expr {$minus * 1e15}]]
+
+    foreach {net other} [couplings] {
+        puts [format "c_%s_%s_ff = %.3f" $net $other [expr {1e15 * [antsix::bench::capacitance $netlist $net $other 0]}]]
+    }
 
     set extracted [antsix::bench::figures \
         [antsix::bench::simulate q370_extracted [extracted_deck [format %.6g $given]]] {q f0_mhz added_ff}]

@@ -4,11 +4,11 @@ xbias iref vbn vss antsix_bias
 
 xsection1 inp inn s1p s1n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_195
 xsection2 s1p s1n s2p s2n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_262
-xsection3 s2p s2n s3p s3n v3p v3n e3p e3n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_370
+xsection3 s2p s2n s3p s3n v3p v3n e3p e3n t3p t3n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_370
 
 * loads of section_370 that its reference leaves out
 * Once it is drawn, wire370 is 0 and given370 is the capacitance that the extraction gives each e.
-xloads3 v3p v3n s3p s3n e3p e3n vdd vss antsix_loads given={given370} wire={wire370}
+xloads3 v3p v3n s3p s3n e3p e3n t3p t3n vbn vdd vss antsix_loads given={given370} wire={wire370}
 
 xoutbuf s3p s3n outp outn vbn vdd vss antsix_outbuf
 

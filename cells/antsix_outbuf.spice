@@ -5,7 +5,7 @@
 xmfp vdd inp outp outp sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=12 as=12 pd=96 ps=96
 xmfn vdd inn outn outn sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=12 as=12 pd=96 ps=96
 
-* sinks, 40 times the bias diode (0.4 mA), in 20 um fingers
+* sinks, 37.6 times the bias diode (0.4 mA), in 20 um fingers
 xsp outp vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=32 ad=92.8 as=92.8 pd=659 ps=659
 xsn outn vbn vss vss sky130_fd_pr__nfet_01v8 w=640 l=0.5 nf=32 ad=92.8 as=92.8 pd=659 ps=659
 

@@ -1,11 +1,13 @@
 * antsix_section_195: 195 MHz, Q 0.63 biquad with its banks and follower
 .subckt antsix_section_195 inp inn outp outn t0 t1 t2 t3 vbn vdd vss
-xbiquad inp inn xp xn vcp vcn ep en vbn vdd vss antsix_biquad
-xloads vcp vcn xp xn ep en vdd vss antsix_loads
+xbiquad inp inn xp xn vcp vcn ep en sp sn vbn vdd vss antsix_biquad k=1
+* wells of the k = 1 drawing
+xloads vcp vcn xp xn ep en sp sn vbn vdd vss antsix_loads k=1 well=116.09 wellper=43.66
++ dnw=427.08 dnwper=98.52
 
 * CA and CB banks, fitted with the chain so that tt trims to code 6
-xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=11.38 lf=11.38 wu=4.02 lu=4.02
-xbank_b xp xn t0 t1 t2 t3 vss antsix_capbank wf=18.20 lf=18.20 wu=4.92 lu=4.92
+xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=10.05 lf=10.05 wu=4.56 lu=4.56
+xbank_b xp xn t0 t1 t2 t3 vss antsix_capbank wf=17.56 lf=17.56 wu=5.78 lu=5.78
 
-xfollower xp xn outp outn vbn vdd vss antsix_follower
+xfollower xp xn outp outn vbn vdd vss antsix_follower k=1.5
 .ends antsix_section_195

@@ -50,19 +50,24 @@ with it in place.
 Values
 ------
 
-All resistors are res_high_po units of 2.85 by 2.55 um (406 Ohm at tt), so RC, RD and RS track.
-The tail current is 27.5 times the bias diode's by area, 0.25 mA per side at tt, where the diode
-carries 9.4 uA (the tails sit at a lower VDS than the diode, so the ratio reads about 26).
+The leaf takes one scale k, which multiplies the width of every transistor and resistor. Sections
+262 and 370 run at k = 1.5 and section 195 at k = 1, so the two later sections carry 1.5 times the
+current at two thirds of the impedance, with 1.5 times the capacitance, and their noise is lower by
+the same factor in power while f0, Q and the distortion stay. The values below are at k = 1. All
+resistors are res_high_po units 2.85k um wide and 2.55 um long (406 Ohm at tt and k = 1), so RC, RD
+and RS track. The tails are 25.9 times the bias diode by width (17 um), which carries the 10 uA of
+the reference. They sit at a lower VDS than the diode, so each k = 1 tail carries 0.24 mA at tt and
+0.16 mA at slow_cold, the current the headroom was closed with.
 
 .. list-table::
    :header-rows: 1
 
    * - Element
-     - Value
+     - Value at k = 1
      - Why
    * - RC
      - 3 units, 1.22 kOhm
-     - I·RC of 0.30 V at tt, which sets the swing against distortion
+     - I·RC of 0.29 V at tt, which sets the swing against distortion
    * - RD
      - 1 unit
      - I·RD of about 0.10 V, small for M1's VDS at fast_hot, r near 0.5
@@ -71,22 +76,22 @@ carries 9.4 uA (the tails sit at a lower VDS than the diode, so the ratio reads 
      - GM·RC of 1.07, so the chain's passband gain is close to 0 dB
    * - M1
      - nfet_01v8_lvt 160/0.15 um
-     - 1.6 uA/um; a wider M1 lowers VGS but raised the chain's distortion (design notes)
+     - 1.5 uA/um; a wider M1 lowers VGS but raised the chain's distortion (design notes)
    * - M2
      - nfet_01v8_lvt 100/0.15 um
-     - 2.5 uA/um, 1/gm2 of 195 Ohm at tt
+     - 2.4 uA/um, 1/gm2 of about 200 Ohm at tt
    * - tails
      - nfet_01v8 440/0.5 um, 22 fingers of 20 um
-     - 0.56 uA/um, VDSAT of 62 mV at tt for the tail's headroom at slow_cold; fingers as wide as the
-       bias diode's, so the mirror holds its ratio
+     - 0.55 uA/um, VDSAT of 62 mV at tt for the tail's headroom at slow_cold; fingers near the bias
+       diode's width, so the mirror holds its ratio
 
 Each bank (``antsix_capbank``) has a fixed cap_mim_m3_1 and 15 unit capacitors in binary groups,
-each group switched to vss by an nfet. The unit is about 6% of the whole node capacitance at code
-0, so the node at code 15 is about 1.9 times the node at code 0. The six bank sizes were fitted on
-the whole chain at tt and code 6, against the relative gain of the first cut's chain at 14
-frequencies from 25 to 600 MHz, which trims to 250 MHz at code 6 (design notes). The fixed plates of
-section_370 were then cut to make up for the wiring of the drawn section, so that the extracted
-section has the schematic's f0 and Q at code 6.
+each group switched to vss by an nfet. The six bank sizes were fitted on the whole chain at tt and
+code 6, by Gauss-Newton on the relative gain at 14 frequencies from 25 to 600 MHz, against the
+landed design's response at tt with the Q of the 262.5 and 370 MHz poles taken 10% lower. The same
+fit set the units so that the cutoff moves by 4.1% from code 0 to code 1, with the unit share of CB
+against CA raised in sections 262 and 370 so that Q does not rise with the code (design notes). The
+drawn section_370 uses the same sizes, because antsix_loads now holds its wiring.
 
 .. list-table:: Bank sizes (square MIM sides in um)
    :header-rows: 1
@@ -96,21 +101,21 @@ section has the schematic's f0 and Q at code 6.
      - CA unit
      - CB fixed
      - CB unit
-   * - 195
-     - 11.38
-     - 4.02
-     - 18.20
-     - 4.92
-   * - 262
-     - 9.92
-     - 3.61
-     - 10.85
-     - 3.24
-   * - 370 (drawn)
-     - 7.26
-     - 3.71
-     - 6.50
-     - 2.79
+   * - 195 (k = 1)
+     - 10.05
+     - 4.56
+     - 17.56
+     - 5.78
+   * - 262 (k = 1.5)
+     - 10.08
+     - 4.94
+     - 10.86
+     - 4.62
+   * - 370 (k = 1.5, drawn)
+     - 7.40
+     - 5.12
+     - 6.82
+     - 3.83
 
 Q over codes and corners
 ------------------------
@@ -128,25 +133,25 @@ schematic.
      - slow_cold
      - fast_hot
    * - 195
-     - 0.58, 0.60, 0.63
-     - 0.60, 0.63, 0.65
-     - 0.57, 0.59, 0.60
+     - 0.56, 0.58, 0.59
+     - 0.59, 0.60, 0.62
+     - 0.55, 0.56, 0.57
    * - 262
-     - 0.99, 1.10, 1.18
-     - 1.07, 1.18, 1.25
-     - 0.92, 1.01, 1.09
+     - 1.15, 1.18, 1.19
+     - 1.23, 1.25, 1.25
+     - 1.07, 1.10, 1.11
    * - 370
-     - 2.18, 2.11, 2.15
-     - 2.51, 2.35, 2.32
-     - 1.82, 1.81, 1.88
+     - 2.61, 2.26, 2.24
+     - 3.03, 2.49, 2.40
+     - 2.15, 1.95, 1.97
 
-Q370 at code 6 spreads by +11% and -14% around tt, because about half of its damping term is
+Q370 at code 6 spreads by +10% and -14% around tt, because about half of its damping term is
 parasitic and follows the process. The ±6% window of the plan is out of reach by construction, so
 the Q budget is judged by the rows after trim (cutoff, ripple, attenuation and trim_yield), which
-hold at every corner and seed. The chain fit gave section_262 a unit share that differs between vc
-and x, so its Q moves by 19% from code 0 to code 15, against 3% in the first cut. This reading of Q
-is biased by the phase of the input network, so the values are not the Q of the pole set. M2's
-output conductance was not reduced in this round.
+hold at every corner and seed. Q370 is highest at code 0, below the codes that slow_cold trims to
+(code 2, 0.67 dB of ripple), and the Q of sections 262 and 370 moves by less than 2% from code 6 to
+code 15, which keeps the ring-down at code 15 above 40 dB. This reading of Q is biased by the phase of the input network, so the values are not
+the Q of the pole set.
 
 Equations against simulation
 ----------------------------

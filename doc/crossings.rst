@@ -8,9 +8,8 @@ then lives at every other temperature and supply, and the two extreme corners hi
 where the faults of the first cut came from. Two make targets cover this outside CI:
 ``make crossings`` and ``make production-trim``. Both print their tables in the form used below.
 They run section_370 from its extraction, as CI does, and every other block from its schematic.
-``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic instead (``signoff sim
---schematic``), which trims about three codes lower, because the schematic leaves out most of the
-drawn section's wiring. The tables in this document come from one run of each target with
+``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic with the estimated wiring of
+``antsix_loads`` instead (``signoff sim --schematic``). The tables in this document come from one run of each target with
 section_370 extracted (``make crossings`` and ``make production-trim``).
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
@@ -76,34 +75,33 @@ and the bench measures that code anyway.
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
 Crossing                  Code           THD dBc  Headroom mV  Least headroom          Cutoff MHz  Ripple dB  Atten. dB  Q195  Q262  Q370
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
-tt, -40 C                 7              -38.8    147          xsection1.xbiquad.xtn   253.0       0.59       33.2       0.62  1.10  2.09
-tt, 85 C                  6              -46.1    160          xsection1.xbiquad.xtn   252.7       0.53       32.7       0.60  1.09  2.10
-ss, 1.62 V, 85 C          1              -46.0    46           xsection2.xbiquad.xtn   250.8       0.77       30.0       0.61  1.18  2.40
-ff, 1.62 V, -40 C         15             -38.7    174          xsection1.xbiquad.xtn   255.3       0.50       35.0       0.61  1.03  1.85
-ff, 1.62 V, 85 C          14             -45.4    98           xsection1.xbiquad.xm1n  250.2       0.35       35.3       0.59  1.01  1.83
-ss, R and MIM low         15 (rejected)  -37.1    32           xsection2.xbiquad.xtn   297.8       1.79       33.2       0.65  1.21  2.66
-ff, R and MIM high        0 (rejected)   -46.5    133          xsection2.xbiquad.xm1p  204.4       1.15       28.5       0.57  1.00  1.69
-tt, TIA at 0.85 V         8              -43.0    114          xsection1.xbiquad.xtn   249.0       0.64       35.7       0.60  1.10  2.12
-tt, TIA at 0.95 V         7              -43.5    197          xsection1.xbiquad.xtn   252.8       0.57       33.5       0.60  1.10  2.11
-slow_cold, TIA at 0.85 V  1              -37.8    61           xsection3.x83           253.8       0.74       28.5       0.63  1.18  2.35
-slow_cold, TIA at 0.95 V  1              -38.4    56           xsection2.xbiquad.xtn   252.5       0.70       28.7       0.63  1.17  2.35
-tt, constant iref, -40 C  13             -41.4    129          xsection1.xbiquad.xtn   250.6       0.95       41.1       0.59  1.12  2.20
-tt, constant iref, 85 C   1              -45.1    176          xsection1.xbiquad.xtn   251.8       0.22       23.6       0.61  1.08  2.03
+tt, -40 C                 6              -38.9    147          xsection1.xbiquad.xtn   250.4       0.38       30.5       0.59  1.19  2.24
+tt, 85 C                  5              -46.1    160          xsection1.xbiquad.xtn   252.2       0.34       29.0       0.57  1.17  2.23
+ss, 1.62 V, 85 C          2              -45.6    52           xsection2.xbiquad.xtn   246.9       0.66       28.9       0.58  1.24  2.51
+ff, 1.62 V, -40 C         12             -38.9    172          xsection1.xbiquad.xtn   247.9       0.32       33.0       0.59  1.13  1.99
+ff, 1.62 V, 85 C          10             -45.8    93           xsection1.xbiquad.xm1n  250.5       0.36       30.5       0.56  1.10  1.95
+ss, R and MIM low         15 (rejected)  -36.0    36           xsection2.xbiquad.xtp   267.1       1.22       37.8       0.63  1.32  2.86
+ff, R and MIM high        0 (rejected)   -46.7    133          xsection2.xbiquad.xm1n  222.5       0.95       22.3       0.54  1.06  1.80
+tt, TIA at 0.85 V         6              -43.3    114          xsection1.xbiquad.xtn   250.9       0.37       30.6       0.58  1.18  2.26
+tt, TIA at 0.95 V         6              -43.5    197          xsection1.xbiquad.xtn   250.1       0.35       30.7       0.57  1.17  2.25
+slow_cold, TIA at 0.85 V  2              -37.2    63           xsection3.x11           251.0       0.69       27.5       0.60  1.26  2.50
+slow_cold, TIA at 0.95 V  2              -37.7    59           xsection2.xbiquad.xtn   249.8       0.66       27.7       0.60  1.25  2.49
+tt, constant iref, -40 C  9              -41.1    134          xsection1.xbiquad.xtn   252.5       0.44       35.5       0.57  1.20  2.35
+tt, constant iref, 85 C   1              -44.3    183          xsection1.xbiquad.xtn   247.3       0.33       20.6       0.59  1.14  2.11
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
 
 Where the crossings fail
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every crossing of temperature, supply and TIA common mode trims into the window and meets the THD
-row. Four cases miss, and each stands in ``signoff/pending``:
+and headroom rows, ss at 1.62 V and 85 C now included (52 mV on the section_262 tail). Two cases
+miss, and each stands in ``signoff/pending``:
 
-- ss at 1.62 V and 85 C keeps 46 mV on the section_262 tail, short of the 50 mV of the headroom
-  row.
-- ss with resistors and MIM low is too fast for code 15 (298 MHz, 1.79 dB of ripple), and ff with
-  resistors and MIM high too slow for code 0 (204 MHz). The bank's ratio of 1.9 covers the process
-  corners with their own passives from code 1 to 15, and the slower followers spread the process
-  further than the plan's estimate of the R·C range.
-- A constant iref at 85 C leaves 23.6 dB at 500 MHz, because Q falls with the lower gm·R there.
+- ss with resistors and MIM low is too fast for code 15 (267 MHz, 1.22 dB of ripple), and ff with
+  resistors and MIM high too slow for code 0 (223 MHz). Reaching both would take a cutoff ratio of
+  about 1.96 between codes 0 and 15, where the bank gives 1.63 with its step of 4.1% at code 0 and
+  a step of 4.5%, the most the window allows, would give about 1.70.
+- A constant iref at 85 C leaves 20.6 dB at 500 MHz, because Q falls with the lower gm·R there.
 
 Production trim
 ---------------
@@ -126,41 +124,43 @@ vdd=1.8``.
 ==================  =======  ====  ======  ======  ======
 Process             Temp. C  Code  1.62 V  1.80 V  1.98 V
 ==================  =======  ====  ======  ======  ======
-tt                  -40      7     251.4   253.0   254.9
-tt                  27       7     252.2   253.2   254.3
-tt                  85       7     245.7   247.1   247.9
-ss, R and MIM high  -40      1     253.0   251.1   252.2
-ss, R and MIM high  27       1     255.4   252.4   252.4
-ss, R and MIM high  85       1     250.8   247.7   246.6
-ff, R and MIM low   -40      15    255.3   257.8   259.8
-ff, R and MIM low   27       15    254.4   256.5   258.0
-ff, R and MIM low   85       15    245.5   248.5   249.8
+tt                  -40      6     248.5   250.4   252.5
+tt                  27       6     249.2   250.5   251.8
+tt                  85       6     242.4   244.2   245.3
+ss, R and MIM high  -40      2     250.3   249.5   251.3
+ss, R and MIM high  27       2     252.4   250.6   251.4
+ss, R and MIM high  85       2     246.9   245.4   245.5
+ff, R and MIM low   -40      12    247.9   250.3   252.3
+ff, R and MIM low   27       12    246.8   249.0   250.5
+ff, R and MIM low   85       12    237.3   240.8   242.3
 ==================  =======  ====  ======  ======  ======
 
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 Code  tt -40 C  tt 27 C  tt 85 C  ss -40 C  ss 27 C  ss 85 C  ff -40 C  ff 27 C  ff 85 C
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
-0     290.3     291.0    284.8    256.8     258.3    253.6    331.7     330.9    321.6
-1     284.8     285.4    279.2    251.1     252.4    247.7    326.5     325.5    316.2
-2     279.7     280.1    273.9    245.7     246.9    242.2    321.5     320.4    311.1
-3     273.7     274.0    267.8    239.6     240.7    235.9    315.6     314.4    305.1
-4     269.1     269.4    263.1    234.9     236.0    231.3    311.3     310.0    300.7
-5     263.8     264.0    257.7    229.5     230.5    225.9    306.0     304.6    295.4
-6     258.7     258.9    252.7    224.4     225.4    220.8    301.0     299.6    290.5
-7     253.0     253.2    247.1    218.7     219.7    215.2    295.3     293.8    284.8
-8     248.6     248.8    242.7    214.2     215.0    210.5    290.9     289.5    280.6
-9     243.6     243.8    237.8    209.2     210.0    205.6    286.0     284.5    275.7
-10    238.9     239.1    233.2    204.5     205.3    200.9    281.3     279.9    271.2
-11    233.8     234.0    228.2    199.5     200.3    196.0    276.0     274.6    266.1
-12    229.4     229.6    223.8    195.0     195.7    191.6    271.7     270.3    261.9
-13    224.8     225.0    219.3    190.5     191.2    187.1    267.0     265.7    257.4
-14    220.4     220.6    215.0    186.1     186.7    182.7    262.6     261.3    253.1
-15    215.8     216.0    210.5    181.8     182.3    178.4    257.8     256.5    248.5
+0     307.3     309.0    302.5    270.4     272.3    267.1    354.4     355.6    346.6
+1     296.2     297.4    290.9    259.4     260.9    255.6    343.0     343.6    334.5
+2     286.0     286.9    280.4    249.5     250.6    245.4    332.3     332.6    323.5
+3     275.6     276.2    269.7    239.5     240.4    235.2    321.4     321.3    312.2
+4     267.1     267.5    261.0    231.4     232.2    226.9    312.4     312.0    303.1
+5     258.4     258.6    252.2    223.2     223.8    218.6    303.1     302.5    293.7
+6     250.4     250.5    244.2    215.6     216.2    211.2    294.4     293.6    284.9
+7     242.1     242.1    235.9    208.0     208.5    203.5    285.5     284.5    276.0
+8     235.4     235.4    229.0    201.8     202.2    197.3    278.2     277.2    268.3
+9     228.6     228.4    222.2    195.4     195.8    191.1    270.7     269.6    260.8
+10    222.2     222.1    216.0    189.5     189.8    185.3    263.7     262.5    253.9
+11    215.6     215.4    209.5    183.5     183.8    179.3    256.4     255.2    246.7
+12    210.0     209.8    203.9    178.3     178.6    174.2    250.3     249.0    240.8
+13    204.4     204.2    198.4    173.1     173.4    169.1    244.1     242.8    234.7
+14    199.1     198.9    193.3    168.2     168.5    164.4    238.2     236.9    229.0
+15    193.6     193.5    188.0    163.3     163.6    159.6    232.2     230.9    223.1
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 
-After one trim at 27 C and 1.8 V, the cutoff stays between 245.5 and 259.8 MHz over -40 to 85 C and
-1.62 to 1.98 V at every process, inside the ±4% window. The slow process trims to code 1 and the
-fast one to code 15, so the trim range is used from end to end.
+After one trim at 27 C and 1.8 V the cutoff stays between 237.3 and 252.5 MHz over -40 to 85 C and
+1.62 to 1.98 V at every process. Only ff at 85 C leaves the ±4% window, at 237.3 MHz with 1.62 V,
+because the cutoff at a fixed code falls with the resistors at 85 C (the open ``trim_drift`` row)
+and the 27 C trim landed 0.4% low there. The slow process trims to code 2 and the fast one to code
+12, so each end of the range keeps spare codes.
 
 Rows in CI
 ----------

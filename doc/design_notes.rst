@@ -197,7 +197,7 @@ Gain and noise after the wider tails
 
 With the extra tail current the chain's gain at 20 MHz read +0.91 dB at tt and the noise at
 fast_hot 0.806 mVrms, just over the specification's 0.8. RS went from 4⅓ to 4½ units (the third
-parallel unit is a shorted dummy in the layout), which brought the gain to +0.10 dB at tt and the
+parallel unit was then a shorted dummy in the layout), which brought the gain to +0.10 dB at tt and the
 noise to 0.79 mVrms. The noise follows the gain only weakly, because most of it comes from the
 tails and the last section. The tails run at 0.56 uA/um for their headroom, which raises their gm
 and so their noise current, which reaches the output through RC. The first cut, with tails at
@@ -211,8 +211,36 @@ reads the cutoff at the corner's own supply and temperature. It gives +0.2% at s
 at fast_hot against ±2.5% (signoff run). The cutoff follows 1/R of the res_high_po units (+0.05%/K)
 almost fully, because the PTAT reference keeps gm·R and not R·C. In the first cut the followers and
 the input pairs, whose poles move with gm, took back part of it, and the estimate then was -1.8% at
-85 C. The slower followers of the corner work take back less. One attempt is recorded here; the row
-stands in signoff/pending.
+85 C. The slower followers of the corner work take back less.
+
+Three attempts are recorded, each from the drift bench with section_370 extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - slow_cold
+     - fast_hot
+   * - 1
+     - corner work, PTAT reference into one bias diode
+     - +0.23%
+     - -2.61%
+   * - 2
+     - margins work: sections 262 and 370 at 1.5 times the current, wiring loads, wider bank,
+       10 uA reference into a 17 um diode
+     - -0.16%
+     - -2.69%
+   * - 3
+     - replica tail at the tails' own VDS in place of the diode (see below)
+     - +7.70%
+     - -3.81%
+
+The chain's cutoff at a fixed code follows the stage currents almost in proportion (the followers'
+poles and gm2 in r), so the bias law sets the drift. The plain diode's ratio falls at low VDS, which
+takes current away at slow_cold and offsets part of res_high_po's coefficient there. No law tried so
+far holds fast_hot inside ±2.5%, and the row stands in signoff/pending with the figure of attempt 2,
+the design in use.
 
 Passband gain after the resistor change
 ---------------------------------------
@@ -255,3 +283,66 @@ The startup bench used to run both input polarities in one deck, with ``alterpar
 until the time-out. d_cosim can't restart its simulator, so each polarity is now a deck of its own.
 ngspice also exits with 0 when it can't load the Icarus library and runs on with every digital
 output low, so the bench fails on that message itself.
+
+Trim range and Q over the codes
+-------------------------------
+
+The first refit of the wider bank (a step of 4% at code 0, with each bank's unit share left where
+the old fit had put it) trimmed every corner with spare codes, but the ring-down at code 15 and
+slow_cold fell to 35.6 dB and 2 of 30 seeds at slow_cold missed the ripple limit (1.04 and 1.11 dB
+at codes 3 and 4). In both the cause was Q rising with the code. A bank adds the same capacitance
+share to CA and CB only if its units keep the ratio of the whole nodes, parasitics included, and the
+larger units of the wider bank moved a = CB/CA down at the high codes. The B units of sections 262
+and 370 went up against their A units (by 6% and 10% in area), the chain was fitted to the landed
+design's response at tt with the Q of the 262.5 and 370 MHz poles taken 10% lower, and the step at code 0 was
+set to 4.1%. The trim bench now reads codes 6, 2 and 11 at tt, slow_cold and fast_hot, the ring-down
+at code 15 and slow_cold is 43.1 dB, and 30 of 30 seeds trim at slow_cold and at fast_hot (schematic
+runs with section_370 extracted, ``signoff sim``).
+
+A replica tail for the mirror
+-----------------------------
+
+The bias diode sits at about 0.6 V while the tails sit at 0.17 V (slow_cold) to 0.63 V (fast_hot),
+and an L 0.5 um nfet changes its current by about 2% per 100 mV there, more near VDSAT. A replica
+tail (one tail finger, its drain held by an M1 replica pair whose gates sense section_370's input)
+held every tail within 3.1% of its ratio at every corner. It moved the cutoff at a fixed code by
++7.7% between 27 C and slow_cold, though (attempt 3 in the table above), so the trimmed part would
+leave the window when it cools down, and it let the chain's common mode reach vbn, where a tone
+burst settled with the 60 ns time constant of the 18 pF gate line. The plain diode stays. The function
+bench prints every tail's and sink's current per width against the diode's: the tails read 0.86 to
+0.97 and the sinks 1.02 to 1.11 over the three corners, which is short of the 3% aim and stands in
+signoff/pending.
+
+A first replica that built its own x, follower and M1 from a resistor and two sinks on vbn had a
+second operating point. Its sinks draw more as vbn rises, and with the replica x pulled to ground
+the replica tail sits in triode, so vbn stays high. The operating point found that state at tt.
+
+Model fit after the margins work
+--------------------------------
+
+The model bench stopped with singular normal equations, and with the fit made robust its cutoff
+missed the chain by 6.5% at code 0 at tt and gave no response at fast_hot. Fitted at every code,
+the follower's pole traded against Q and went to 32 ps or to zero, and the chain's cutoff at code 0
+(313 MHz) lay above the 250 MHz top of the fit band. The pole is now fitted at code 15, where the
+resonance lies furthest below it, and held at the other codes, the top of the band scales with the
+section's f0, and the damping of the fit adds lambda to the diagonal. The cutoff error is 0.78%,
+0.29% and 1.26% at tt, slow_cold and fast_hot.
+
+Distortion with the wiring estimates
+------------------------------------
+
+THD at slow_cold reads -37.5 dBc, and -36.9 dBc at the worst of 30 seeds, against -38.2 and -37.0
+dBc before the margins work. The wiring estimates now load sections 195 and 262 as well as the
+drawn section (the tail node, vc and x), and taking them off section_195 alone gives its block 0.8
+dB less HD3 at slow_cold. The earlier figures left that wiring out of the schematic sections.
+Scaling the followers with the M1 pairs they drive and lowering the design Q changed THD by less
+than 0.3 dB. More I·R would buy it back, but the tails keep only 62 mV of headroom at slow_cold.
+
+Register deck in a folder with capitals
+---------------------------------------
+
+The startup decks hung without CPU in a run folder whose path held a capital letter. ngspice
+lowercases the d_cosim model line, so Icarus could not open the compiled register, printed "Unable
+to open input file" and never started. The deck now names the compiled register relative to its
+run folder, where ngspice runs.
+

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed. Reviewers who had no part in i
 requirements and the plan only, worked concrete cases through it by hand with the kit's model files,
 and reported the faults they could show. A second review of the same plan added the cases R13 to R15. After the first cut, a review of its
 corners (R16 to R20) and a review of the plan for closing them and drawing section_370 (R21 to
-R25) followed.
+R25) followed. A review of the whole built specification found the margins that R26 to R31, R35,
+R36 and R42 record.
 The table keeps each failing case, its severity, what was done about it, and the run that covers
 it. "Open" means the fix is planned but the run does not pass yet, and the item stands in
 ``signoff/pending``.
@@ -207,3 +208,77 @@ bench covers the same ground at every corner: it simulates each section with its
      - major
      - The Q budget is judged by the rows after trim at every corner and seed.
      - ``ripple``, ``attenuation`` and ``trim_yield`` rows; model bench and ``blocks`` bench.
+   * - R26
+     - The schematic carried no wiring on the tail nodes, while the extraction gives each about 47 fF
+       to vss and 18 fF to vbn, and adding them alone moved Q370 by +5.0% at fast_hot. Sections 195
+       and 262 missed the same wiring.
+     - major
+     - antsix_loads now holds the wiring of the drawn section_370 scaled to k = 1 for every section:
+       per side 49 fF on vc, 28 fF on x, 55 fF from the tail node to vss, 18 fF to vbn and 29 fF to
+       vc, 9 fF between the tail nodes, 18 fF from e to its own x and 7 fF to the other, and 6 fF
+       between the x nodes. The banks were refitted on the chain.
+     - ``q370_shift`` row at every corner, which prints the extracted couplings of both sides;
+       ``ripple`` and ``attenuation`` rows.
+   * - R27
+     - Output noise at fast_hot was 0.793 mVrms against 0.8, two thirds of it from the tails in
+       weak inversion.
+     - major
+     - Sections 262 and 370 run at k = 1.5: 1.5 times the current and every width, two thirds of
+       every resistor (the unit 1.5 times as wide) and 1.5 times the capacitance. The followers that
+       drive them scale with them. The aim of 0.72 mVrms and 3.4 mA at tt is met.
+     - ``noise`` row at every corner; ``supply_current`` row.
+   * - R28
+     - The trim range ended at a corner neighbour (ff, R and MIM low, 1.98 V, -40 C at code 15) with
+       a step of 1.9% at code 0.
+     - major
+     - The banks were refitted with a step of 4.1% at code 0 and a cutoff ratio of 1.63 between codes
+       0 and 15. The CI corners trim to codes 6, 2 and 11, and a 30-seed ``trim_yield_fast_hot``
+       row runs at fast_hot. The passive crossings stay outside the range and are listed with the
+       range they need.
+     - ``cutoff``, ``trim_yield`` and ``trim_yield_fast_hot`` rows; ``make production-trim`` and
+       ``make crossings`` (doc/crossings.rst).
+   * - R29
+     - One bias diode at about 0.6 V of VDS sets tails at 0.17 V, so their ratio is 12% low at
+       slow_cold, while the sinks run a few percent high.
+     - minor
+     - Open. A replica tail at the tails' own VDS held every tail within 3.1% at every corner, but
+       it moved the cutoff at a fixed code by +7.7% from 27 C to slow_cold (design notes), so the
+       plain diode stays. The function bench prints each tail's and sink's current per width against
+       the diode's. The bias law goes with the macro's own reference.
+     - ``function`` bench printout; ``headroom`` row; signoff/pending.
+   * - R30
+     - A diode at the tails' VDS alone would raise the slow_cold tail current by 14% and take the tail
+       margin to about 20 mV.
+     - major
+     - The diode went from 16 to 17 um with the reference at 10 uA, so every tail carries the
+       slow_cold current the headroom was closed with.
+     - ``headroom`` row at every corner; ``make crossings`` at ss, 1.62 V, 85 C.
+   * - R31
+     - The tails of section_370 were drawn side by side, the RC halves one pitch apart, and the M1
+       buses crossed unequally (inp 22.5 fF, inn 21.0 fF).
+     - minor
+     - Redrawn: the tails in two rows with their centroids on the axis, RC exactly common-centroid,
+       RD mirrored at two units each side of it, and the M1 buses mirrored (inp 30.9 fF, inn 30.8 fF,
+       vcp to sn 3.63 fF, vcn to sp 3.62 fF).
+     - LVS of ``antsix_section_370``; the couplings printed by the ``q370`` bench; offset sigma at tt.
+   * - R35
+     - The datasheet gave the figure of merit in pJ where the figures give fJ, and took DR from the
+       model's peak SNDR only.
+     - minor
+     - Corrected, and both DR definitions are given with their figures.
+     - No run, being a fix of the text. It was checked by reading the datasheet against the
+       figures it names.
+   * - R36
+     - The iref port was described as PTAT, while every row was met with a PTAT current set by the
+       kit's res_high_po, and a constant 10 uA gives 23.6 dB at 500 MHz at 85 C.
+     - major
+     - The ports tables state the law exactly, with the resistor, and what a constant reference does
+       from ``make crossings``. The macro's own reference is the next step of the plan.
+     - Ports tables; the constant-reference crossing in doc/crossings.rst.
+   * - R42
+     - The bench's reference gave 9.40 uA at tt and 27 C against the 10 uA of the ports table.
+     - minor
+     - The generator now delivers 10.0 uA at tt and 27 C (its sense resistor is 81.6 um long), and the
+       diode went to 17 um so that the currents stay where the rows were closed.
+     - ``supply_current`` row of the startup bench; ports table.
+

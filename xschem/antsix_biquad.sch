@@ -4,20 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {RC, three RD units in series (1.22 kOhm)
-I*RC about 0.30 V at tt, set by THD} 460 -820 0 0 0.3 0.3 {}
+T {RC, three RD units in series (1.22 kOhm / k)
+I*RC about 0.29 V at tt, set by THD} 460 -820 0 0 0.3 0.3 {}
 T {M2 in isolated p-wells, body at source
-2.5 uA/um for a low VGS at fast_hot} 460 -585 0 0 0.3 0.3 {}
+2.4 uA/um for a low VGS at fast_hot} 460 -585 0 0 0.3 0.3 {}
 T {RD, one unit, I*RD about 0.10 V} 460 -465 0 0 0.3 0.3 {}
-T {M1, lvt for headroom, 1.6 uA/um
+T {M1, lvt for headroom, 1.5 uA/um
 narrower M1 gave less distortion in the chain} 460 -365 0 0 0.3 0.3 {}
 T {RS, four units and two in parallel between the sources
-2 RS = 1.83 kOhm, GM*RC near 1.07} 460 -275 0 0 0.3 0.3 {}
-T {Tails, 27.5 times the bias diode, 20 um fingers like it
-0.56 uA/um for a low VDSAT at slow_cold} 460 -165 0 0 0.3 0.3 {}
+2 RS = 1.83 kOhm / k, GM*RC near 1.07} 460 -275 0 0 0.3 0.3 {}
+T {Tails, 25.9 k times the 17 um bias diode, in 20 um fingers
+0.55 uA/um for a low VDSAT at slow_cold} 460 -165 0 0 0.3 0.3 {}
 T {MOSFET junction areas are the values the sizes were tuned with. nrd and nrs
 are set to the model default 0.14/W, because the symbol default 0.29/W lowers
 the DC gain by 0.2 %.} 60 340 0 0 0.25 0.25 {}
+T {k scales every width, the resistors' too, so each section keeps its densities and k = 1.5
+gives 1.5 times the current at two thirds of the resistance. The default is the drawn section's.} 60 250 0 0 0.25 0.25 {}
 T {Resistors are netlisted without m. An m on the call makes ngspice replace the
 model's m=0.5 on its end capacitors, which doubles the poly capacitance to substrate.} 60 430 0 0 0.25 0.25 {}
 N -380 -940 -300 -940 {}
@@ -119,42 +121,42 @@ lab=vdd}
 C {devices/iopin.sym} -380 -60 0 1 {name=p9
 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -300 -880 2 0 {name=rcp1
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -880 2 1 {name=rcn1
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} -300 -780 2 0 {name=rcp2
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -780 2 1 {name=rcn2
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} -300 -680 2 0 {name=rcp3
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -680 2 1 {name=rcn3
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
@@ -174,26 +176,26 @@ C {devices/lab_pin.sym} 300 -730 0 1 {name=l6
 lab=rn2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -280 -560 0 1 {name=m2p
 L=0.15
-W=100
-nf=20
+W="'100*k'"
+nf="'20*k'"
 mult=1
-ad=15
-as=15
-pd=120
-ps=120
+ad="'15*k'"
+as="'15*k'"
+pd="'120*k'"
+ps="'120*k'"
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -560 0 0 {name=m2n
 L=0.15
-W=100
-nf=20
+W="'100*k'"
+nf="'20*k'"
 mult=1
-ad=15
-as=15
-pd=120
-ps=120
+ad="'15*k'"
+as="'15*k'"
+pd="'120*k'"
+ps="'120*k'"
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8_lvt
@@ -207,14 +209,14 @@ lab=ep}
 C {devices/lab_pin.sym} 300 -480 0 0 {name=l10
 lab=en}
 C {sky130_fd_pr/res_high_po.sym} -300 -450 0 1 {name=rdp
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 300 -450 0 0 {name=rdn
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
@@ -226,26 +228,26 @@ C {devices/lab_pin.sym} 280 -450 0 0 {name=l12
 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -320 -340 0 0 {name=m1p
 L=0.15
-W=160
-nf=32
+W="'160*k'"
+nf="'32*k'"
 mult=1
-ad=24
-as=24
-pd=193
-ps=193
+ad="'24*k'"
+as="'24*k'"
+pd="'193*k'"
+ps="'193*k'"
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -340 0 1 {name=m1n
 L=0.15
-W=160
-nf=32
+W="'160*k'"
+nf="'32*k'"
 mult=1
-ad=24
-as=24
-pd=193
-ps=193
+ad="'24*k'"
+as="'24*k'"
+pd="'193*k'"
+ps="'193*k'"
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8_lvt
@@ -254,33 +256,33 @@ C {devices/lab_pin.sym} -200 -340 0 1 {name=l13
 lab=vss}
 C {devices/lab_pin.sym} 200 -340 0 0 {name=l14
 lab=vss}
-C {devices/lab_pin.sym} -300 -250 0 0 {name=l15
+C {devices/iopin.sym} -300 -250 0 1 {name=p12
 lab=sp}
-C {devices/lab_pin.sym} 300 -250 0 1 {name=l16
+C {devices/iopin.sym} 300 -250 0 0 {name=p13
 lab=sn}
 C {sky130_fd_pr/res_high_po.sym} -180 -250 1 0 {name=rs1
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} -60 -250 1 0 {name=rs2
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 60 -250 1 0 {name=rs3
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
 mult=1
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L"}
 C {sky130_fd_pr/res_high_po.sym} 180 -250 1 0 {name=rs4
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
@@ -296,26 +298,26 @@ C {devices/lab_pin.sym} 0 -290 1 0 {name=l20
 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -280 -140 0 1 {name=tp
 L=0.5
-W=440
-nf=22
+W="'440*k'"
+nf="'22*k'"
 mult=1
-ad=64
-as=64
-pd=447
-ps=447
+ad="'64*k'"
+as="'64*k'"
+pd="'447*k'"
+ps="'447*k'"
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 280 -140 0 0 {name=tn
 L=0.5
-W=440
-nf=22
+W="'440*k'"
+nf="'22*k'"
 mult=1
-ad=64
-as=64
-pd=447
-ps=447
+ad="'64*k'"
+as="'64*k'"
+pd="'447*k'"
+ps="'447*k'"
 nrd="'0.14 / W'"
 nrs="'0.14 / W'"
 model=nfet_01v8
@@ -329,7 +331,7 @@ lab=vss}
 C {devices/lab_pin.sym} 210 -250 3 0 {name=l40
 lab=s4}
 C {sky130_fd_pr/res_high_po.sym} -120 30 1 0 {name=rs5a
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X
@@ -341,7 +343,7 @@ lab=s4}
 C {devices/lab_pin.sym} -90 30 0 1 {name=l42
 lab=sn}
 C {sky130_fd_pr/res_high_po.sym} 0 30 1 0 {name=rs5b
-W=2.85
+W="'2.85*k'"
 L=2.55
 model=res_high_po
 spiceprefix=X

@@ -123,7 +123,7 @@ test section370-3.1 {the extracted deck holds the extraction and takes off what 
     list [lsearch -inline $deck {xloads *}] \
         [expr {".include /run/cells.spice" in $deck}] \
         [llength [lsearch -all $deck {*cells/antsix_section_370.spice}]]
-} -result {{xloads vp vn op on ep en vdd 0 antsix_loads wire=0 given=1.7191e-14} 1 0}
+} -result {{xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads wire=0 given=1.7191e-14} 1 0}
 
 test section370-3.2 {the schematic deck has its own section, wire loads and the whole junction} -body {
     withSettings {HEADER /kit/header.spice NETLIST /run/cells.spice} {
@@ -133,7 +133,7 @@ test section370-3.2 {the schematic deck has its own section, wire loads and the 
         [expr {".include /run/cells.spice" in $deck}] \
         [llength [lsearch -all $deck {.include *cells/antsix_section_370.spice}]] \
         [llength [lsearch -all $deck {.include *build/xschem/antsix_biquad.spice}]]
-} -result {{xloads vp vn op on ep en vdd 0 antsix_loads wire=1 given=0} 0 1 1}
+} -result {{xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads wire=1 given=0} 0 1 1}
 
 test section370-3.3 {a deck outside signoff fails} -body {
     withSettings {} {
@@ -228,7 +228,7 @@ test section370-5.4 {each watched device is a forward finger, found by its nets}
 
 test section370-5.5 {a device missing from the extraction fails} -body {
     failure {antsix::bench::watched370 [string map {"X6 vcn inn" "X6 vcn vcn"} [caseText section370_devices.spice]]}
-} -result {the extracted antsix_section_370 has no nfet_01v8_lvt with drain vcn, gate inn and source xbiquad_sn}
+} -result {the extracted antsix_section_370 has no nfet_01v8_lvt with drain vcn, gate inn and source sn}
 
 test section370-5.6 {the schematic section is watched by its own device names} -body {
     lrange [antsix::bench::watched370 ".subckt antsix_section_370 a\nxbiquad a antsix_biquad\n.ends"] 0 3

@@ -1,11 +1,11 @@
 * antsix_section_370, extracted by Magic
-.subckt antsix_section_370 inp inn outp outn vcp vcn ep en t0 t1 t2 t3 vbn vdd vss
-X1 vss vbn xbiquad_sp vss sky130_fd_pr__nfet_01v8 ad=1.3 pd=20.6 as=1.3 ps=20.6 w=20 l=0.5
-X2 xbiquad_sp vbn vss vss sky130_fd_pr__nfet_01v8 ad=1.3 pd=20.6 as=1.3 ps=20.6 w=20 l=0.5
-X3 xbiquad_sn vbn vss vss sky130_fd_pr__nfet_01v8 ad=1.3 pd=20.6 as=1.3 ps=20.6 w=20 l=0.5
-X4 xbiquad_sp inp vcp vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
-X5 vcp inp xbiquad_sp vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
-X6 vcn inn xbiquad_sn vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+.subckt antsix_section_370 inp inn outp outn vcp vcn ep en sp sn t0 t1 t2 t3 vbn vdd vss
+X1 vss vbn sp vss sky130_fd_pr__nfet_01v8 ad=1.3 pd=20.6 as=1.3 ps=20.6 w=20 l=0.5
+X2 sp vbn vss vss sky130_fd_pr__nfet_01v8 ad=1.3 pd=20.6 as=1.3 ps=20.6 w=20 l=0.5
+X3 sn vbn vss vss sky130_fd_pr__nfet_01v8 ad=1.3 pd=20.6 as=1.3 ps=20.6 w=20 l=0.5
+X4 sp inp vcp vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X5 vcp inp sp vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
+X6 vcn inn sn vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X7 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X8 en outn outp en sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X9 outn outp ep ep sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15

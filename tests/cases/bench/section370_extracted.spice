@@ -1,5 +1,5 @@
 * antsix_section_370, extracted by Magic
-.subckt antsix_section_370 inp inn outp outn vcp vcn ep en t0 t1 t2 t3 vbn vdd vss
+.subckt antsix_section_370 inp inn outp outn vcp vcn ep en sp sn t0 t1 t2 t3 vbn vdd vss
 X7 outn outp ep ep sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X8 en outn outp en sky130_fd_pr__nfet_01v8_lvt ad=0.825 pd=5.33 as=0.825 ps=5.33 w=5 l=0.15
 X16 en vcn vss sky130_fd_pr__res_high_po_2p85 l=2.15

@@ -32,9 +32,17 @@ production trim) in [doc/crossings.rst](doc/crossings.rst).
 |---|---|---|
 | inp, inn | in | differential input from the TIA, common mode 0.90 V (0.85 to 0.95 V) |
 | outp, outn | out | to the ADC, 400 mVpp differential full scale |
-| iref | in | reference current, 10 uA at 27 C, PTAT, into a diode-connected nfet |
+| iref | in | reference current into a diode-connected nfet: 10 uA at 27 C, PTAT and set by a res_high_po resistor, I = 0.1 V·(T/300.15 K)/R (see below) |
 | trim0 to trim3 | in | cutoff code, 1.8 V CMOS, static, nominal code 6 |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+
+Every row was measured with the bench's reference generator, which stands for the chip's bias
+generator. It makes 0.1 V·(T/300.15 K) across a res_high_po resistor 2.85 um wide and 81.6 um long
+(28.6 squares and two heads, about 9.4 kOhm at tt and 27 C), copies that current into the pin, and
+has 1 MOhm and 0.5 pF of output impedance. It delivers 10.0 uA into the pin at tt and 27 C. Because
+the resistor is the same kind as the filter's, gm·R of every stage holds over process and
+temperature. A reference of another law moves f0 and Q: a constant 10 uA leaves the attenuation at
+500 MHz short of 24 dB at 85 C (`make crossings`, doc/crossings.rst).
 
 ## Results
 
