@@ -9,8 +9,9 @@ where the faults of the first cut came from. Two make targets cover this outside
 ``make crossings`` and ``make production-trim``. Both print their tables in the form used below.
 They run section_370 from its extraction, as CI does, and every other block from its schematic.
 ``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic with the estimated wiring of
-``antsix_loads`` instead (``signoff sim --schematic``). The tables in this document come from one run of each target with
-section_370 extracted (``make crossings`` and ``make production-trim``).
+``antsix_loads`` instead (``signoff sim --schematic``). The tables in this document come from one run of each target on the
+design of commit e3a6aa5, with section_370 extracted (``make crossings`` and ``make
+production-trim``).
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
 ``signoff/antsix.toml``, so the locked corners and rows come in unchanged through that include
@@ -184,11 +185,12 @@ whole LSB or more away. In ``tests/bench/powerup.test`` an ideal bank whose swit
 its top plate powers up off and misses by 15 LSB at code 15, while the same bank with its switches
 to vss reads its code to 0.01 LSB.
 
-The real bank passes with less margin than one might expect (-0.32 LSB at tt, -0.28 at slow_cold
-and -0.41 at fast_hot, each at code 0, where every unit is off). The node of a switch that is off
-follows its top plate up during the ramp. At tt it still sits at 0.82 V one microsecond after the
-ramp and at 0.77 V after a millisecond, because only the off switch's own leakage pulls it down,
-while the operating point of an AC bench puts it at vss. The drain junction of that switch then
+The real bank passes with less margin than one might expect (-0.19 LSB at tt, -0.17 at slow_cold
+and -0.23 at fast_hot in the CI run of commit e3a6aa5, each at code 0, where every unit is off).
+The node of a switch that is off follows its top plate up during the ramp. In the first drawing of
+the bank it still sat at 0.82 V at tt one microsecond after the ramp and at 0.77 V after a
+millisecond, because only the off switch's own leakage pulls it down, while the operating point of
+an AC bench puts it at vss. The drain junction of that switch then
 holds less charge, so after power-up the bank is smaller than AC says at the low codes. The trim on
 the tester measures the part as it is, but the trim search of a bench, which runs in AC, counts
 these junctions at their larger value.

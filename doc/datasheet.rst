@@ -49,7 +49,8 @@ Ports
      - to the ADC, 400 mVpp differential full scale, 0.5 pF load on each side
    * - iref
      - in
-     - reference current, 10 uA at 27 C, PTAT, into a diode-connected nfet
+     - reference current into a diode-connected nfet, 10 uA at 27 C, PTAT and set by a
+       res_high_po resistor: I = 0.1 V·(T/300.15 K)/R
    * - trim0 to trim3
      - in
      - cutoff code from antsix_trim_reg, 1.8 V CMOS, static in operation
@@ -57,12 +58,22 @@ Ports
      - supply
      - 1.62 to 1.98 V, -40 to 85 C
 
+Every row was measured with the bench's reference generator in place of the chip's bias generator.
+It makes 0.1 V·(T/300.15 K) across a res_high_po resistor 2.85 um wide and 81.6 um long (28.6
+squares and two heads, about 9.4 kOhm at tt and 27 C), copies that current into the pin, and has
+1 MOhm and 0.5 pF of output impedance, which leaves 10.0 uA in the pin at tt and 27 C. The chip's
+generator must follow the same law with the same kind of resistor, because the filter holds gm·R
+of every stage and not gm alone. A constant 10 uA holds the cutoff within the trim window but
+leaves 20.6 dB at 500 MHz at 85 C, against 24 dB (``make crossings``, doc/crossings.rst).
+
 Trim interface
 --------------
 
-A higher code adds capacitance and lowers the cutoff. At tt one step moves the cutoff by 1.7% to
-2.0%, and codes 0 to 15 span 322 to 250 MHz at fast_hot and 259 to 180 MHz at slow_cold
-(`cutoff_code.png`_). In production the tester measures the gain at 25 and 250 MHz at every code and
+A higher code adds capacitance and lowers the cutoff. At 27 C and 1.8 V one step moves the cutoff
+by 3.9% at code 0 and 2.9% at code 15, and codes 0 to 15 span 309 to 194 MHz at tt, 272 to 164 MHz
+at ss with resistors and MIM high, and 356 to 231 MHz at ff with resistors and MIM low (``make
+production-trim``, `cutoff_code.png`_ for the CI corners). In production the tester measures the
+gain at 25 and 250 MHz at every code and
 ``trim/antsix_trim.tcl`` picks the code whose 250 MHz gain, relative to 25 MHz, is nearest -3 dB.
 The code is written to antsix_trim_reg, which takes ``data`` on the rising edge of ``clk`` while
 ``load`` is high and returns to code 6 when ``rst_n`` is low.
@@ -122,9 +133,9 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml`` (``make signoff``) on commit bdc106f, and the clean CI run of
-commit 8486118 gave the same figures. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
--40 C, resistors and MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
+``signoff/antsix_section_370.toml``, the clean CI run of commit e3a6aa5 in a fresh clone. The
+corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
+(ff, 1.98 V, 85 C, resistors and MIM low). Rows after
 trim run their own trim search at the corner. The margin is taken at the worst corner. The source
 column says where a figure comes from:
 
@@ -148,95 +159,95 @@ column says where a figure comes from:
      - Margin (worst)
      - Source
    * - -3 dB cutoff after trim (MHz)
-     - 253.2
-     - 253.0
-     - 249.8
+     - 250.5
+     - 250.3
+     - 248.5
      - 240 to 260
-     - 6.8 MHz
+     - 8.5 MHz
      - T
    * - Code picked by the trim
-     - 7
-     - 1
-     - 15
+     - 6
+     - 2
+     - 11
      - 
      - 
      - T
    * - Passband ripple, 1 to 150 MHz (dB)
-     - 0.58
-     - 0.72
-     - 0.37
+     - 0.36
+     - 0.67
+     - 0.38
      - at most 1
-     - 0.28 dB
+     - 0.33 dB
      - T
    * - Attenuation at 500 MHz (dB)
-     - 33.4
-     - 28.7
-     - 35.9
+     - 30.7
+     - 27.6
+     - 31.5
      - at least 24 (27 stretch)
-     - 4.7 dB (1.7 dB)
+     - 3.6 dB (0.6 dB)
      - T
    * - Seeds of 30 that trim into the window
      - 
-     - 29 (0.967)
-     - 
-     - at least 0.966
+     - 30 (1.0)
+     - 30 (1.0)
+     - at least 0.966 (fast_hot: project)
      - one seed
      - T, 30 seeds
    * - THD, 400 mVpp differential at 40 MHz (dBc)
      - -43.4
-     - -38.2
-     - -45.7
+     - -37.5
+     - -46.1
      - at most -36 (-40 stretch)
-     - 2.2 dB (stretch missed by 1.8 dB)
+     - 1.5 dB (stretch missed by 2.5 dB)
      - T
    * - THD, worst of 30 seeds (dBc)
      - 
-     - -37.0
+     - -36.9
      - 
      - at most -36
-     - 1.0 dB
+     - 0.9 dB
      - T, 30 seeds
    * - Output noise, 1 to 250 MHz (mVrms)
-     - 0.71
-     - 0.56
-     - 0.79
+     - 0.61
+     - 0.49
+     - 0.66
      - at most 0.8
-     - 0.007 mVrms
+     - 0.14 mVrms
      - T, .noise
    * - Supply current at 1.8 V (mA)
-     - 2.47
+     - 3.06
      - 
      - 
      - at most 4
-     - 1.53 mA
+     - 0.94 mA
      - T
    * - Passband gain at 20 MHz (dB)
-     - +0.10
-     - -0.36
-     - +0.35
+     - +0.11
+     - -0.39
+     - +0.43
      - ±1 at tt, ±2
-     - 0.90 dB at tt, 1.64 dB
+     - 0.89 dB at tt, 1.57 dB
      - T
    * - Untrimmed offset, sigma of 30 seeds (mV)
-     - 7.6
+     - 4.9
      - 
      - 
      - reported
      - 
      - T, 30 seeds
    * - Ring-down 10 ns after a held step (dB)
-     - 53.3
-     - 42.0
-     - 59.9
+     - 49.0
+     - 43.1
+     - 58.5
      - at least 40
-     - 2.0 dB
+     - 3.1 dB
      - T
    * - Ring-down, worst of 30 seeds (dB)
      - 
-     - 40.5
+     - 41.3
      - 
      - at least 40
-     - 0.5 dB
+     - 1.3 dB
      - T, 30 seeds
    * - Differential output after the supply ramp (mV)
      - 0.00
@@ -247,22 +258,22 @@ column says where a figure comes from:
      - T
    * - The same, worst of 30 seeds (mV)
      - 
-     - 13.2
+     - 10.9
      - 
      - at most 20
-     - 6.8 mV
+     - 9.1 mV
      - T, 30 seeds
    * - Model cutoff against the transistors (%)
-     - 0.30
-     - 0.36
-     - 0.64
+     - 0.78
+     - 0.29
+     - 1.26
      - at most 3
-     - 2.4 %
+     - 1.7 %
      - M and T
    * - Dynamic range, peak SNDR (dB)
-     - 40.5
-     - 38.8
-     - 41.1
+     - 41.2
+     - 39.3
+     - 41.9
      - reported (stretch)
      - 
      - M, noise from .noise
@@ -303,10 +314,10 @@ column says where a figure comes from:
      - F
    * - Cutoff drift at the 27 C code (%)
      - 0.0
-     - +0.23
-     - -2.61
+     - -0.16
+     - -2.69
      - ±2.5 (project)
-     - missed by 0.11 %
+     - missed by 0.19 %
      - T
    * - Code read by the banks after power-up
      - 6
@@ -316,41 +327,41 @@ column says where a figure comes from:
      - 
      - T and L
    * - Bank capacitance after power-up (LSB)
-     - -0.32
-     - -0.28
-     - -0.41
+     - -0.19
+     - -0.17
+     - -0.23
      - ±0.5 (project)
-     - 0.09 LSB
+     - 0.27 LSB
      - T
    * - Least VDS - VDSAT over the full-scale tone (mV)
      - 156
-     - 59
+     - 62
      - 137
      - at least 50 (project)
-     - 9 mV
+     - 12 mV
      - T
    * - Q370 extracted against schematic, code 6 (%)
-     - +4.8
-     - +3.2
-     - +5.9
+     - +1.0
+     - +1.3
+     - -0.5
      - ±5 (project)
-     - missed by 0.9 %
+     - 3.7 %
      - E
    * - Output common mode (V)
      - 0.87
      - 0.72
-     - 1.01
+     - 1.02
      - reported
      - 
      - T
 
-Two project rows are missed and stand in ``signoff/pending``. At fast_hot the cutoff at the code
-trimmed at 27 C moves by -2.61%, because the PTAT reference holds gm·R but not R·C and the cutoff
-follows the resistors' temperature coefficient. A part trimmed once at 27 C and 1.8 V still stays
-between 245.5 and 259.8 MHz over -40 to 85 C and 1.62 to 1.98 V at every process
-(``make production-trim``, `trim_drift.png`_). Q of the drawn
-section_370 sits 5.9% above its schematic at fast_hot, against ±5%, because the drawn wiring couples
-e to x and vc to the tail node. The rows after trim hold with it.
+One project row is missed and stands in ``signoff/pending``. At fast_hot the cutoff at the code
+trimmed at 27 C moves by -2.69%, because the PTAT reference holds gm·R but not R·C and the cutoff
+follows the resistors' temperature coefficient. A part trimmed once at 27 C and 1.8 V stays between
+237.3 and 252.5 MHz over -40 to 85 C and 1.62 to 1.98 V at every process, and only ff at 85 C and
+1.62 V falls below 240 MHz (``make production-trim``, `trim_drift.png`_). The tails' and sinks'
+currents per width against the bias diode's are printed by the function bench and miss the aim of
+3% (0.86 to 1.03 and 1.02 to 1.11 over the corners). That aim is listed in ``signoff/pending`` too.
 
 Other figures
 -------------
@@ -362,28 +373,34 @@ Other figures
      - Value
      - Source
    * - Supply current at 1.8 V, tt
-     - 2.47 mA (4.44 mW)
+     - 3.06 mA (5.50 mW)
      - T, startup bench
    * - Untrimmed output offset
-     - 7.6 mV sigma over 30 seeds at tt
+     - 4.9 mV sigma over 30 seeds at tt
      - T, function bench
    * - Output common mode
-     - 0.72 V (slow_cold) to 1.01 V (fast_hot), 0.87 V at tt
+     - 0.72 V (slow_cold) to 1.02 V (fast_hot), 0.87 V at tt
      - T, function bench
    * - Area of section_370, drawn
-     - 13075 um² (see the layout below)
+     - 18196 um² (see the layout below)
      - layout, ``make layout``
    * - Area of the trim register's core
      - 2903 um², 30 cells and 4 flip-flops
      - F
-   * - Figure of merit P/(N·fc·DR)
-     - 0.26 pJ at tt
+   * - Figure of merit P/(N·fc·DR), full scale over noise
+     - 0.068 fJ at tt (DR 47.3 dB)
+     - T
+   * - Figure of merit P/(N·fc·DR), model's peak SNDR
+     - 0.28 fJ at tt (DR 41.2 dB)
      - T and M
 
-The figure of merit takes P = 4.44 mW, N = 6, fc = 253.2 MHz and DR as the power ratio of the
-model's peak SNDR at tt (40.5 dB, 11200). The model's noise is an estimate from .noise, white at
-each section input, so DR is an estimate too. Only section_370 is drawn, so no area is given for
-the whole macro.
+Both figures of merit take P = 5.50 mW, N = 6 and fc = 250.5 MHz at tt. The first takes DR as the
+filter literature does: the power of the full-scale tone (400 mVpp differential, 141 mVrms, where
+THD is -43.4 dBc, inside the -36 dBc limit) over the integrated output noise from 1 to 250 MHz
+(0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
+level at tt (41.2 dB, 13200), which counts the distortion and the model's noise over its whole
+band. The model's noise is an estimate from .noise, white at each section input, so that DR is an
+estimate too. Only section_370 is drawn, so no area is given for the whole macro.
 
 
 Plots

@@ -296,8 +296,8 @@ larger units of the wider bank moved a = CB/CA down at the high codes. The B uni
 and 370 went up against their A units (by 6% and 10% in area), the chain was fitted to the landed
 design's response at tt with the Q of the 262.5 and 370 MHz poles taken 10% lower, and the step at code 0 was
 set to 4.1%. The trim bench now reads codes 6, 2 and 11 at tt, slow_cold and fast_hot, the ring-down
-at code 15 and slow_cold is 43.1 dB, and 30 of 30 seeds trim at slow_cold and at fast_hot (schematic
-runs with section_370 extracted, ``signoff sim``).
+at code 15 and slow_cold is 43.1 dB, and 30 of 30 seeds trim at slow_cold and at fast_hot (CI run of
+commit e3a6aa5).
 
 A replica tail for the mirror
 -----------------------------
@@ -310,7 +310,7 @@ held every tail within 3.1% of its ratio at every corner. It moved the cutoff at
 leave the window when it cools down, and it let the chain's common mode reach vbn, where a tone
 burst settled with the 60 ns time constant of the 18 pF gate line. The plain diode stays. The function
 bench prints every tail's and sink's current per width against the diode's: the tails read 0.86 to
-0.97 and the sinks 1.02 to 1.11 over the three corners, which is short of the 3% aim and stands in
+1.03 and the sinks 1.02 to 1.11 over the three corners, which is short of the 3% aim and stands in
 signoff/pending.
 
 A first replica that built its own x, follower and M1 from a resistor and two sinks on vbn had a

@@ -47,40 +47,47 @@ temperature. A reference of another law moves f0 and Q: a constant 10 uA leaves 
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml` (`make signoff`), with section_370 extracted from its layout by
-Magic and every other cell from its schematic, at the three corners of the specification: tt
-(1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot (ff, 1.98 V,
-85 C, resistors and MIM low). Each row that trims runs its own trim search at its corner. The
-rows with 30 seeds run mismatch at slow_cold (the offset at tt).
+`signoff/antsix_section_370.toml`, the clean CI run of commit e3a6aa5 in a fresh clone, with
+section_370 extracted from its layout by Magic and every other cell from its schematic, at the
+three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
+MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Each row that trims runs its own
+trim search at its corner. The rows with 30 seeds run mismatch at slow_cold (the offset at tt, and
+the second trim yield at fast_hot).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 253.2 MHz | 253.0 MHz | 249.8 MHz | 240 to 260 MHz | met |
-| trim code picked | 7 | 1 | 15 | | |
-| passband ripple, 1 to 150 MHz | 0.58 dB | 0.72 dB | 0.37 dB | at most 1 dB | met |
-| attenuation at 500 MHz | 33.4 dB | 28.7 dB | 35.9 dB | at least 24 dB (27 stretch) | met |
-| mismatch seeds in the window (30) | | 29 of 30 | | at least 0.966 | met |
-| THD, 400 mVpp differential at 40 MHz | -43.4 dBc | -38.2 dBc | -45.7 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
-| THD, worst of 30 seeds | | -37.0 dBc | | at most -36 dBc | met |
-| output noise, 1 to 250 MHz (.noise) | 0.71 mVrms | 0.56 mVrms | 0.79 mVrms | at most 0.8 mVrms | met |
-| passband gain at 20 MHz | +0.10 dB | -0.36 dB | +0.35 dB | ±1 dB at tt, ±2 dB | met |
-| supply current at 1.8 V | 2.47 mA | | | at most 4 mA | met |
-| ring-down 10 ns after a held step | 53.3 dB | 42.0 dB | 59.9 dB | at least 40 dB | met |
-| ring-down, worst of 30 seeds | | 40.5 dB | | at least 40 dB | met |
+| -3 dB cutoff after trim | 250.5 MHz | 250.3 MHz | 248.5 MHz | 240 to 260 MHz | met |
+| trim code picked | 6 | 2 | 11 | | |
+| passband ripple, 1 to 150 MHz | 0.36 dB | 0.67 dB | 0.38 dB | at most 1 dB | met |
+| attenuation at 500 MHz | 30.7 dB | 27.6 dB | 31.5 dB | at least 24 dB (27 stretch) | met |
+| mismatch seeds in the window (30) | | 30 of 30 | 30 of 30 | at least 0.966 (fast_hot: project) | met |
+| THD, 400 mVpp differential at 40 MHz | -43.4 dBc | -37.5 dBc | -46.1 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
+| THD, worst of 30 seeds | | -36.9 dBc | | at most -36 dBc | met |
+| output noise, 1 to 250 MHz (.noise) | 0.61 mVrms | 0.49 mVrms | 0.66 mVrms | at most 0.8 mVrms | met |
+| passband gain at 20 MHz | +0.11 dB | -0.39 dB | +0.43 dB | ±1 dB at tt, ±2 dB | met |
+| supply current at 1.8 V | 3.06 mA | | | at most 4 mA | met |
+| ring-down 10 ns after a held step | 49.0 dB | 43.1 dB | 58.5 dB | at least 40 dB | met |
+| ring-down, worst of 30 seeds | | 41.3 dB | | at least 40 dB | met |
 | differential output after the supply ramp | 0.0 mV | 0.0 mV | 0.0 mV | at most 20 mV | met |
-| the same, worst of 30 seeds | | 13.2 mV | | at most 20 mV | met |
-| least VDS - VDSAT over the full-scale tone | 156 mV | 59 mV | 137 mV | at least 50 mV (project) | met |
-| cutoff drift at the 27 C code | 0.0% | +0.2% | -2.6% | ±2.5% (project) | missed at fast_hot |
-| bank capacitance after power-up | -0.32 LSB | -0.28 LSB | -0.41 LSB | ±0.5 LSB (project) | met |
-| Q370 extracted against schematic, code 6 | +4.8% | +3.2% | +5.9% | ±5% (project) | missed at fast_hot |
+| the same, worst of 30 seeds | | 10.9 mV | | at most 20 mV | met |
+| least VDS - VDSAT over the full-scale tone | 156 mV | 62 mV | 137 mV | at least 50 mV (project) | met |
+| cutoff drift at the 27 C code | 0.0% | -0.16% | -2.69% | ±2.5% (project) | missed at fast_hot |
+| bank capacitance after power-up | -0.19 LSB | -0.17 LSB | -0.23 LSB | ±0.5 LSB (project) | met |
+| Q370 extracted against schematic, code 6 | +1.0% | +1.3% | -0.5% | ±5% (project) | met |
 | code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
-| model against the chain on the -3 dB point, codes 0, 6 and 15 | 0.30% | 0.36% | 0.64% | at most 3% | met |
-| peak SNDR of the model over input level (noise estimated from .noise) | 40.5 dB | 38.8 dB | 41.1 dB | reported (stretch) | |
+| model against the chain on the -3 dB point, codes 0, 6 and 15 | 0.78% | 0.29% | 1.26% | at most 3% | met |
+| peak SNDR of the model over input level (noise estimated from .noise) | 41.2 dB | 39.3 dB | 41.9 dB | reported (stretch) | |
 | logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
 | register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.66 ns, 0.099 ns | | | 0, at least 0, at least 0 | met |
-| offset, sigma of 30 seeds (untrimmed) | 7.6 mV | | | reported | |
-| output common mode | 0.87 V | 0.72 V | 1.01 V | reported | |
-| area of section_370 (drawn) | 13075 um² | | | reported | |
+| offset, sigma of 30 seeds (untrimmed) | 4.9 mV | | | reported | |
+| output common mode | 0.87 V | 0.72 V | 1.02 V | reported | |
+| area of section_370 (drawn) | 18196 um² | | | reported | |
+
+Sections 262 and 370 run at 1.5 times the current of section 195, at two thirds of its impedance,
+which is what brought the noise from 0.79 to 0.66 mVrms at fast_hot. The function bench also prints
+each tail's and sink's current per width against the bias diode's. Over the three corners the tails
+carry 0.86 to 1.03 of it and the sinks 1.02 to 1.11, which misses the aim of 3% and is listed in
+[signoff/pending](signoff/pending) with the reason.
 
 The noise row is integrated from .noise at the output with the TIA's 200 Ohm source resistors made
 noiseless, so it holds the noise of the macro alone, every device and resistor of the chain
@@ -104,10 +111,10 @@ cells from their schematics.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-21.4 dB at fast_hot) |
-| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (21.1% to 24.7%): the chain's cutoff moves and the model, fitted on the block benches, does not |
+| `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-19.2 to -21.6 dB) |
+| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (20.0% to 20.2%): the chain's cutoff moves and the model, fitted on the block benches, does not |
 | `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` (4 failed checks) |
-| `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | LVS of `antsix_section_370` |
+| `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | `q370_shift` of `antsix_section_370` (-36.9% to -42.9%), which LVS also fails |
 
 ## Building and testing
 
@@ -132,10 +139,10 @@ Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK_ROOT`. The plots n
 | `make unit` | runs the Tcl test suites (`tests/run_tests.tcl`) |
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. A whole run
-took 23 to 26 minutes on 8 cores (clean runs of commits 8486118, 5de72e7 and 9856095), most of it in the 30-seed runs with the
-extracted section, the model bench at three corners and the planted faults, which rerun the model
-bench.
+CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean run
+of commit e3a6aa5 in a fresh clone with an empty HOME took 19 min 7 s on 8 cores and 110 minutes
+of CPU time (user 107 min 16 s, sys 2 min 37 s), most of it in the 30-seed runs with the extracted
+section, the model bench at three corners and the planted faults, which rerun the model bench.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
