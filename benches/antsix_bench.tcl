@@ -33,6 +33,21 @@ namespace eval antsix::bench {
         m2n {outp outn en nfet_01v8_lvt}
     }
 
+    # tails and sinks held against the bias diode's current per width. Section_370 is drawn,
+    # and its tails are those of section_262 at nearly the same VDS.
+    variable mirrors {
+        tail xsection1.xbiquad.xtp
+        tail xsection1.xbiquad.xtn
+        tail xsection2.xbiquad.xtp
+        tail xsection2.xbiquad.xtn
+        sink xsection1.xfollower.xsp
+        sink xsection1.xfollower.xsn
+        sink xsection2.xfollower.xsp
+        sink xsection2.xfollower.xsn
+        sink xoutbuf.xsp
+        sink xoutbuf.xsn
+    }
+
     # A stable chain is past -400 degrees at 1 GHz. A right-half-plane pair
     # turns its 180 degrees the other way, which leaves the chain above -360.
     variable rhpPhaseDeg -360.0
@@ -599,30 +614,14 @@ proc antsix::bench::source_step {} {
 
 # whole chain at the reset code, no trim
 
-# Each tail and sink against the bias diode, current per width at the operating point.
-# Section_370 is drawn, and its tails are those of section_262 at nearly the same VDS.
-namespace eval antsix::bench {
-    variable mirrors {
-        tail xsection1.xbiquad.xtp
-        tail xsection1.xbiquad.xtn
-        tail xsection2.xbiquad.xtp
-        tail xsection2.xbiquad.xtn
-        sink xsection1.xfollower.xsp
-        sink xsection1.xfollower.xsn
-        sink xsection2.xfollower.xsp
-        sink xsection2.xfollower.xsn
-        sink xoutbuf.xsp
-        sink xoutbuf.xsn
-    }
-}
-
+# Current per width of each mirror over the diode's, at the operating point
 proc antsix::bench::mirror_lines {} {
     variable mirrors
     set device "@m.xdut.xbias.xmd.msky130_fd_pr__nfet_01v8"
-    set lines [list op "let replica = $device\[id\]/$device\[w\]"]
+    set lines [list op "let diode = $device\[id\]/$device\[w\]"]
     foreach {kind name} $mirrors {
         set device "@m.xdut.$name.msky130_fd_pr__nfet_01v8"
-        lappend lines "let ratio = $device\[id\]/$device\[w\]/replica" \
+        lappend lines "let ratio = $device\[id\]/$device\[w\]/diode" \
             "echo \"mirror $kind $name = \$&ratio\""
     }
     return $lines

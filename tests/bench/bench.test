@@ -330,5 +330,52 @@ test bench-6.7 {any right-half-plane code} -body {
     antsix::bench::in_window $trimmed 1 {12}
 } -result 0
 
+# mirror ratios, from printouts in the form the function bench's ngspice lines give
+
+proc mirrorText {tails sinks} {
+    set lines {}
+    foreach ratio $tails index {1 2 3 4} {
+        lappend lines "mirror tail t$index = $ratio"
+    }
+    foreach ratio $sinks index {1 2 3 4 5 6} {
+        lappend lines "mirror sink s$index = $ratio"
+    }
+    join $lines \n
+}
+
+proc mirrorFigures {tails sinks} {
+    set result [antsix::bench::mirror_figures [mirrorText $tails $sinks]]
+    lmap name {tail_mirror_pct sink_ratio_min sink_ratio_max} {format %.4f [dict get $result $name]}
+}
+
+test bench-7.1 {worst tail and the sinks' extremes} -body {
+    mirrorFigures {0.97 1.0 1.04 0.99} {1.1 1.02 1.05 1.05 1.07 1.03}
+} -result {4.0000 1.0200 1.1000}
+
+test bench-7.2 {the same values in the other order} -body {
+    mirrorFigures {0.99 1.04 1.0 0.97} {1.03 1.07 1.05 1.05 1.02 1.1}
+} -result {4.0000 1.0200 1.1000}
+
+test bench-7.3 {a tail at half its ratio reads 50%, a low one as much as a high one} -body {
+    list [lindex [mirrorFigures {1.0 1.0 0.5 1.0} {1 1 1 1 1 1}] 0] \
+        [lindex [mirrorFigures {1.0 0.9 1.0 1.0} {1 1 1 1 1 1}] 0] \
+        [lindex [mirrorFigures {1.0 1.1 1.0 1.0} {1 1 1 1 1 1}] 0]
+} -result {50.0000 10.0000 10.0000}
+
+test bench-7.4 {a missing tail fails} -body {
+    failure {antsix::bench::mirror_figures [join [lrange [split [mirrorText {1 1 1 1} {1 1 1 1 1 1}] \n] 1 end] \n]}
+} -result {3 tail and 6 sink ratios were printed, expected 4 and 6}
+
+test bench-7.5 {a garbled or negative ratio fails} -body {
+    list [failure {antsix::bench::mirror_figures [mirrorText {1 nan 1 1} {1 1 1 1 1 1}]}] \
+        [failure {antsix::bench::mirror_figures [mirrorText {1 1 1 1} {1 1 -1.1 1 1 1}]}]
+} -result {{mirror ratio of t2 is nan} {mirror ratio of s3 is -1.1}}
+
+test bench-7.6 {every mirror is read per width against the diode's} -body {
+    set lines [antsix::bench::mirror_lines]
+    list [lindex $lines 0] [llength [lsearch -all $lines {let ratio = *\[id\]/*\[w\]/diode}]] \
+        [llength [lsearch -all $lines {echo "mirror *}]]
+} -result {op 10 10}
+
 file delete -force $scratch
 cleanupTests

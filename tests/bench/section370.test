@@ -114,6 +114,12 @@ test section370-2.8 {a missing netlist fails} -body {
     }
 } -match glob -result {*no_such_netlist.spice can't be read}
 
+test section370-2.9 {a coupling that may be absent reads 0, and a garbled one still fails} -body {
+    list [antsix::bench::capacitance [caseText section370_extracted.spice] outp xbank_b_b0p 0] \
+        [within [expr {1e15 * [antsix::bench::capacitance [caseText section370_extracted.spice] en vdd 0]}] 17.3803 1e-6] \
+        [failure {antsix::bench::capacitance [caseText section370_garbled.spice] ep vdd 0}]
+} -result {0.0 ok {capacitor value "1.72O22e-14" is not a number}}
+
 # decks
 
 test section370-3.1 {the extracted deck holds the extraction and takes off what it gave} -body {
