@@ -139,10 +139,12 @@ Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK_ROOT`. The plots n
 | `make unit` | runs the Tcl test suites (`tests/run_tests.tcl`) |
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean run
-of commit e3a6aa5 in a fresh clone with an empty HOME took 19 min 7 s on 8 cores and 110 minutes
-of CPU time (user 107 min 16 s, sys 2 min 37 s), most of it in the 30-seed runs with the extracted
-section, the model bench at three corners and the planted faults, which rerun the model bench.
+CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The last clean
+run, of commit 5e981db in a fresh clone with an empty HOME, took 18 min 3 s on 8 cores and 102
+minutes of CPU time (user 99 min 15 s, sys 2 min 32 s), with the same figures as the run of
+e3a6aa5 that the results come from (19 min 7 s, 110 minutes of CPU). Most of it goes to the
+30-seed runs with the extracted section, the model bench at three corners and the planted faults,
+which rerun the model bench.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
