@@ -92,7 +92,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png
 
-layout: build/layout/antsix_section_370.gds
+layout: build/layout/antsix_section_370.gds build/layout/antsix_section_370.spice
 
 # The script reads the sizes from the biquad netlist and the bank sizes from the section.
 build/layout/antsix_section_370.gds: layout/antsix_section_370.tcl build/xschem/antsix_biquad.spice \
@@ -101,6 +101,20 @@ build/layout/antsix_section_370.gds: layout/antsix_section_370.tcl build/xschem/
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "Magic wrote no $@" >&2; exit 1; }
+
+# The merged netlist that signoff simulates through the cell's extracted key, and what the
+# extraction gives each p-well, which the decks load to add only the rest of the junction
+build/layout/antsix_section_370.spice build/layout/antsix_section_370_wells.spice &: \
+		build/layout/antsix_section_370.gds layout/antsix_extract.tcl layout/antsix_netlist.tcl \
+		cells/antsix_section_370.spice
+	rm -f build/layout/extract/antsix_section_370.spice
+	ANTSIX_CELL=antsix_section_370 magic -dnull -noconsole -rcfile $(MAGICRC) layout/antsix_extract.tcl \
+		< /dev/null > build/layout/extract.log 2>&1
+	@test -s build/layout/extract/antsix_section_370.spice || \
+		{ echo "Magic extracted no antsix_section_370, see build/layout/extract.log" >&2; exit 1; }
+	tclsh layout/antsix_netlist.tcl antsix_section_370 build/layout/extract/antsix_section_370.spice \
+		cells/antsix_section_370.spice build/layout/antsix_section_370.spice \
+		build/layout/antsix_section_370_wells.spice ep:vdd en:vdd
 
 layout-png: build/layout/antsix_section_370.gds
 	$(PYTHON_EXE) layout/antsix_section_370_png.py $< doc/antsix_section_370.png 800

@@ -11,16 +11,20 @@ namespace eval antsix::bench {
     }
     variable codes {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-    # transistors whose VDS - VDSAT is watched over the tone, less those of section_370
+    # what the extraction gives each p-well of section_370, written by make layout
+    variable wellsPath [file join $root build layout antsix_section_370_wells.spice]
+
+    # transistors whose VDS - VDSAT is watched over the tone, less those of section_370,
+    # each with the sign of its VDS in the forward direction
     variable watched {}
     foreach section {1 2} {
         foreach device {m1p m1n tp tn m2p m2n} {
             set model [expr {[string match t* $device] ? "nfet_01v8" : "nfet_01v8_lvt"}]
-            lappend watched xdut.xsection$section.xbiquad.x$device $model
+            lappend watched xdut.xsection$section.xbiquad.x$device $model 1
         }
     }
     foreach stage {xsection1.xfollower xsection2.xfollower xoutbuf} {
-        lappend watched xdut.$stage.xsp nfet_01v8 xdut.$stage.xsn nfet_01v8
+        lappend watched xdut.$stage.xsp nfet_01v8 1 xdut.$stage.xsn nfet_01v8 1
     }
 
     # section_370 roles by drain, gate and source, as Magic names the nets
@@ -128,63 +132,9 @@ proc antsix::bench::section370_body {text} {
     return [string map [list "\n+" " "] [string range $text $from [expr {[lindex $end 0] - 1}]]]
 }
 
-# A SPICE number with its scale letter. A trailing F after the scale is read
-# as farads (17.2fF), while a lone F is femto, as SPICE reads it.
-proc antsix::bench::spice_value {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?f?$} $text -> number scale]} {
-        Fail "capacitor value \"$text\" is not a number"
-    }
-    set factor 1.0
-    if {$scale ne ""} {
-        set factor [dict get $scales [string tolower $scale]]
-    }
-    return [expr {double($number) * $factor}]
-}
-
-# Sum of every capacitor between two nets, in farads, in either node order.
-# With required 0, nets that share no capacitor give 0.
-proc antsix::bench::capacitance {text net other {required 1}} {
-    regsub -all {\n[ \t]*\+} $text " " text
-    set wanted [lsort [list [string tolower $net] [string tolower $other]]]
-    set total 0.0
-    set count 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase {c*} [lindex $words 0]]} {
-            continue
-        }
-        if {[llength $words] != 4} {
-            Fail "capacitor line \"[string trim $line]\" is not \"name node node value\""
-        }
-        lassign $words name first second value
-        if {[lsort [list [string tolower $first] [string tolower $second]]] ne $wanted} {
-            continue
-        }
-        set total [expr {$total + [spice_value $value]}]
-        incr count
-    }
-    if {$count == 0} {
-        if {!$required} {
-            return 0.0
-        }
-        Fail "no capacitor between $net and $other in the extracted netlist"
-    }
-    if {$total <= 0} {
-        Fail "capacitance between $net and $other is $total F"
-    }
-    return $total
-}
-
-# Capacitance between e and vdd of the section_370 that signoff supplies, in F
-# (the mean of both sides), or an empty string when it is the devices-only
-# schematic. Magic gives the drawn p-well only its area term there.
-proc antsix::bench::extracted_e {text} {
-    set body [section370_body $text]
-    if {![regexp -nocase -line {^\s*c\S*\s} $body]} {
-        return ""
-    }
-    return [expr {([capacitance $body ep vdd] + [capacitance $body en vdd]) / 2.0}]
+# The drawn section is the flat subcircuit of its extraction; the schematic calls the biquad.
+proc antsix::bench::section370_drawn {text} {
+    expr {![regexp -nocase -line {^\s*x\S*\s.*\santsix_biquad(\s.*)?$} [section370_body $text]]}
 }
 
 # the cells that signoff supplies to this run
@@ -192,15 +142,38 @@ proc antsix::bench::netlist {} {
     read_text [setting NETLIST] "can't be read"
 }
 
-# filter instance with the loads of section_370 that the netlist leaves out
-proc antsix::bench::filter {} {
-    set given [extracted_e [netlist]]
-    if {$given eq ""} {
-        puts "section_370: schematic, estimated wire and well loads"
-        return "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter"
+proc antsix::bench::wells370 {} {
+    variable wellsPath
+    if {![file readable $wellsPath]} {
+        Fail "$wellsPath is missing; make layout writes it with the extracted netlist"
     }
-    puts [format "section_370: extracted, %.1f fF between e and vdd, the rest of the well junction added" [expr {$given*1e15}]]
-    return "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter given370=$given wire370=0"
+    return $wellsPath
+}
+
+# Parameters that take the drawn section's wiring estimates away and add only the rest of
+# each p-well junction, named as the subcircuit that receives them names them
+proc antsix::bench::drawn370 {given wire} {
+    return "${given}p={antsix_section_370_ep_vdd} ${given}n={antsix_section_370_en_vdd} $wire=0"
+}
+
+# antsix_filter with the loads of section_370 that the netlist leaves out
+proc antsix::bench::filter {} {
+    set instance "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter"
+    if {![section370_drawn [netlist]]} {
+        puts "section_370: schematic, estimated wire and well loads"
+        return [list $instance]
+    }
+    puts "section_370: extracted, the rest of each p-well junction added"
+    return [list ".include [wells370]" "$instance [drawn370 given370 wire370]"]
+}
+
+# antsix_loads on the nodes of a section_370 placed by itself
+proc antsix::bench::loads370 {nodes} {
+    set instance "xloads $nodes vbn vdd 0 antsix_loads"
+    if {![section370_drawn [netlist]]} {
+        return [list $instance]
+    }
+    return [list ".include [wells370]" "$instance [drawn370 given wire]"]
 }
 
 proc antsix::bench::circuit {title code stimulus {supply "vdd vdd 0 {vdd}"} {drive {}}} {
@@ -211,7 +184,7 @@ proc antsix::bench::circuit {title code stimulus {supply "vdd vdd 0 {vdd}"} {dri
     lappend lines {} \
         ".param code=$code" \
         $supply \
-        [filter] \
+        {*}[filter] \
         "xiref iref vdd 0 antsix_iref_gen ptat=[iref_ptat]" \
         {*}$drive \
         "cloadp outp 0 0.5p" \
@@ -476,33 +449,39 @@ proc antsix::bench::spectrum_lines {node frequency} {
     return $lines
 }
 
-# Devices of section_370 to watch. signoff renumbers the devices of an
-# extracted netlist, so each role is found by its terminals there, and one
-# finger in the forward direction stands for the device.
+# Devices of section_370 to watch, each with its model and the sign of its VDS in the
+# forward direction. signoff renumbers the devices of an extracted netlist, so each role is
+# found there by its gate and diffusion nets, as one merged device in either direction.
 proc antsix::bench::watched370 {text} {
     variable roles370
-    if {[extracted_e $text] eq ""} {
+    if {![section370_drawn $text]} {
         set devices {}
         dict for {role terminals} $roles370 {
-            lappend devices xdut.xsection3.xbiquad.x$role [lindex $terminals 3]
+            lappend devices xdut.xsection3.xbiquad.x$role [lindex $terminals 3] 1
         }
         return $devices
     }
-    set body [section370_body $text]
+    set body [string tolower [section370_body $text]]
     set devices {}
     dict for {role terminals} $roles370 {
         lassign $terminals drain gate source model
-        set found ""
+        set found {}
         foreach line [split $body \n] {
-            if {[regexp -nocase "^(x\\S+)\\s+$drain\\s+$gate\\s+$source\\s+\\S+\\s+sky130_fd_pr__$model\\s" $line -> name]} {
-                set found [string tolower $name]
-                break
+            lassign [regexp -all -inline {\S+} $line] name first middle second bulk kind
+            if {![string match x* $name] || $middle ne $gate || $kind ne "sky130_fd_pr__$model"} {
+                continue
+            }
+            if {$first eq $drain && $second eq $source} {
+                lappend found $name 1
+            } elseif {$first eq $source && $second eq $drain} {
+                lappend found $name -1
             }
         }
-        if {$found eq ""} {
-            Fail "the extracted antsix_section_370 has no $model with drain $drain, gate $gate and source $source"
+        if {[llength $found] != 2} {
+            Fail "the extracted antsix_section_370 has [expr {[llength $found] / 2}] $model devices\
+                with gate $gate between $drain and $source, expected one merged device"
         }
-        lappend devices xdut.xsection3.$found $model
+        lappend devices xdut.xsection3.[lindex $found 0] $model [lindex $found 1]
     }
     return $devices
 }
@@ -511,10 +490,10 @@ proc antsix::bench::thd_lines {{devices {}}} {
     set saves {}
     set margins {}
     set index 0
-    foreach {device model} $devices {
+    foreach {device model sign} $devices {
         set path "@m.$device.msky130_fd_pr__$model"
         lappend saves "save $path\[vds\] $path\[vdsat\]"
-        lappend margins "let margin = $path\[vds\] - $path\[vdsat\]" \
+        lappend margins "let margin = $sign*$path\[vds\] - $path\[vdsat\]" \
             "meas tran margin$index min margin" \
             "echo \"margin $device = \$&margin$index\""
         incr index
@@ -837,14 +816,8 @@ proc antsix::bench::run {bench} {
         }
         thd {
             set stimulus [source_tone 0.1]
-            set netlist [netlist]
-            if {[extracted_e $netlist] eq ""} {
-                puts "section_370 headroom: schematic devices"
-            } else {
-                puts "section_370 headroom: VDS and VDSAT of one finger of each extracted device"
-            }
             variable watched
-            set devices [list {*}$watched {*}[watched370 $netlist]]
+            set devices [list {*}$watched {*}[watched370 [netlist]]]
             set text [simulate thd [list {*}[circuit "antsix thd at code $code" $code $stimulus] {*}[thd_lines $devices]]]
             set result [figures $text {thd_dbc spur_dbc}]
             lassign [headroom $text] least device

@@ -15,18 +15,9 @@ namespace eval antsix::blocks {
 proc antsix::blocks::section {section} {
     if {$section == 370} {
         return [list "xdut inp inn op on vp vn ep en tp tn t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
-            [section370_loads]]
+            {*}[antsix::bench::loads370 "vp vn op on ep en tp tn"]]
     }
     return [list "xdut inp inn op on t0 t1 t2 t3 vbn vdd 0 antsix_section_$section"]
-}
-
-# loads of section_370 that its netlist leaves out, as in antsix_filter
-proc antsix::blocks::section370_loads {} {
-    set given [antsix::bench::extracted_e [antsix::bench::netlist]]
-    if {$given eq ""} {
-        return "xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads"
-    }
-    return "xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads given=$given wire=0"
 }
 
 proc antsix::blocks::deck {section load} {

@@ -56,7 +56,7 @@ proc antsix::model::block_deck {section level} {
             lappend lines \
                 "xdut inp inn op on t0 t1 t2 t3 vbn vdd 0 antsix_section_262" \
                 "xload op on lp ln lvp lvn lep len lsp lsn t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
-                [string map {"vp vn op on ep en tp tn" "lvp lvn lp ln lep len lsp lsn"} [antsix::blocks::section370_loads]]
+                {*}[antsix::bench::loads370 "lvp lvn lp ln lep len lsp lsn"]
         }
         370 {
             lappend lines {*}[antsix::blocks::section 370] \

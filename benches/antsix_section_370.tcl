@@ -22,6 +22,56 @@ proc antsix::section370::Fail {message} {
     return -code error -errorcode {ANTSIX BENCH} $message
 }
 
+# extracted couplings
+
+# A SPICE number with its scale letter. A trailing F after the scale is read
+# as farads (17.2fF), while a lone F is femto, as SPICE reads it.
+proc antsix::section370::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?f?$} $text -> number scale]} {
+        Fail "capacitor value \"$text\" is not a number"
+    }
+    set factor 1.0
+    if {$scale ne ""} {
+        set factor [dict get $scales [string tolower $scale]]
+    }
+    return [expr {double($number) * $factor}]
+}
+
+# Sum of every capacitor between two nets, in farads, in either node order.
+# With required 0, nets that share no capacitor give 0.
+proc antsix::section370::capacitance {text net other {required 1}} {
+    regsub -all {\n[ \t]*\+} $text " " text
+    set wanted [lsort [list [string tolower $net] [string tolower $other]]]
+    set total 0.0
+    set count 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match -nocase {c*} [lindex $words 0]]} {
+            continue
+        }
+        if {[llength $words] != 4} {
+            Fail "capacitor line \"[string trim $line]\" is not \"name node node value\""
+        }
+        lassign $words name first second value
+        if {[lsort [list [string tolower $first] [string tolower $second]]] ne $wanted} {
+            continue
+        }
+        set total [expr {$total + [spice_value $value]}]
+        incr count
+    }
+    if {$count == 0} {
+        if {!$required} {
+            return 0.0
+        }
+        Fail "no capacitor between $net and $other in the extracted netlist"
+    }
+    if {$total <= 0} {
+        Fail "capacitance between $net and $other is $total F"
+    }
+    return $total
+}
+
 # decks
 
 # The section at the trim code, driven and loaded as in the block bench
@@ -65,8 +115,9 @@ proc antsix::section370::control_lines {} {
         "meas ac peak find magnitude when phase=-90"
         "let f0_mhz = f0/1e6"
         "let q = peak/a0"
-        "let added_ff = @c.xloads.cjp[capacitance]*1e15"
-        "print q f0_mhz added_ff"
+        "let added_p_ff = @c.xloads.cjp[capacitance]*1e15"
+        "let added_n_ff = @c.xloads.cjn[capacitance]*1e15"
+        "print q f0_mhz added_p_ff added_n_ff"
         .endc
     }
 }
@@ -75,11 +126,11 @@ proc antsix::section370::root_paths {files} {
     lmap file $files {file join $antsix::bench::root $file}
 }
 
-proc antsix::section370::extracted_deck {given} {
+proc antsix::section370::extracted_deck {} {
     variable code
     variable sharedCells
-    set includes [list [antsix::bench::setting NETLIST] {*}[root_paths $sharedCells]]
-    set loads "wire=0 given=$given"
+    set includes [list [antsix::bench::setting NETLIST] [antsix::bench::wells370] {*}[root_paths $sharedCells]]
+    set loads [antsix::bench::drawn370 given wire]
     return [list {*}[deck "antsix section_370 extracted, code $code" $includes $loads] {*}[control_lines]]
 }
 
@@ -88,7 +139,7 @@ proc antsix::section370::schematic_deck {} {
     variable schematicCells
     variable sharedCells
     set includes [root_paths [list {*}$schematicCells {*}$sharedCells]]
-    set loads "wire=1 given=0"
+    set loads "wire=1"
     return [list {*}[deck "antsix section_370 schematic, code $code" $includes $loads] {*}[control_lines]]
 }
 
@@ -123,28 +174,32 @@ proc antsix::section370::run {} {
     cd [antsix::bench::setting DIR]
     puts [antsix::bench::conditions]
 
-    # One given serves both sides in antsix_loads, so it takes their mean.
     set netlist [antsix::bench::netlist]
-    set plus [antsix::bench::capacitance $netlist ep vdd]
-    set minus [antsix::bench::capacitance $netlist en vdd]
-    set given [expr {($plus + $minus) / 2.0}]
-    puts [format "extracted e to vdd: ep %.3f fF, en %.3f fF" [expr {$plus * 1e15}] [expr {$minus * 1e15}]]
-
+    if {![antsix::bench::section370_drawn $netlist]} {
+        Fail "signoff supplied the schematic antsix_section_370, which this bench compares the drawing with"
+    }
     foreach {net other} [couplings] {
-        puts [format "c_%s_%s_ff = %.3f" $net $other [expr {1e15 * [antsix::bench::capacitance $netlist $net $other 0]}]]
+        puts [format "c_%s_%s_ff = %.3f" $net $other [expr {1e15 * [capacitance $netlist $net $other 0]}]]
     }
 
-    set extracted [antsix::bench::figures \
-        [antsix::bench::simulate q370_extracted [extracted_deck [format %.6g $given]]] {q f0_mhz added_ff}]
-    set schematic [antsix::bench::figures \
-        [antsix::bench::simulate q370_schematic [schematic_deck]] {q f0_mhz added_ff}]
+    set figures {q f0_mhz added_p_ff added_n_ff}
+    set extracted [antsix::bench::figures [antsix::bench::simulate q370_extracted [extracted_deck]] $figures]
+    set schematic [antsix::bench::figures [antsix::bench::simulate q370_schematic [schematic_deck]] $figures]
 
-    # The schematic deck adds the whole junction, the extracted one the junction less what Magic gave.
-    set junction [dict get $schematic added_ff]
-    set rest [expr {$junction - $given * 1e15}]
-    if {abs([dict get $extracted added_ff] - $rest) > 0.01} {
-        Fail "extracted deck added [dict get $extracted added_ff] fF at ep, expected $rest fF"
+    # The schematic deck adds the whole junction, the extracted one the junction less what
+    # the wells include says Magic gave, which must be what the netlist holds.
+    set given {}
+    foreach side {p n} {
+        set junction [dict get $schematic added_${side}_ff]
+        set taken [expr {$junction - [dict get $extracted added_${side}_ff]}]
+        set held [expr {1e15 * [capacitance $netlist e$side vdd]}]
+        if {abs($taken - $held) > 0.01} {
+            Fail [format "the wells include takes %.3f fF off e%s, where the netlist holds %.3f fF; make layout again" \
+                $taken $side $held]
+        }
+        lappend given $taken
     }
+    puts [format "extracted e to vdd: ep %.3f fF, en %.3f fF" {*}$given]
 
     set result [dict create \
         q_schematic [dict get $schematic q] \
@@ -152,8 +207,8 @@ proc antsix::section370::run {} {
         f0_schematic_mhz [dict get $schematic f0_mhz] \
         f0_extracted_mhz [dict get $extracted f0_mhz] \
         q_shift_pct [shift_pct [dict get $extracted q] [dict get $schematic q]] \
-        junction_ff $junction \
-        extracted_e_ff [expr {$given * 1e15}]]
+        junction_ff [dict get $schematic added_p_ff] \
+        extracted_e_ff [expr {([lindex $given 0] + [lindex $given 1]) / 2.0}]]
     dict for {name value} $result {
         puts "$name = $value"
     }

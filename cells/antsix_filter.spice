@@ -1,5 +1,5 @@
 * antsix_filter: the macro
-.subckt antsix_filter inp inn outp outn iref trim0 trim1 trim2 trim3 vdd vss given370=0 wire370=1
+.subckt antsix_filter inp inn outp outn iref trim0 trim1 trim2 trim3 vdd vss given370p=0 given370n=0 wire370=1
 xbias iref vbn vss antsix_bias
 
 xsection1 inp inn s1p s1n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_195
@@ -7,8 +7,9 @@ xsection2 s1p s1n s2p s2n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_262
 xsection3 s2p s2n s3p s3n v3p v3n e3p e3n t3p t3n trim0 trim1 trim2 trim3 vbn vdd vss antsix_section_370
 
 * loads of section_370 that its reference leaves out
-* Once it is drawn, wire370 is 0 and given370 is the capacitance that the extraction gives each e.
-xloads3 v3p v3n s3p s3n e3p e3n t3p t3n vbn vdd vss antsix_loads given={given370} wire={wire370}
+* With the drawn section, wire370 is 0 and given370p and given370n are what its extraction gives ep and en.
+xloads3 v3p v3n s3p s3n e3p e3n t3p t3n vbn vdd vss antsix_loads givenp={given370p} givenn={given370n}
++ wire={wire370}
 
 xoutbuf s3p s3n outp outn vbn vdd vss antsix_outbuf
 

@@ -3,12 +3,12 @@
 * scales to about 1e-11 Ohm. The well junctions are therefore capacitors from the kit's own junction
 * parameters at about 0.8 V of reverse bias. They follow the process corner but not the signal.
 .subckt antsix_loads vcp vcn xp xn ep en sp sn vbn vdd vss well=160.11 wellper=53.26 dnw=437.75
-+ dnwper=100.42 given=0 wire=1 k=1.5
++ dnwper=100.42 givenp=0 givenn=0 wire=1 k=1.5
 
 * p-well of each M2 to its deep n-well, less what an extraction already holds
 * The defaults are the wells of the drawn section_370.
-cjp ep vdd {(well*sw_pw_dnw_cj*0.747 + wellper*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12 - given}
-cjn en vdd {(well*sw_pw_dnw_cj*0.747 + wellper*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12 - given}
+cjp ep vdd {(well*sw_pw_dnw_cj*0.747 + wellper*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12 - givenp}
+cjn en vdd {(well*sw_pw_dnw_cj*0.747 + wellper*3.743e-4*sw_func_pw_dnw_cj*0.808)*1e-12 - givenn}
 
 * deep n-well to substrate
 cdw vdd vss {(dnw*sw_dnw_sub_cj*0.6 + dnwper*8.1664e-4*sw_func_dnw_sub_cj*0.7)*1e-12}

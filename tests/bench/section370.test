@@ -1,4 +1,4 @@
-# antsix section_370 bench: capacitors read from an extracted netlist, the decks, and f0 and Q
+# antsix section_370 bench: couplings read from the extracted netlist, the decks, f0 and Q, and the devices watched
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases bench]
 source [file join $root benches antsix_section_370.tcl]
+set antsix::bench::wellsPath [file join $cases section370_wells.spice]
 
 close [file tempfile scratch antsix_section370]
 file delete $scratch
@@ -38,7 +39,7 @@ proc within {value expected tolerance} {
 }
 
 proc femto {text net other} {
-    expr {[antsix::bench::capacitance $text $net $other] * 1e15}
+    expr {[antsix::section370::capacitance $text $net $other] * 1e15}
 }
 
 # Runs a script with the signoff settings given, and puts the old ones back
@@ -63,13 +64,13 @@ proc withSettings {settings script} {
 test section370-1.1 {SPICE numbers with and without a scale} -body {
     lmap {text expected} {1.72022e-14 1.72022e-14 4.5f 4.5e-15 0.75fF 0.75e-15 250a 2.5e-16
             2.5p 2.5e-12 3F 3e-15 1meg 1e6 .5e-15 5e-16} {
-        within [antsix::bench::spice_value $text] $expected [expr {1e-9 * $expected}]
+        within [antsix::section370::spice_value $text] $expected [expr {1e-9 * $expected}]
     }
 } -result {ok ok ok ok ok ok ok ok}
 
 test section370-1.2 {a garbled number fails} -body {
     lmap text {1.72O22e-14 1.2.3 nan 17.2x {}} {
-        failure {antsix::bench::spice_value $text}
+        failure {antsix::section370::spice_value $text}
     }
 } -match glob -result {{*"1.72O22e-14" is not a number} {*"1.2.3"*} {*"nan"*} {*"17.2x"*} {*"" is not a number}}
 
@@ -88,24 +89,24 @@ test section370-2.2 {en to vdd, and the order of the nets asked does not matter}
 
 test section370-2.3 {the devices' own capacitors are not parasitics} -body {
     # the MIM unit between outp and xbank_b_b0p is an X line
-    failure {antsix::bench::capacitance [caseText section370_extracted.spice] outp xbank_b_b0p}
+    failure {antsix::section370::capacitance [caseText section370_extracted.spice] outp xbank_b_b0p}
 } -result {no capacitor between outp and xbank_b_b0p in the extracted netlist}
 
 test section370-2.4 {no capacitor from ep to vdd fails} -body {
-    failure {antsix::bench::capacitance [caseText section370_no_ep.spice] ep vdd}
+    failure {antsix::section370::capacitance [caseText section370_no_ep.spice] ep vdd}
 } -result {no capacitor between ep and vdd in the extracted netlist}
 
 test section370-2.5 {a garbled value on ep fails} -body {
-    failure {antsix::bench::capacitance [caseText section370_garbled.spice] ep vdd}
+    failure {antsix::section370::capacitance [caseText section370_garbled.spice] ep vdd}
 } -result {capacitor value "1.72O22e-14" is not a number}
 
 test section370-2.6 {a capacitor line without its value fails} -body {
-    failure {antsix::bench::capacitance "Cw13 ep vdd\nCw14 ep vdd 1f" ep vdd}
+    failure {antsix::section370::capacitance "Cw13 ep vdd\nCw14 ep vdd 1f" ep vdd}
 } -result {capacitor line "Cw13 ep vdd" is not "name node node value"}
 
 test section370-2.7 {a capacitance that is not positive fails} -body {
-    list [failure {antsix::bench::capacitance "Cw13 ep vdd 0" ep vdd}] \
-        [failure {antsix::bench::capacitance "Cw13 ep vdd -17f" ep vdd}]
+    list [failure {antsix::section370::capacitance "Cw13 ep vdd 0" ep vdd}] \
+        [failure {antsix::section370::capacitance "Cw13 ep vdd -17f" ep vdd}]
 } -match glob -result {{capacitance between ep and vdd is 0.0 F} {capacitance between ep and vdd is -1.7e-14 F}}
 
 test section370-2.8 {a missing netlist fails} -body {
@@ -115,21 +116,22 @@ test section370-2.8 {a missing netlist fails} -body {
 } -match glob -result {*no_such_netlist.spice can't be read}
 
 test section370-2.9 {a coupling that may be absent reads 0, and a garbled one still fails} -body {
-    list [antsix::bench::capacitance [caseText section370_extracted.spice] outp xbank_b_b0p 0] \
-        [within [expr {1e15 * [antsix::bench::capacitance [caseText section370_extracted.spice] en vdd 0]}] 17.3803 1e-6] \
-        [failure {antsix::bench::capacitance [caseText section370_garbled.spice] ep vdd 0}]
+    list [antsix::section370::capacitance [caseText section370_extracted.spice] outp xbank_b_b0p 0] \
+        [within [expr {1e15 * [antsix::section370::capacitance [caseText section370_extracted.spice] en vdd 0]}] 17.3803 1e-6] \
+        [failure {antsix::section370::capacitance [caseText section370_garbled.spice] ep vdd 0}]
 } -result {0.0 ok {capacitor value "1.72O22e-14" is not a number}}
 
 # decks
 
-test section370-3.1 {the extracted deck holds the extraction and takes off what it gave} -body {
+test section370-3.1 {the extracted deck holds the extraction and takes off what the wells include says} -body {
     withSettings {HEADER /kit/header.spice NETLIST /run/cells.spice} {
-        set deck [antsix::section370::extracted_deck 1.7191e-14]
+        set deck [antsix::section370::extracted_deck]
     }
     list [lsearch -inline $deck {xloads *}] \
         [expr {".include /run/cells.spice" in $deck}] \
+        [expr {".include [file join $cases section370_wells.spice]" in $deck}] \
         [llength [lsearch -all $deck {*cells/antsix_section_370.spice}]]
-} -result {{xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads wire=0 given=1.7191e-14} 1 0}
+} -result {{xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads givenp={antsix_section_370_ep_vdd} givenn={antsix_section_370_en_vdd} wire=0} 1 1 0}
 
 test section370-3.2 {the schematic deck has its own section, wire loads and the whole junction} -body {
     withSettings {HEADER /kit/header.spice NETLIST /run/cells.spice} {
@@ -139,7 +141,7 @@ test section370-3.2 {the schematic deck has its own section, wire loads and the 
         [expr {".include /run/cells.spice" in $deck}] \
         [llength [lsearch -all $deck {.include *cells/antsix_section_370.spice}]] \
         [llength [lsearch -all $deck {.include *build/xschem/antsix_biquad.spice}]]
-} -result {{xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads wire=1 given=0} 0 1 1}
+} -result {{xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads wire=1} 0 1 1}
 
 test section370-3.3 {a deck outside signoff fails} -body {
     withSettings {} {
@@ -149,7 +151,7 @@ test section370-3.3 {a deck outside signoff fails} -body {
 
 # f0 and Q
 
-# Series RLC low-pass seen differentially on op and on, with a 12 fF junction
+# Series RLC low-pass seen differentially on op and on, with 12 and 10 fF junctions
 # in its own antsix_loads stand-in. At the -90 degree point |H| is exactly Q
 # times its value at DC.
 proc idealSection {f0 q} {
@@ -163,11 +165,13 @@ proc idealSection {f0 q} {
         "cshunt out 0 $capacitance" \
         "eop op 0 out 0 0.5" \
         "eon on 0 out 0 -0.5" \
-        ".subckt junction_only ep" \
+        ".subckt junction_only ep en" \
         "cjp ep 0 12f" \
+        "cjn en 0 10f" \
         ".ends junction_only" \
-        "xloads e junction_only" \
-        "re e 0 1k"]
+        "xloads ep en junction_only" \
+        "rep ep 0 1k" \
+        "ren en 0 1k"]
 }
 
 proc measureSection {f0 q} {
@@ -179,14 +183,14 @@ proc measureSection {f0 q} {
     if {[catch {exec ngspice -b $deck 2>@1} text]} {
         error "ngspice failed on the ideal section: $text"
     }
-    antsix::bench::figures $text {q f0_mhz added_ff}
+    antsix::bench::figures $text {q f0_mhz added_p_ff added_n_ff}
 }
 
-test section370-4.1 {f0, Q and the junction of an ideal section} -body {
+test section370-4.1 {f0, Q and the junctions of an ideal section} -body {
     set result [measureSection 370e6 1.8]
     list [within [dict get $result f0_mhz] 370.0 0.5] [within [dict get $result q] 1.8 0.01] \
-        [within [dict get $result added_ff] 12.0 1e-6]
-} -result {ok ok ok}
+        [within [dict get $result added_p_ff] 12.0 1e-6] [within [dict get $result added_n_ff] 10.0 1e-6]
+} -result {ok ok ok ok}
 
 test section370-4.2 {a lower Q and f0 read as such} -body {
     set result [measureSection 185e6 0.9]
@@ -197,8 +201,8 @@ test section370-4.3 {a response that never reaches -90 degrees fails} -body {
     # first-order low-pass at 370 MHz
     set circuit [list "vin drive 0 ac 1" "rseries drive out 430" "cshunt out 0 1p" \
         "eop op 0 out 0 0.5" "eon on 0 out 0 -0.5" \
-        ".subckt junction_only ep" "cjp ep 0 12f" ".ends junction_only" \
-        "xloads e junction_only" "re e 0 1k"]
+        ".subckt junction_only ep en" "cjp ep 0 12f" "cjn en 0 10f" ".ends junction_only" \
+        "xloads ep en junction_only" "rep ep 0 1k" "ren en 0 1k"]
     withSettings [list DIR $scratch] {
         failure {antsix::bench::simulate first_order [list "* first order" {*}$circuit {*}[antsix::section370::control_lines]]}
     }
@@ -210,32 +214,81 @@ test section370-4.4 {the shift is extracted over schematic, in percent} -body {
         [failure {antsix::section370::shift_pct 2.0 0}]
 } -result {ok ok {schematic Q is 0}}
 
-file delete -force $scratch
-cleanupTests
-
 # the section_370 that the filter benches see
 
-test section370-5.1 {capacitance at e is the mean of both sides} -body {
-    # ep: 12 + 4.5 + 0.75 + 0.25 fF, en: 17.1803 + 0.2 fF
-    within [expr {[antsix::bench::extracted_e [caseText section370_extracted.spice]] * 1e15}] 17.44015 1e-6
-} -result ok
+test section370-5.1 {the extraction is the drawn section, a section that calls the biquad is not} -body {
+    list [antsix::bench::section370_drawn [caseText section370_merged.spice]] \
+        [antsix::bench::section370_drawn ".subckt antsix_section_370 a\nxbiquad a b antsix_biquad\n.ends"] \
+        [antsix::bench::section370_drawn ".subckt antsix_section_370 a\nxbiquad a b antsix_biquad k=1.5\n.ends"]
+} -result {1 0 0}
 
-test section370-5.2 {a devices-only section is the schematic} -body {
-    antsix::bench::extracted_e ".subckt antsix_section_370 inp inn outp outn vcp vcn ep en t0 t1 t2 t3 vbn vdd vss\nxbiquad inp inn outp outn vcp vcn ep en vbn vdd vss antsix_biquad\n.ends"
-} -result {}
-
-test section370-5.3 {a netlist without the section fails} -body {
-    failure {antsix::bench::extracted_e ".subckt antsix_biquad a b\n.ends"}
+test section370-5.2 {a netlist without the section fails} -body {
+    failure {antsix::bench::section370_drawn ".subckt antsix_biquad a b\n.ends"}
 } -result {the netlist holds no antsix_section_370}
 
-test section370-5.4 {each watched device is a forward finger, found by its nets} -body {
-    antsix::bench::watched370 [caseText section370_devices.spice]
-} -result {xdut.xsection3.x2 nfet_01v8 xdut.xsection3.x3 nfet_01v8 xdut.xsection3.x5 nfet_01v8_lvt xdut.xsection3.x6 nfet_01v8_lvt xdut.xsection3.x9 nfet_01v8_lvt xdut.xsection3.x10 nfet_01v8_lvt}
+test section370-5.3 {the filter takes the wells include and no wire estimates with the drawn section} -body {
+    set netlist [file join $scratch cells.spice]
+    set channel [open $netlist w]
+    puts $channel [caseText section370_merged.spice]
+    close $channel
+    withSettings [list NETLIST $netlist] {
+        set lines [antsix::bench::filter]
+    }
+    list [lindex $lines 0] [lindex $lines 1]
+} -result [list ".include [file join $cases section370_wells.spice]" "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter given370p={antsix_section_370_ep_vdd} given370n={antsix_section_370_en_vdd} wire370=0"]
 
-test section370-5.5 {a device missing from the extraction fails} -body {
-    failure {antsix::bench::watched370 [string map {"X6 vcn inn" "X6 vcn vcn"} [caseText section370_devices.spice]]}
-} -result {the extracted antsix_section_370 has no nfet_01v8_lvt with drain vcn, gate inn and source sn}
+test section370-5.4 {a missing wells include fails} -body {
+    set saved $antsix::bench::wellsPath
+    set antsix::bench::wellsPath [file join $cases no_such_wells.spice]
+    set message [failure {antsix::bench::wells370}]
+    set antsix::bench::wellsPath $saved
+    set message
+} -match glob -result {*no_such_wells.spice is missing; make layout writes it with the extracted netlist}
 
-test section370-5.6 {the schematic section is watched by its own device names} -body {
-    lrange [antsix::bench::watched370 ".subckt antsix_section_370 a\nxbiquad a antsix_biquad\n.ends"] 0 3
-} -result {xdut.xsection3.xbiquad.xtp nfet_01v8 xdut.xsection3.xbiquad.xtn nfet_01v8}
+test section370-5.5 {each watched device is one merged device, with the sign of its VDS} -body {
+    antsix::bench::watched370 [caseText section370_merged.spice]
+} -result {xdut.xsection3.xm0 nfet_01v8 1 xdut.xsection3.xm3 nfet_01v8 1 xdut.xsection3.xm1 nfet_01v8_lvt -1 xdut.xsection3.xm4 nfet_01v8_lvt 1 xdut.xsection3.xm2 nfet_01v8_lvt 1 xdut.xsection3.xm5 nfet_01v8_lvt 1}
+
+test section370-5.6 {a device missing from the extraction fails} -body {
+    failure {antsix::bench::watched370 [string map {"XM4 vcn inn" "XM4 vcn vcn"} [caseText section370_merged.spice]]}
+} -result {the extracted antsix_section_370 has 0 nfet_01v8_lvt devices with gate inn between vcn and sn, expected one merged device}
+
+test section370-5.7 {fingers that were not merged fail} -body {
+    failure {antsix::bench::watched370 [caseText section370_devices.spice]}
+} -result {the extracted antsix_section_370 has 2 nfet_01v8 devices with gate vbn between sp and vss, expected one merged device}
+
+test section370-5.8 {the schematic section is watched by its own device names} -body {
+    lrange [antsix::bench::watched370 ".subckt antsix_section_370 a\nxbiquad a antsix_biquad\n.ends"] 0 5
+} -result {xdut.xsection3.xbiquad.xtp nfet_01v8 1 xdut.xsection3.xbiquad.xtn nfet_01v8 1}
+
+# A BSIM4 stand-in for the kit's nfet, once forward and once turned, at the same bias
+test section370-5.9 {a turned device reads the margin of the same device forward} -body {
+    set circuit {
+        ".subckt sky130_fd_pr__nfet_01v8 d g s b"
+        "msky130_fd_pr__nfet_01v8 d g s b standin w=20u l=0.5u"
+        ".ends sky130_fd_pr__nfet_01v8"
+        ".model standin nmos level=54"
+        "vg g 0 0.6"
+        "vd d 0 0.5"
+        "xdut.xforward d g 0 0 sky130_fd_pr__nfet_01v8"
+        "xdut.xturned 0 g d 0 sky130_fd_pr__nfet_01v8"
+        "voutp outp 0 sin(0.9 0.1 40meg)"
+        "voutn outn 0 0.9"
+        "routp outp 0 1k"
+        "routn outn 0 1k"
+    }
+    set deck [file join $scratch turned.sp]
+    set channel [open $deck w]
+    puts $channel [join [list "* turned device" {*}$circuit \
+        {*}[antsix::bench::thd_lines {xdut.xforward nfet_01v8 1 xdut.xturned nfet_01v8 -1 xdut.xturned nfet_01v8 1}] .end] \n]
+    close $channel
+    if {[catch {exec ngspice -b $deck 2>@1} text]} {
+        error "ngspice failed on the turned device: $text"
+    }
+    set margins [lmap {- value} [regexp -all -inline -line {^margin \S+ = (\S+)$} $text] {set value}]
+    lassign $margins forward turned unturned
+    list [within $turned $forward 1e-9] [expr {$forward > 0.1 && $forward < 0.5}] [expr {$unturned < -0.5}]
+} -result {ok 1 1}
+
+file delete -force $scratch
+cleanupTests
