@@ -28,19 +28,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	parameters=$$(sed -n 's/^template="name=[^ ]*\(.*\)"$$/\1/p' $(word 2,$^)); \
 		sed -i "s/^\(\.subckt $* .*\)$$/\1$$parameters/" $@
 
-sim: netlists
-	@status=0; for bench in $(BENCHES); do \
-		signoff sim signoff/antsix.toml $$bench --corner $(CORNER) --samples 0 --out build/sim/$$bench || status=1; \
-	done; exit $$status
+# the benches side by side, one ngspice run to a core
+SIM_JOBS ?= $(shell nproc)
 
-blocks: netlists
+sim: netlists layout
+	signoff sim signoff/antsix.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(SIM_JOBS) --out build/sim
+
+blocks: netlists layout
 	signoff sim signoff/antsix.toml blocks --corner $(CORNER) --samples 0 --out build/blocks
 
 # outside CI: the crossings, and a trim at 27 C and 1.8 V kept over temperature and supply
-crossings: netlists
+crossings: netlists layout
 	tclsh benches/crossings/antsix_crossings.tcl crossings $(CROSSINGS_OUT) $(CROSSINGS_NETLIST)
 
-production-trim: netlists
+production-trim: netlists layout
 	tclsh benches/crossings/antsix_crossings.tcl production $(PRODUCTION_OUT) $(CROSSINGS_NETLIST)
 
 # outside CI: THD against input level on transistors, one signoff process for each corner

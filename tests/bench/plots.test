@@ -130,7 +130,7 @@ test plots-2.5 {group delay of a pure delay across many phase wraps} -body {
 } -result 2.000000
 
 test plots-2.6 {section_370 netlist named in the log} -body {
-    list [antsix::plots::source "section_370: extracted, 17.2 fF between e and vdd\ntrim_code = 7\n"] \
+    list [antsix::plots::source "section_370: extracted, the rest of each p-well junction added\ntrim_code = 7\n"] \
         [antsix::plots::source "section_370: schematic, estimated wire and well loads\n"] \
         [failure {antsix::plots::source "trim_code = 7\n"}] \
         [failure {antsix::plots::source "section_370: extracted, 1 fF\nsection_370: schematic, x\n"}]

@@ -114,7 +114,7 @@ cells from their schematics.
 | `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-19.2 to -21.6 dB) |
 | `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (20.0% to 20.2%): the chain's cutoff moves and the model, fitted on the block benches, does not |
 | `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` (4 failed checks) |
-| `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | `q370_shift` of `antsix_section_370` (-36.9% to -42.9%), which LVS also fails |
+| `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | LVS of `antsix_section_370`, which stops the extraction that every row simulates |
 
 ## Building and testing
 
@@ -127,9 +127,9 @@ Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK_ROOT`. The plots n
 | Command | What it does |
 |---|---|
 | `make` | netlists the biquad from its xschem schematic into `build/xschem` |
-| `make layout` | draws section_370 in Magic into `build/layout` (GDS and .mag, never committed) |
+| `make layout` | draws section_370 in Magic into `build/layout` (GDS and .mag, never committed), extracts it and writes the merged netlist that signoff simulates |
 | `make layout-png` | renders `doc/antsix_section_370.png` from that GDS |
-| `make sim` | runs function, startup, trim, thd, noise and stability at one corner (`CORNER=tt`) |
+| `make sim` | builds the netlists and the layout, then runs function, startup, trim, thd, noise and stability at one corner (`CORNER=tt`), side by side on every core (`SIM_JOBS`) |
 | `make blocks` | runs the block bench of each section at one corner: f0 and Q at codes 0, 6 and 15, and THD at 40 MHz |
 | `make crossings` | runs the shortest bench of each block at the crossings, outside CI |
 | `make production-trim` | trims once at 27 C and 1.8 V at each process and reports the cutoff over temperature and supply, outside CI |
