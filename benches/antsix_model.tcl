@@ -13,6 +13,8 @@ namespace eval antsix::model {
     variable fitBands {195 {1e6 250e6} 262 {1e6 250e6} 370 {1e6 600e6}}
     variable noiseMinHz 1e6
     variable noiseMaxHz 250e6
+    # the model's step (STEP_NS of model/antsix_filter.sv)
+    variable modelStep 0.125e-9
 
     # where each block's response is taken: the model's input is the TIA source, so
     # section_195 is measured from it, the others from their own input pins
@@ -182,6 +184,16 @@ proc antsix::model::with_held_pole {parameters frequency} {
     with_follower [list {*}$parameters $heldPole] $frequency
 }
 
+# A follower pole whose time constant is under T/pi lies above the model's Nyquist rate, so no
+# pole is left in the model's band and it is written as zero.
+proc antsix::model::representable_pole {seconds} {
+    variable modelStep
+    if {$seconds < $modelStep / acos(-1)} {
+        return 0.0
+    }
+    return $seconds
+}
+
 proc antsix::model::pole {parameters frequency} {
     lassign $parameters logGain logPole
     return [expr {exp($logGain) / sqrt(1.0 + ($frequency / exp($logPole))**2)}]
@@ -320,6 +332,7 @@ proc antsix::model::section_parameters {section text} {
     variable toneHz
     variable noiseMinHz
     variable noiseMaxHz
+    variable modelStep
 
     set shape [expr {$section == 370 ? "with_zero" : "with_follower"}]
 
@@ -376,8 +389,18 @@ proc antsix::model::section_parameters {section text} {
         }
     }
     dict set result zero_ns [expr {$zero * 1e9}]
+    set dropped {}
     foreach code $codes {
-        dict set result pole_code${code}_ns [expr {$section == 370 ? 0.0 : [lindex [dict get $fits $code] 3] * 1e9}]
+        set time [expr {$section == 370 ? 0.0 : [lindex [dict get $fits $code] 3]}]
+        set written [representable_pole $time]
+        if {$written != $time} {
+            lappend dropped $code [format %.3g [expr {$time * 1e12}]]
+        }
+        dict set result pole_code${code}_ns [expr {$written * 1e9}]
+    }
+    if {[llength $dropped]} {
+        puts [format "section_%s: follower pole under T/pi = %.1f ps, above the model's Nyquist rate, written as no pole (code and ps: %s)" \
+            $section [expr {$modelStep / acos(-1) * 1e12}] $dropped]
     }
     dict set result gain $gain
 

@@ -10,7 +10,12 @@
 // the follower's pole go through the same three codes. Each code is discretized once by the
 // trapezoidal rule with f0 and the pole prewarped, and the states advance on every rising edge
 // of tick. The output is registered, so each section adds one step of delay and nothing else.
-module antsix_filter_section (
+// A follower pole of zero time constant is no pole. A time constant under T/pi puts the pole
+// above the step's Nyquist rate, where prewarping has no meaning, and it stops the simulation
+// at whichever code it falls, as a negative one does.
+module antsix_filter_section #(
+    parameter int INDEX = 1
+) (
     input  bit         tick,
     input  logic [3:0] code,
     input  real        u,
@@ -67,8 +72,13 @@ module antsix_filter_section (
             b1[k] = h * h * gain * w0 * w0 / det;
             b2[k] = h * gain * w0 * w0 / det;
 
-            // a pole of zero time constant passes z through
             lag_s = through_codes(pole_code0_ns, pole_code6_ns, pole_code15_ns, k) * 1.0e-9;
+            if (lag_s < 0)
+                $fatal(1, "antsix_filter model: section%0d's follower pole is %g ns at code %0d, below zero",
+                       INDEX, lag_s * 1.0e9, k);
+            if (lag_s > 0 && lag_s < step_s / PI)
+                $fatal(1, "antsix_filter model: section%0d's follower pole of %g ns at code %0d is under T/pi = %.4f ns, above the model's Nyquist rate (0 is no pole)",
+                       INDEX, lag_s * 1.0e9, k, step_s / PI * 1.0e9);
             if (lag_s > 0) begin
                 half = $tan(step_s / (2.0 * lag_s));
                 pole_a[k] = (1.0 - half) / (1.0 + half);
@@ -160,7 +170,7 @@ module antsix_filter (
 
     genvar g;
     for (g = 0; g < SECTIONS; g++) begin : section
-        antsix_filter_section stage (
+        antsix_filter_section #(.INDEX(g + 1)) stage (
             .tick(tick), .code(trim), .u(section_in[g]), .y(section_in[g + 1])
         );
     end

@@ -48,4 +48,13 @@ test fit-1.4 {a pole with no effect left keeps the fit solvable} -body {
     list $gain $f0 $q
 } -result {1.02 2e+08 1.1}
 
+# T/pi = 39.79 ps at the model's 0.125 ns step
+test fit-2.1 {a pole under T/pi is written as no pole} -body {
+    lmap seconds {4e-16 39.7e-12 0.0} {antsix::model::representable_pole $seconds}
+} -result {0.0 0.0 0.0}
+
+test fit-2.2 {a pole above T/pi is written as fitted} -body {
+    lmap seconds {39.8e-12 354e-12} {antsix::model::representable_pole $seconds}
+} -result {39.8e-12 354e-12}
+
 cleanupTests

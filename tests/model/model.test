@@ -64,6 +64,11 @@ test model-linear-hd3 {without the cubic term the section makes no HD3} -constra
     expr {$hd3 < -100.0 ? "ok" : "$hd3 dB"}
 } -result ok
 
+test model-pole-none {a follower pole of zero time constant is no pole} -constraints icarus -body {
+    set f3db [figure [model [file join $cases section_q0707.params] +cutoff] section_f3db_mhz]
+    expr {abs($f3db - 250.0 * pow(pow(10.0, 0.3) - 1.0, 0.25)) < 0.05 ? "ok" : "$f3db MHz"}
+} -result ok
+
 # parameter files the model must refuse
 
 test model-file-missing {a missing parameter file stops the model} -constraints icarus -body {
@@ -105,6 +110,21 @@ test model-three-fields {a line of three fields stops the model} -constraints ic
 test model-f0-negative {a negative f0 stops the model} -constraints icarus -body {
     refused [file join $cases f0_negative.params]
 } -match glob -result {*section1_f0_code6_hz is out of its range*}
+
+# T/pi is 0.0398 ns at the 0.125 ns step.
+test model-pole-above-nyquist {a follower pole above the Nyquist rate stops the model} -constraints icarus -body {
+    refused [file join $cases pole_above_nyquist.params]
+} -match glob -result {section2's follower pole of 1e-07 ns at code 0 is under T/pi = 0.0398 ns*}
+
+# 1, 0.05 and 1 ns at codes 0, 6 and 15 interpolate to 0.0148 ns at code 7
+test model-pole-dips-between-codes {a pole that falls under T/pi between the fitted codes stops the model} -constraints icarus -body {
+    refused [file join $cases pole_dips_between_codes.params]
+} -match glob -result {section1's follower pole of 0.0148* ns at code 7 is under T/pi*}
+
+# 2, 0.05 and 2 ns interpolate to -0.022 ns at code 7
+test model-pole-negative-between-codes {a pole that goes below zero between the fitted codes stops the model} -constraints icarus -body {
+    refused [file join $cases pole_negative_between_codes.params]
+} -match glob -result {section3's follower pole is -0.022* ns at code 7, below zero}
 
 file delete -force $scratch
 cleanupTests
