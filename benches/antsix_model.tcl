@@ -469,14 +469,56 @@ proc antsix::model::write_parameters {path sections buffer} {
     close $channel
 }
 
-# Icarus
+# Verilator
 
-proc antsix::model::icarus {arguments} {
-    variable image
-    if {![info exists image]} {
-        set image [antsix::bench::compile_verilog antsix_model {model/antsix_filter.sv benches/antsix_model_tb.sv}]
+# The records run in Verilator, because Icarus loads every real through VPI and takes minutes
+# over them. The logic bench and the model's tests stay in Icarus. The build costs more than the
+# records, so it is one translation unit at -O1. Fused multiply-adds are turned off to keep the
+# figures equal to those of Icarus on any target.
+proc antsix::model::verilator_build {name sources top} {
+    if {[auto_execok verilator] eq ""} {
+        antsix::bench::Fail "Verilator is not installed"
     }
-    antsix::bench::run_vvp $image $arguments
+    set dir [antsix::bench::setting DIR]
+    set files [lmap source $sources {file join $antsix::bench::root $source}]
+    set build [file join $dir $name.verilator]
+    set log [file join $dir $name.verilator.log]
+    set options [list --binary --timing --top-module $top -I[file join $antsix::bench::root benches] \
+        --Mdir $build -o $name -CFLAGS -ffp-contract=off -MAKEFLAGS VM_PARALLEL_BUILDS=0 \
+        -MAKEFLAGS OPT_FAST=-O1 -MAKEFLAGS OPT_GLOBAL=-O1]
+    set status [catch {exec verilator {*}$options {*}$files >$log 2>@1} message]
+    set binary [file join $build $name]
+    if {$status || ![file executable $binary]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[regexp {(?m)^%Error[^\n]*} $text line]} {
+            set message $line
+        }
+        antsix::bench::Fail "verilator failed on $name: $message"
+    }
+    return $binary
+}
+
+# $fatal and $error stop a Verilator binary with a non-zero exit and a %Fatal or %Error line.
+proc antsix::model::run_verilated {binary arguments} {
+    set name [file tail $binary]
+    set status [catch {exec $binary +verilator+quiet {*}$arguments 2>@1} output]
+    if {[regexp {(?m)^[^\n]*%(Fatal|Error)[^\n]*} $output line]} {
+        antsix::bench::Fail "$name failed: [string trim $line]"
+    }
+    if {$status} {
+        antsix::bench::Fail "$name failed: $output"
+    }
+    return $output
+}
+
+proc antsix::model::records {arguments} {
+    variable binary
+    if {![info exists binary]} {
+        set binary [verilator_build antsix_model {model/antsix_filter.sv benches/antsix_model_tb.sv} antsix_model_tb]
+    }
+    run_verilated $binary $arguments
 }
 
 proc antsix::model::run {} {
@@ -515,7 +557,7 @@ proc antsix::model::run {} {
     write_parameters $path $sections $buffer
 
     # model
-    set output [icarus [list +antsix_params=$path +antsix_noiseless +cutoff]]
+    set output [records [list +antsix_params=$path +antsix_noiseless +cutoff]]
     set worst 0.0
     foreach code $codes {
         set model [dict get [antsix::bench::figures $output [list model_f3db_c$code]] model_f3db_c$code]
@@ -534,7 +576,7 @@ proc antsix::model::run {} {
     }
     puts [format "cutoff_error_pct = %.3f" [expr {abs($worst)}]]
 
-    set output [icarus [list +antsix_params=$path +antsix_seed=1 +sndr]]
+    set output [records [list +antsix_params=$path +antsix_seed=1 +sndr]]
     foreach line [split $output \n] {
         if {[string match model_sndr_* $line]} {
             puts $line

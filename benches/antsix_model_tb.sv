@@ -73,7 +73,7 @@ module antsix_model_tb;
         #1;
         if ($test$plusargs("cutoff")) begin
             for (int code = 0; code < 16; code++) begin
-                trim = code;
+                trim = 4'(code);
                 cutoff(f3db);
                 $display("model_f3db_c%0d = %.4f", code, f3db / 1.0e6);
             end

@@ -142,7 +142,7 @@ column says where a figure comes from:
 - T: the transistors in ngspice, section_370 extracted from its layout by Magic and every other
   cell from its schematic with estimated wire and well loads
 - E: section_370 alone, extracted against its schematic (its own configuration)
-- M: the real-number model in Icarus, fitted at the corner by the model bench
+- M: the real-number model in Verilator, fitted at the corner by the model bench
 - L: the trim register's testbenches in Icarus
 - F: the register's stock OpenROAD flow on sky130hd, timed at its slow and fast corners with a 5%
   derate

@@ -346,3 +346,26 @@ lowercases the d_cosim model line, so Icarus could not open the compiled registe
 to open input file" and never started. The deck now names the compiled register relative to its
 run folder, where ngspice runs.
 
+
+Follower pole above the model's Nyquist rate
+--------------------------------------------
+
+With the parallel fingers of section_370 merged in its extraction, the fit at tt held the pole of
+section_262's follower at 0.0004 ps, which leaves no pole in the band. The model prewarps a pole
+with tan(T/2tp), which has no meaning once the pole lies above the Nyquist rate of its 0.125 ns
+step, and it returned NaN, so the cutoff search ended at its 100 MHz floor at every code. The fit
+now writes a pole under T/pi (0.0398 ns) as zero, and the model stops on a time constant between
+zero and T/pi, or below zero, at any of the 16 codes after interpolation. The cutoff error is
+0.80%, 0.22% and 1.28% at tt, slow_cold and fast_hot. Section_262's pole at fast_hot (44.6 ps)
+lies just above the limit.
+
+Model bench time
+----------------
+
+The faults check reruns the model bench at three corners for the fault on the output buffer. At tt
+the bench took 304 s of CPU, 264 s of it in Icarus, most of that over the eight SNDR records of
+65536 samples at 1 GS/s (4.3 million model steps). A profile showed Icarus loading every real
+through VPI. A model step cost about 25 us before the noise and 40 us with it, and fewer scheduler
+events alone could not have cut that to a third. The records now run in Verilator. Its build takes
+about 20 s, the runs about 5 s, and every figure of the three corners equals that of Icarus to the
+last printed digit.

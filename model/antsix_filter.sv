@@ -206,8 +206,11 @@ module antsix_filter (
             line_number++;
             if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
                 continue;
-            extra = "";
-            fields = $sscanf(line, "%s %g %s", name, value, extra);
+            // A third field is looked for in a scan of its own, because $sscanf in Verilator
+            // returns -1 when the line ends before the last conversion.
+            fields = $sscanf(line, "%s %g", name, value);
+            if (fields == 2 && $sscanf(line, "%s %g %s", name, value, extra) == 3)
+                fields = 3;
             if (fields != 2)
                 fail($sformatf("%s line %0d is not a name and a number", path, line_number));
             if (!finite(value))

@@ -119,10 +119,10 @@ cells from their schematics.
 ## Building and testing
 
 The tools are ngspice 45, xschem, Magic, Netgen, KLayout (for DRC inside signoff and the layout
-picture), Icarus Verilog 13 (the model, the logic benches and the register in the startup bench),
-Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the register's flow), signoff,
-Tcl 8.6 with tcllib, GNU make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot
-(Debian's gnuplot-nox).
+picture), Icarus Verilog 13 (the model's tests, the logic benches and the register in the startup
+bench), Verilator 5 with a C++ compiler (the model bench), Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` (the register's flow), signoff, Tcl 8.6 with tcllib, GNU
+make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnuplot-nox).
 
 | Command | What it does |
 |---|---|
@@ -203,10 +203,15 @@ too long for the transistors. Each section is a second-order state space with it
 zero or its follower's pole, a cubic input term and an input-referred noise density, and the
 output buffer is a gain with one pole. The model bench (`benches/antsix_model.tcl`) simulates each
 section at the corner with its real load and at the common mode that the stage before it gives in
-the chain, at codes 0, 6 and 15, fits the model to those runs, and runs the model in Icarus. It
+the chain, at codes 0, 6 and 15, fits the model to those runs, and runs the model in Verilator. It
 prints the worst difference between the model's -3 dB point and the chain's at those codes
 (`cutoff_error_pct`), and the peak SNDR over input level from records of 65536 samples at 1 GS/s
-(`dr_db`). The model's noise is an estimate from .noise, white at each section input.
+(`dr_db`). The model's noise is an estimate from .noise, white at each section input. Icarus gives
+the same figures from the same parameters, but takes about fifty times as long over the records.
+
+The model steps at 0.125 ns. A follower pole whose time constant is under T/pi (0.0398 ns) lies
+above the model's Nyquist rate. The fit writes such a pole as zero, which is no pole, and the model
+stops with an error on a time constant between zero and T/pi, or below zero, at any code.
 
 `model/antsix_filter_tt.params` holds the parameters at tt for the logic bench. It is written by
 `make model-params` and must not be edited by hand.
