@@ -473,8 +473,8 @@ proc antsix::model::write_parameters {path sections buffer} {
 
 # The records run in Verilator, because Icarus loads every real through VPI and takes minutes
 # over them. The logic bench and the model's tests stay in Icarus. The build costs more than the
-# records, so it is one translation unit at -O1. Fused multiply-adds are turned off to keep the
-# figures equal to those of Icarus on any target.
+# records, so it is one translation unit at -O1 with loops left rolled. Fused multiply-adds are
+# turned off to keep the figures equal to those of Icarus.
 proc antsix::model::verilator_build {name sources top} {
     if {[auto_execok verilator] eq ""} {
         antsix::bench::Fail "Verilator is not installed"
@@ -483,9 +483,9 @@ proc antsix::model::verilator_build {name sources top} {
     set files [lmap source $sources {file join $antsix::bench::root $source}]
     set build [file join $dir $name.verilator]
     set log [file join $dir $name.verilator.log]
-    set options [list --binary --timing --top-module $top -I[file join $antsix::bench::root benches] \
-        --Mdir $build -o $name -CFLAGS -ffp-contract=off -MAKEFLAGS VM_PARALLEL_BUILDS=0 \
-        -MAKEFLAGS OPT_FAST=-O1 -MAKEFLAGS OPT_GLOBAL=-O1]
+    set options [list --binary --timing --unroll-count 1 --top-module $top \
+        -I[file join $antsix::bench::root benches] --Mdir $build -o $name -CFLAGS -ffp-contract=off \
+        -MAKEFLAGS VM_PARALLEL_BUILDS=0 -MAKEFLAGS OPT_FAST=-O1 -MAKEFLAGS OPT_GLOBAL=-O1]
     set status [catch {exec verilator {*}$options {*}$files >$log 2>@1} message]
     set binary [file join $build $name]
     if {$status || ![file executable $binary]} {

@@ -363,9 +363,9 @@ Model bench time
 ----------------
 
 The faults check reruns the model bench at three corners for the fault on the output buffer. At tt
-the bench took 304 s of CPU, 264 s of it in Icarus, most of that over the eight SNDR records of
+the bench took 281 s of CPU, 238 s of it in Icarus, most of that over the eight SNDR records of
 65536 samples at 1 GS/s (4.3 million model steps). A profile showed Icarus loading every real
 through VPI. A model step cost about 25 us before the noise and 40 us with it, and fewer scheduler
 events alone could not have cut that to a third. The records now run in Verilator. Its build takes
-about 20 s, the runs about 5 s, and every figure of the three corners equals that of Icarus to the
-last printed digit.
+about 27 s, the runs about 6 s, and every figure of the three corners equals that of Icarus to the
+last printed digit. The bench takes 78 s of CPU at tt, against 281 s on the same machine and load.

@@ -207,7 +207,7 @@ the chain, at codes 0, 6 and 15, fits the model to those runs, and runs the mode
 prints the worst difference between the model's -3 dB point and the chain's at those codes
 (`cutoff_error_pct`), and the peak SNDR over input level from records of 65536 samples at 1 GS/s
 (`dr_db`). The model's noise is an estimate from .noise, white at each section input. Icarus gives
-the same figures from the same parameters, but takes about fifty times as long over the records.
+the same figures from the same parameters, but takes about forty times as long over the records.
 
 The model steps at 0.125 ns. A follower pole whose time constant is under T/pi (0.0398 ns) lies
 above the model's Nyquist rate. The fit writes such a pole as zero, which is no pole, and the model
