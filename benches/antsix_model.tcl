@@ -13,6 +13,8 @@ namespace eval antsix::model {
     variable fitBands {195 {1e6 250e6} 262 {1e6 250e6} 370 {1e6 600e6}}
     variable noiseMinHz 1e6
     variable noiseMaxHz 250e6
+    # the model's step (STEP_NS of model/antsix_filter.sv)
+    variable modelStep 0.125e-9
 
     # where each block's response is taken: the model's input is the TIA source, so
     # section_195 is measured from it, the others from their own input pins
@@ -182,6 +184,16 @@ proc antsix::model::with_held_pole {parameters frequency} {
     with_follower [list {*}$parameters $heldPole] $frequency
 }
 
+# A follower pole whose time constant is under T/pi lies above the model's Nyquist rate, so no
+# pole is left in the model's band and it is written as zero.
+proc antsix::model::representable_pole {seconds} {
+    variable modelStep
+    if {$seconds < $modelStep / acos(-1)} {
+        return 0.0
+    }
+    return $seconds
+}
+
 proc antsix::model::pole {parameters frequency} {
     lassign $parameters logGain logPole
     return [expr {exp($logGain) / sqrt(1.0 + ($frequency / exp($logPole))**2)}]
@@ -320,6 +332,7 @@ proc antsix::model::section_parameters {section text} {
     variable toneHz
     variable noiseMinHz
     variable noiseMaxHz
+    variable modelStep
 
     set shape [expr {$section == 370 ? "with_zero" : "with_follower"}]
 
@@ -376,8 +389,18 @@ proc antsix::model::section_parameters {section text} {
         }
     }
     dict set result zero_ns [expr {$zero * 1e9}]
+    set dropped {}
     foreach code $codes {
-        dict set result pole_code${code}_ns [expr {$section == 370 ? 0.0 : [lindex [dict get $fits $code] 3] * 1e9}]
+        set time [expr {$section == 370 ? 0.0 : [lindex [dict get $fits $code] 3]}]
+        set written [representable_pole $time]
+        if {$written != $time} {
+            lappend dropped $code [format %.3g [expr {$time * 1e12}]]
+        }
+        dict set result pole_code${code}_ns [expr {$written * 1e9}]
+    }
+    if {[llength $dropped]} {
+        puts [format "section_%s: follower pole under T/pi = %.1f ps, above the model's Nyquist rate, written as no pole (code and ps: %s)" \
+            $section [expr {$modelStep / acos(-1) * 1e12}] $dropped]
     }
     dict set result gain $gain
 
@@ -446,14 +469,56 @@ proc antsix::model::write_parameters {path sections buffer} {
     close $channel
 }
 
-# Icarus
+# Verilator
 
-proc antsix::model::icarus {arguments} {
-    variable image
-    if {![info exists image]} {
-        set image [antsix::bench::compile_verilog antsix_model {model/antsix_filter.sv benches/antsix_model_tb.sv}]
+# The records run in Verilator, because Icarus loads every real through VPI and takes minutes
+# over them. The logic bench and the model's tests stay in Icarus. The build costs more than the
+# records, so it is one translation unit at -O1 with loops left rolled. Fused multiply-adds are
+# turned off to keep the figures equal to those of Icarus.
+proc antsix::model::verilator_build {name sources top} {
+    if {[auto_execok verilator] eq ""} {
+        antsix::bench::Fail "Verilator is not installed"
     }
-    antsix::bench::run_vvp $image $arguments
+    set dir [antsix::bench::setting DIR]
+    set files [lmap source $sources {file join $antsix::bench::root $source}]
+    set build [file join $dir $name.verilator]
+    set log [file join $dir $name.verilator.log]
+    set options [list --binary --timing --unroll-count 1 --top-module $top \
+        -I[file join $antsix::bench::root benches] --Mdir $build -o $name -CFLAGS -ffp-contract=off \
+        -MAKEFLAGS VM_PARALLEL_BUILDS=0 -MAKEFLAGS OPT_FAST=-O1 -MAKEFLAGS OPT_GLOBAL=-O1]
+    set status [catch {exec verilator {*}$options {*}$files >$log 2>@1} message]
+    set binary [file join $build $name]
+    if {$status || ![file executable $binary]} {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[regexp {(?m)^%Error[^\n]*} $text line]} {
+            set message $line
+        }
+        antsix::bench::Fail "verilator failed on $name: $message"
+    }
+    return $binary
+}
+
+# $fatal and $error stop a Verilator binary with a non-zero exit and a %Fatal or %Error line.
+proc antsix::model::run_verilated {binary arguments} {
+    set name [file tail $binary]
+    set status [catch {exec $binary +verilator+quiet {*}$arguments 2>@1} output]
+    if {[regexp {(?m)^[^\n]*%(Fatal|Error)[^\n]*} $output line]} {
+        antsix::bench::Fail "$name failed: [string trim $line]"
+    }
+    if {$status} {
+        antsix::bench::Fail "$name failed: $output"
+    }
+    return $output
+}
+
+proc antsix::model::records {arguments} {
+    variable binary
+    if {![info exists binary]} {
+        set binary [verilator_build antsix_model {model/antsix_filter.sv benches/antsix_model_tb.sv} antsix_model_tb]
+    }
+    run_verilated $binary $arguments
 }
 
 proc antsix::model::run {} {
@@ -492,7 +557,7 @@ proc antsix::model::run {} {
     write_parameters $path $sections $buffer
 
     # model
-    set output [icarus [list +antsix_params=$path +antsix_noiseless +cutoff]]
+    set output [records [list +antsix_params=$path +antsix_noiseless +cutoff]]
     set worst 0.0
     foreach code $codes {
         set model [dict get [antsix::bench::figures $output [list model_f3db_c$code]] model_f3db_c$code]
@@ -511,7 +576,7 @@ proc antsix::model::run {} {
     }
     puts [format "cutoff_error_pct = %.3f" [expr {abs($worst)}]]
 
-    set output [icarus [list +antsix_params=$path +antsix_seed=1 +sndr]]
+    set output [records [list +antsix_params=$path +antsix_seed=1 +sndr]]
     foreach line [split $output \n] {
         if {[string match model_sndr_* $line]} {
             puts $line
