@@ -9,9 +9,10 @@ where the faults of the first cut came from. Two make targets cover this outside
 ``make crossings`` and ``make production-trim``. Both print their tables in the form used below.
 They run section_370 from its extraction, as CI does, and every other block from its schematic.
 ``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic with the estimated wiring of
-``antsix_loads`` instead (``signoff sim --schematic``). The tables in this document come from one run of each target on the
-design of commit e3a6aa5, with section_370 extracted (``make crossings`` and ``make
-production-trim``).
+``antsix_loads`` instead (``signoff sim --schematic``). The crossing tables come from one run of
+``make crossings`` on the design of commit e3a6aa5, with section_370 extracted finger by finger.
+The production-trim tables come from one run of ``make production-trim`` on commit 4e88fd7, with
+the merged extraction that CI simulates (the circuit is the same).
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
 ``signoff/antsix.toml``, so the locked corners and rows come in unchanged through that include
@@ -125,42 +126,42 @@ vdd=1.8``.
 ==================  =======  ====  ======  ======  ======
 Process             Temp. C  Code  1.62 V  1.80 V  1.98 V
 ==================  =======  ====  ======  ======  ======
-tt                  -40      6     248.5   250.4   252.5
-tt                  27       6     249.2   250.5   251.8
-tt                  85       6     242.4   244.2   245.3
-ss, R and MIM high  -40      2     250.3   249.5   251.3
-ss, R and MIM high  27       2     252.4   250.6   251.4
-ss, R and MIM high  85       2     246.9   245.4   245.5
-ff, R and MIM low   -40      12    247.9   250.3   252.3
-ff, R and MIM low   27       12    246.8   249.0   250.5
-ff, R and MIM low   85       12    237.3   240.8   242.3
+tt                  -40      6     249.3   251.1   253.2
+tt                  27       6     250.1   251.3   252.6
+tt                  85       6     243.1   245.0   245.8
+ss, R and MIM high  -40      2     251.0   250.2   252.0
+ss, R and MIM high  27       2     253.3   251.5   252.3
+ss, R and MIM high  85       2     247.7   246.1   246.3
+ff, R and MIM low   -40      12    248.4   250.9   252.8
+ff, R and MIM low   27       12    247.4   249.6   251.1
+ff, R and MIM low   85       12    237.8   241.3   242.7
 ==================  =======  ====  ======  ======  ======
 
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 Code  tt -40 C  tt 27 C  tt 85 C  ss -40 C  ss 27 C  ss 85 C  ff -40 C  ff 27 C  ff 85 C
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
-0     307.3     309.0    302.5    270.4     272.3    267.1    354.4     355.6    346.6
-1     296.2     297.4    290.9    259.4     260.9    255.6    343.0     343.6    334.5
-2     286.0     286.9    280.4    249.5     250.6    245.4    332.3     332.6    323.5
-3     275.6     276.2    269.7    239.5     240.4    235.2    321.4     321.3    312.2
-4     267.1     267.5    261.0    231.4     232.2    226.9    312.4     312.0    303.1
-5     258.4     258.6    252.2    223.2     223.8    218.6    303.1     302.5    293.7
-6     250.4     250.5    244.2    215.6     216.2    211.2    294.4     293.6    284.9
-7     242.1     242.1    235.9    208.0     208.5    203.5    285.5     284.5    276.0
-8     235.4     235.4    229.0    201.8     202.2    197.3    278.2     277.2    268.3
-9     228.6     228.4    222.2    195.4     195.8    191.1    270.7     269.6    260.8
-10    222.2     222.1    216.0    189.5     189.8    185.3    263.7     262.5    253.9
-11    215.6     215.4    209.5    183.5     183.8    179.3    256.4     255.2    246.7
-12    210.0     209.8    203.9    178.3     178.6    174.2    250.3     249.0    240.8
-13    204.4     204.2    198.4    173.1     173.4    169.1    244.1     242.8    234.7
-14    199.1     198.9    193.3    168.2     168.5    164.4    238.2     236.9    229.0
-15    193.6     193.5    188.0    163.3     163.6    159.6    232.2     230.9    223.1
+0     308.6     310.5    304.1    271.4     273.4    267.9    355.9     357.3    348.5
+1     297.3     298.7    292.3    260.3     261.8    256.3    344.3     345.2    336.3
+2     287.0     288.1    281.7    250.2     251.5    246.1    333.5     334.0    325.2
+3     276.5     277.2    270.9    240.2     241.1    235.8    322.5     322.6    313.8
+4     268.0     268.5    262.0    232.0     232.9    227.5    313.4     313.2    304.4
+5     259.2     259.5    253.1    223.7     224.4    219.2    304.1     303.6    294.9
+6     251.1     251.3    245.0    216.2     216.8    211.7    295.3     294.7    286.1
+7     242.8     242.9    236.7    208.5     209.0    204.0    286.3     285.5    277.1
+8     236.0     236.1    229.8    202.2     202.7    197.8    279.0     278.0    269.1
+9     229.1     229.1    222.9    195.8     196.2    191.5    271.4     270.4    261.6
+10    222.7     222.6    216.6    189.9     190.3    185.7    264.4     263.3    254.7
+11    216.1     216.0    210.1    183.9     184.2    179.7    257.1     255.9    247.4
+12    210.4     210.3    204.4    178.6     179.0    174.6    250.9     249.6    241.3
+13    204.8     204.6    198.9    173.4     173.8    169.5    244.6     243.3    235.2
+14    199.4     199.3    193.7    168.5     168.8    164.7    238.7     237.5    229.5
+15    194.0     193.8    188.4    163.6     163.9    159.9    232.6     231.3    223.5
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 
-After one trim at 27 C and 1.8 V the cutoff stays between 237.3 and 252.5 MHz over -40 to 85 C and
-1.62 to 1.98 V at every process. Only ff at 85 C leaves the ±4% window, at 237.3 MHz with 1.62 V,
+After one trim at 27 C and 1.8 V the cutoff stays between 237.8 and 253.3 MHz over -40 to 85 C and
+1.62 to 1.98 V at every process. Only ff at 85 C leaves the ±4% window, at 237.8 MHz with 1.62 V,
 because the cutoff at a fixed code falls with the resistors at 85 C (the open ``trim_drift`` row)
-and the 27 C trim landed 0.4% low there. The slow process trims to code 2 and the fast one to code
+and the 27 C trim landed 0.2% low there. The slow process trims to code 2 and the fast one to code
 12, so each end of the range keeps spare codes.
 
 Rows in CI
@@ -186,7 +187,7 @@ its top plate powers up off and misses by 15 LSB at code 15, while the same bank
 to vss reads its code to 0.01 LSB.
 
 The real bank passes with less margin than one might expect (-0.19 LSB at tt, -0.17 at slow_cold
-and -0.23 at fast_hot in the CI run of commit e3a6aa5, each at code 0, where every unit is off).
+and -0.23 at fast_hot in the CI run of commit 4e88fd7, each at code 0, where every unit is off).
 The node of a switch that is off follows its top plate up during the ramp. In the first drawing of
 the bank it still sat at 0.82 V at tt one microsecond after the ramp and at 0.77 V after a
 millisecond, because only the off switch's own leakage pulls it down, while the operating point of

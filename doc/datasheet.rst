@@ -133,14 +133,14 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit e3a6aa5 in a fresh clone. The
+``signoff/antsix_section_370.toml``, the clean CI run of commit 4e88fd7 in a fresh clone. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
 (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
 trim run their own trim search at the corner. The margin is taken at the worst corner. The source
 column says where a figure comes from:
 
-- T: the transistors in ngspice, section_370 extracted from its layout by Magic and every other
-  cell from its schematic with estimated wire and well loads
+- T: the transistors in ngspice, section_370 extracted from its layout by Magic with its parallel
+  fingers merged, and every other cell from its schematic with estimated wire and well loads
 - E: section_370 alone, extracted against its schematic (its own configuration)
 - M: the real-number model in Verilator, fitted at the corner by the model bench
 - L: the trim register's testbenches in Icarus
@@ -159,11 +159,11 @@ column says where a figure comes from:
      - Margin (worst)
      - Source
    * - -3 dB cutoff after trim (MHz)
-     - 250.5
-     - 250.3
-     - 248.5
+     - 251.3
+     - 251.0
+     - 248.8
      - 240 to 260
-     - 8.5 MHz
+     - 8.7 MHz
      - T
    * - Code picked by the trim
      - 6
@@ -173,18 +173,18 @@ column says where a figure comes from:
      - 
      - T
    * - Passband ripple, 1 to 150 MHz (dB)
-     - 0.36
-     - 0.67
-     - 0.38
+     - 0.37
+     - 0.68
+     - 0.37
      - at most 1
-     - 0.33 dB
+     - 0.32 dB
      - T
    * - Attenuation at 500 MHz (dB)
-     - 30.7
-     - 27.6
+     - 30.6
+     - 27.5
      - 31.5
      - at least 24 (27 stretch)
-     - 3.6 dB (0.6 dB)
+     - 3.5 dB (0.5 dB)
      - T
    * - Seeds of 30 that trim into the window
      - 
@@ -195,10 +195,10 @@ column says where a figure comes from:
      - T, 30 seeds
    * - THD, 400 mVpp differential at 40 MHz (dBc)
      - -43.4
-     - -37.5
-     - -46.1
+     - -37.6
+     - -46.0
      - at most -36 (-40 stretch)
-     - 1.5 dB (stretch missed by 2.5 dB)
+     - 1.6 dB (stretch missed by 2.4 dB)
      - T
    * - THD, worst of 30 seeds (dBc)
      - 
@@ -223,31 +223,31 @@ column says where a figure comes from:
      - T
    * - Passband gain at 20 MHz (dB)
      - +0.11
-     - -0.39
-     - +0.43
+     - -0.38
+     - +0.42
      - ±1 at tt, ±2
-     - 0.89 dB at tt, 1.57 dB
+     - 0.89 dB at tt, 1.58 dB
      - T
    * - Untrimmed offset, sigma of 30 seeds (mV)
-     - 4.9
+     - 5.2
      - 
      - 
      - reported
      - 
      - T, 30 seeds
    * - Ring-down 10 ns after a held step (dB)
-     - 49.0
-     - 43.1
-     - 58.5
+     - 48.9
+     - 43.2
+     - 58.4
      - at least 40
-     - 3.1 dB
+     - 3.2 dB
      - T
    * - Ring-down, worst of 30 seeds (dB)
      - 
-     - 41.3
+     - 41.7
      - 
      - at least 40
-     - 1.3 dB
+     - 1.7 dB
      - T, 30 seeds
    * - Differential output after the supply ramp (mV)
      - 0.00
@@ -258,22 +258,22 @@ column says where a figure comes from:
      - T
    * - The same, worst of 30 seeds (mV)
      - 
-     - 10.9
+     - 8.5
      - 
      - at most 20
-     - 9.1 mV
+     - 11.5 mV
      - T, 30 seeds
    * - Model cutoff against the transistors (%)
-     - 0.78
-     - 0.29
-     - 1.26
+     - 0.80
+     - 0.22
+     - 1.28
      - at most 3
      - 1.7 %
      - M and T
    * - Dynamic range, peak SNDR (dB)
      - 41.2
-     - 39.3
-     - 41.9
+     - 39.2
+     - 41.8
      - reported (stretch)
      - 
      - M, noise from .noise
@@ -314,10 +314,10 @@ column says where a figure comes from:
      - F
    * - Cutoff drift at the 27 C code (%)
      - 0.0
-     - -0.16
-     - -2.69
+     - -0.19
+     - -2.78
      - ±2.5 (project)
-     - missed by 0.19 %
+     - missed by 0.28 %
      - T
    * - Code read by the banks after power-up
      - 6
@@ -341,11 +341,11 @@ column says where a figure comes from:
      - 12 mV
      - T
    * - Q370 extracted against schematic, code 6 (%)
-     - +1.0
-     - +1.3
-     - -0.5
+     - +1.8
+     - +2.2
+     - +0.0
      - ±5 (project)
-     - 3.7 %
+     - 2.8 %
      - E
    * - Output common mode (V)
      - 0.87
@@ -356,9 +356,9 @@ column says where a figure comes from:
      - T
 
 One project row is missed and stands in ``signoff/pending``. At fast_hot the cutoff at the code
-trimmed at 27 C moves by -2.69%, because the PTAT reference holds gm·R but not R·C and the cutoff
+trimmed at 27 C moves by -2.78%, because the PTAT reference holds gm·R but not R·C and the cutoff
 follows the resistors' temperature coefficient. A part trimmed once at 27 C and 1.8 V stays between
-237.3 and 252.5 MHz over -40 to 85 C and 1.62 to 1.98 V at every process, and only ff at 85 C and
+237.8 and 253.3 MHz over -40 to 85 C and 1.62 to 1.98 V at every process, and only ff at 85 C and
 1.62 V falls below 240 MHz (``make production-trim``, `trim_drift.png`_). The tails' and sinks'
 currents per width against the bias diode's are printed by the function bench and miss the aim of
 3% (0.86 to 1.03 and 1.02 to 1.11 over the corners). That aim is listed in ``signoff/pending`` too.
@@ -376,7 +376,7 @@ Other figures
      - 3.06 mA (5.50 mW)
      - T, startup bench
    * - Untrimmed output offset
-     - 4.9 mV sigma over 30 seeds at tt
+     - 5.2 mV sigma over 30 seeds at tt
      - T, function bench
    * - Output common mode
      - 0.72 V (slow_cold) to 1.02 V (fast_hot), 0.87 V at tt
@@ -394,11 +394,11 @@ Other figures
      - 0.28 fJ at tt (DR 41.2 dB)
      - T and M
 
-Both figures of merit take P = 5.50 mW, N = 6 and fc = 250.5 MHz at tt. The first takes DR as the
+Both figures of merit take P = 5.50 mW, N = 6 and fc = 251.3 MHz at tt. The first takes DR as the
 filter literature does: the power of the full-scale tone (400 mVpp differential, 141 mVrms, where
 THD is -43.4 dBc, inside the -36 dBc limit) over the integrated output noise from 1 to 250 MHz
 (0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
-level at tt (41.2 dB, 13200), which counts the distortion and the model's noise over its whole
+level at tt (41.2 dB, 13100), which counts the distortion and the model's noise over its whole
 band. The model's noise is an estimate from .noise, white at each section input, so that DR is an
 estimate too. Only section_370 is drawn, so no area is given for the whole macro.
 

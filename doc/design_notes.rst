@@ -346,7 +346,6 @@ lowercases the d_cosim model line, so Icarus could not open the compiled registe
 to open input file" and never started. The deck now names the compiled register relative to its
 run folder, where ngspice runs.
 
-
 Follower pole above the model's Nyquist rate
 --------------------------------------------
 
@@ -369,3 +368,123 @@ through VPI. A model step cost about 25 us before the noise and 40 us with it, a
 events alone could not have cut that to a third. The records now run in Verilator. Its build takes
 about 27 s, the runs about 6 s, and every figure of the three corners equals that of Icarus to the
 last printed digit. The bench takes 78 s of CPU at tt, against 281 s on the same machine and load.
+
+Merged fingers against Magic's fingers
+--------------------------------------
+
+Magic extracts section_370 finger by finger, 294 transistors where the schematic has 24, and
+every bench simulated that netlist at three to four times the schematic's cost. ``make layout`` now
+writes the project's own netlist from Magic's capacitance-only extraction, in which fingers with
+the same model, L, gate, bulk and pair of diffusion nets are one device with W summed and nf the
+count (``layout/antsix_netlist.tcl``). That leaves 22 transistors. Each finger is turned to the
+merged device's drain before its areas are added, because Magic draws half of them the other way
+round. An .op of both netlists at tt gives the same junction capacitance on every net to 1 aF
+(sp 322.48 fF, vcp 60.52 fF, ep 58.98 fF, outn 40.78 fF), where a plain sum of AD and AS would
+have put about 8.6 fF too much on each tail node.
+
+Both netlists were run from the same drawing, the finger-by-finger one through signoff's own
+extraction in a worktree of commit c39769b and the merged one through the ``extracted`` key, each
+bench alone with ``signoff sim`` at tt. CPU time is user time on the machine the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 34 18 18 8 8
+
+   * - Bench
+     - Figure
+     - Fingers
+     - Merged
+     - CPU s, fingers
+     - CPU s, merged
+   * - function
+     - gain at 20 MHz (dB)
+     - +0.107
+     - +0.107
+     - 49
+     - 11
+   * - startup
+     - supply current (mA)
+     - 3.058
+     - 3.058
+     - 41
+     - 10
+   * - trim
+     - cutoff (MHz), ripple (dB), attenuation (dB)
+     - 250.48, 0.360, 30.66
+     - 251.31, 0.369, 30.62
+     - 49
+     - 18
+   * - thd
+     - THD (dBc), headroom (mV)
+     - -43.43, 155.6
+     - -43.42, 155.6
+     - 97
+     - 25
+   * - noise
+     - noise (mVrms)
+     - 0.6075
+     - 0.6089
+     - 50
+     - 19
+   * - stability
+     - ring-down (dB)
+     - 49.03
+     - 48.93
+     - 139
+     - 29
+   * - drift
+     - cutoff drift (%)
+     - 0
+     - 0
+     - 62
+     - 21
+   * - powerup
+     - bank error (LSB)
+     - -0.19
+     - -0.19
+     - 6
+     - 6
+   * - q370
+     - Q370 shift (%)
+     - +1.03
+     - +1.75
+     - 9
+     - 8
+
+THD and ring-down agree within 0.1 dB, ripple and attenuation within 0.04 dB, and noise within
+0.3%. The model bench's figures moved from 0.78% to 0.80% (cutoff error) and from 41.21 to 41.18 dB
+(peak SNDR), with its records moved from Icarus to Verilator as well (445 against 78 s). The cutoff is
+0.33% higher with the merged netlist, just past 0.3%, and Q370 moves from +1.03% to +1.75% against
+the schematic. Both come from the tails. Leaving only the tails as fingers in the merged netlist
+gives 250.62 MHz, and leaving every transistor as fingers gives back 250.48 MHz, so the tails carry
+0.68 of the 0.83 MHz. The kit's BSIM4 cards give one device of nf fingers about 4% more drain
+capacitance than nf separate devices of the same size (441 against 424 fF for a tail at tt, 318
+against 308 fF with no junction areas), and they put the body resistance network (50 Ohm per
+branch, not scaled with nf) in once where the fingers put it in 33 times in parallel, which adds
+about 16 uS at 400 MHz on the tail node. The schematic writes the tails with nf as well, so the
+merged netlist now models them the same way as the reference it is held to.
+
+The merge also changes which mismatch sample each fixed seed draws, so the 30 seeds at slow_cold
+were compared as distributions (``signoff sim ... thd stability --corner slow_cold --samples 30``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Row
+     - Fingers, mean
+     - Fingers, worst
+     - Merged, mean
+     - Merged, worst
+   * - thd_seeds (dBc)
+     - -37.45
+     - -36.86
+     - -37.48
+     - -36.91
+   * - stability_seeds (dB)
+     - 42.94
+     - 41.35
+     - 42.81
+     - 41.72
+
+The worst ring-down moves by 0.37 dB, under 0.5 dB. The two seed runs took 6301 and 1511 s of CPU.

@@ -6,7 +6,9 @@ requirements and the plan only, worked concrete cases through it by hand with th
 and reported the faults they could show. A second review of the same plan added the cases R13 to R15. After the first cut, a review of its
 corners (R16 to R20) and a review of the plan for closing them and drawing section_370 (R21 to
 R25) followed. A review of the whole built specification found the margins that R26 to R31, R35,
-R36 and R42 record.
+R36 and R42 record. A review of the margins landing found the cost of the extracted view (R43,
+R46, R53 and R54), and a review of the plan for the extracted view and the whole drawn macro found
+R47, R48, R51 and R52, which shaped it.
 The table keeps each failing case, its severity, what was done about it, and the run that covers
 it. "Open" means the fix is planned but the run does not pass yet, and the item stands in
 ``signoff/pending``.
@@ -281,4 +283,75 @@ bench covers the same ground at every corner: it simulates each section with its
      - The generator now delivers 10.0 uA at tt and 27 C (its sense resistor is 81.6 um long), and the
        diode went to 17 um so that the currents stay where the rows were closed.
      - ``supply_current`` row of the startup bench; ports table.
-
+   * - R43
+     - The extracted section_370 was simulated finger by finger, 294 transistors where the
+       schematic has 24. At tt the thd bench took 72 s against 21 s with the schematic, and CI took
+       38 min 34 s and 227 CPU-minutes on an 8-core 2.0 GHz Xeon.
+     - major
+     - ``make layout`` writes the project's own netlist from Magic's capacitance-only extraction
+       with parallel fingers merged into one device each (W summed, nf the count, never m), 22
+       transistors, and signoff simulates it through the cell's ``extracted`` key. On this
+       project's machine the thd bench at tt takes 25 s of CPU against 97 s, about one yardstick
+       (README), and every row at tt and the 30 seeds at slow_cold agree with the finger-by-finger
+       run (design notes).
+     - ``netlist.test``; CPU time of CI against the yardstick (README); every row at tt and the
+       seed rows with both netlists, recorded once in the design notes.
+   * - R46
+     - The fault on the output buffer reruns the whole model bench at three corners, its long SNDR
+       records included, and the faults check took 739 s of wall time.
+     - minor
+     - The model bench runs its cutoff search and its SNDR records in Verilator, whose figures equal
+       those of Icarus. The records keep 65536 samples at 1 GS/s and the eight levels. The bench
+       takes 78 s of CPU at tt against 281 s.
+     - Model bench time (design notes); faults check of ``outbuf_on_vc`` in CI.
+   * - R47
+     - signoff reads the extracted netlist's capacitors as numbers at every corner, while the kit
+       moves the p-well junction by ±21% between ss and ff, so a junction frozen at tt would put
+       e about 13 fF off at each extreme (about 4% of Q370).
+     - major
+     - The merged netlist holds Magic's capacitance only and lives in build/layout, outside signoff's
+       own folder. What Magic gave each p-well is a parameter in a generated include that the decks
+       load, and antsix_loads adds the rest of the kit's junction with its expressions at every
+       corner.
+     - ``q370_shift`` at every corner, whose bench checks that the include matches the netlist;
+       the merged and finger-by-finger runs at tt (design notes).
+   * - R48
+     - With an ``extracted`` key a drawing that no longer matches its schematic stops the
+       extraction, and the rows end in error, which the faults check does not count. The drawn-bank
+       fault was aimed at ``q370_shift``.
+     - major
+     - ``section370_cb_drawn_as_ca`` is aimed at LVS. The two circuit faults patch cells that are
+       still schematics (section_262 and antsix_filter), so they still fail their rows.
+     - Faults check of both configurations in CI.
+   * - R51
+     - Going from 294 to 22 transistors gives every fixed seed a new circuit, and sampling alone can
+       move the worst seed by tenths of a dB.
+     - minor
+     - The seed rows were compared as distributions: THD mean -37.45 against -37.48 dBc and worst
+       -36.86 against -36.91 dBc, ring-down mean 42.94 against 42.81 dB and worst 41.35 against
+       41.72 dB (fingers against merged, slow_cold).
+     - ``thd_seeds`` and ``stability_seeds`` with both netlists, recorded once in the design notes.
+   * - R52
+     - Half the fingers are drawn the other way round, so a plain sum of AD and AS puts about 8.6 fF
+       too much diffusion on each tail node.
+     - minor
+     - Each finger is turned to the merged device's drain before its areas are added. The source is
+       the bulk's net where it is one of the pair, otherwise the drain most fingers have.
+     - ``netlist.test`` (turned fingers, ties, majority); an .op of both netlists at tt gives the
+       same junction capacitance on every net to 1 aF (design notes).
+   * - R53
+     - The model prewarped a follower pole for any time constant above zero. With the merged
+       extraction the fit wrote 0.0004 ps for section_262's follower and the model returned NaN,
+       100 MHz at every code.
+     - major
+     - The fit writes a pole under T/pi (0.0398 ns) as no pole, and the model stops on a time
+       constant between zero and T/pi, or below zero, at any of the 16 codes.
+     - Model bench at every corner; ``model.test`` and ``fit.test`` with a time constant of zero,
+       of 1e-7 ns and ones that dip between codes.
+   * - R54
+     - ``make sim`` in a fresh clone stopped in every bench, because it did not build the layout
+       that signoff simulates, and it ran its six benches one after another on one core.
+     - major
+     - ``make sim`` builds the netlists and the layout first and runs the benches side by side,
+       one ngspice run to a core.
+     - ``make sim`` in a fresh clone (README).

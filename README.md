@@ -47,8 +47,9 @@ temperature. A reference of another law moves f0 and Q: a constant 10 uA leaves 
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit e3a6aa5 in a fresh clone, with
-section_370 extracted from its layout by Magic and every other cell from its schematic, at the
+`signoff/antsix_section_370.toml`, the clean CI run of commit 4e88fd7 in a fresh clone, with
+section_370 extracted from its layout by Magic (fingers merged, see below) and every other cell
+from its schematic, at the
 three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
 MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Each row that trims runs its own
 trim search at its corner. The rows with 30 seeds run mismatch at slow_cold (the offset at tt, and
@@ -56,30 +57,30 @@ the second trim yield at fast_hot).
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 250.5 MHz | 250.3 MHz | 248.5 MHz | 240 to 260 MHz | met |
+| -3 dB cutoff after trim | 251.3 MHz | 251.0 MHz | 248.8 MHz | 240 to 260 MHz | met |
 | trim code picked | 6 | 2 | 11 | | |
-| passband ripple, 1 to 150 MHz | 0.36 dB | 0.67 dB | 0.38 dB | at most 1 dB | met |
-| attenuation at 500 MHz | 30.7 dB | 27.6 dB | 31.5 dB | at least 24 dB (27 stretch) | met |
+| passband ripple, 1 to 150 MHz | 0.37 dB | 0.68 dB | 0.37 dB | at most 1 dB | met |
+| attenuation at 500 MHz | 30.6 dB | 27.5 dB | 31.5 dB | at least 24 dB (27 stretch) | met |
 | mismatch seeds in the window (30) | | 30 of 30 | 30 of 30 | at least 0.966 (fast_hot: project) | met |
-| THD, 400 mVpp differential at 40 MHz | -43.4 dBc | -37.5 dBc | -46.1 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
+| THD, 400 mVpp differential at 40 MHz | -43.4 dBc | -37.6 dBc | -46.0 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
 | THD, worst of 30 seeds | | -36.9 dBc | | at most -36 dBc | met |
 | output noise, 1 to 250 MHz (.noise) | 0.61 mVrms | 0.49 mVrms | 0.66 mVrms | at most 0.8 mVrms | met |
-| passband gain at 20 MHz | +0.11 dB | -0.39 dB | +0.43 dB | ±1 dB at tt, ±2 dB | met |
+| passband gain at 20 MHz | +0.11 dB | -0.38 dB | +0.42 dB | ±1 dB at tt, ±2 dB | met |
 | supply current at 1.8 V | 3.06 mA | | | at most 4 mA | met |
-| ring-down 10 ns after a held step | 49.0 dB | 43.1 dB | 58.5 dB | at least 40 dB | met |
-| ring-down, worst of 30 seeds | | 41.3 dB | | at least 40 dB | met |
+| ring-down 10 ns after a held step | 48.9 dB | 43.2 dB | 58.4 dB | at least 40 dB | met |
+| ring-down, worst of 30 seeds | | 41.7 dB | | at least 40 dB | met |
 | differential output after the supply ramp | 0.0 mV | 0.0 mV | 0.0 mV | at most 20 mV | met |
-| the same, worst of 30 seeds | | 10.9 mV | | at most 20 mV | met |
+| the same, worst of 30 seeds | | 8.5 mV | | at most 20 mV | met |
 | least VDS - VDSAT over the full-scale tone | 156 mV | 62 mV | 137 mV | at least 50 mV (project) | met |
-| cutoff drift at the 27 C code | 0.0% | -0.16% | -2.69% | ±2.5% (project) | missed at fast_hot |
+| cutoff drift at the 27 C code | 0.0% | -0.19% | -2.78% | ±2.5% (project) | missed at fast_hot |
 | bank capacitance after power-up | -0.19 LSB | -0.17 LSB | -0.23 LSB | ±0.5 LSB (project) | met |
-| Q370 extracted against schematic, code 6 | +1.0% | +1.3% | -0.5% | ±5% (project) | met |
+| Q370 extracted against schematic, code 6 | +1.8% | +2.2% | +0.0% | ±5% (project) | met |
 | code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
-| model against the chain on the -3 dB point, codes 0, 6 and 15 | 0.78% | 0.29% | 1.26% | at most 3% | met |
-| peak SNDR of the model over input level (noise estimated from .noise) | 41.2 dB | 39.3 dB | 41.9 dB | reported (stretch) | |
+| model against the chain on the -3 dB point, codes 0, 6 and 15 | 0.80% | 0.22% | 1.28% | at most 3% | met |
+| peak SNDR of the model over input level (noise estimated from .noise) | 41.2 dB | 39.2 dB | 41.8 dB | reported (stretch) | |
 | logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
 | register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.66 ns, 0.099 ns | | | 0, at least 0, at least 0 | met |
-| offset, sigma of 30 seeds (untrimmed) | 4.9 mV | | | reported | |
+| offset, sigma of 30 seeds (untrimmed) | 5.2 mV | | | reported | |
 | output common mode | 0.87 V | 0.72 V | 1.02 V | reported | |
 | area of section_370 (drawn) | 18196 um² | | | reported | |
 
@@ -102,6 +103,25 @@ every row of the specification from the project's own benches. Only a run whose 
 `SIGNOFF PASS` is signed off. Today the runs end `SIGNOFF OPEN`, because the items in
 `signoff/pending` are still open.
 
+## Extracted view
+
+`make layout` draws section_370, extracts it flattened with Magic (capacitance only) and writes
+two files into `build/layout` with `layout/antsix_netlist.tcl`.
+
+| File | Contents |
+|---|---|
+| `antsix_section_370.spice` | the extraction with parallel fingers merged, which signoff simulates through the cell's `extracted` key after checking it against the schematic |
+| `antsix_section_370_wells.spice` | what the extraction gives each p-well of M2 (ep and en to vdd), as parameters that the decks load |
+
+Fingers with the same model, L, gate, bulk and pair of diffusion nets become one device with W
+summed and nf the count, which is also how LVS compares them. Each finger is turned to the merged
+device's drain before its AD, AS, PD and PS are added, because Magic draws half of them the other
+way round, and dummies with drain, gate and source on one net are dropped. The 294 fingers become
+22 transistors. The merge never uses m, because copies made with m share one mismatch draw, while
+one merged device draws once for its whole area, as the fingers' draws do on average. signoff reads
+the netlist's capacitors as plain numbers at every corner, so the p-well junctions, which follow the
+corner, stay out of it: antsix_loads adds the kit's junction less what Magic gave.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
@@ -112,9 +132,9 @@ cells from their schematics.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-19.2 to -21.6 dB) |
-| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (20.0% to 20.2%): the chain's cutoff moves and the model, fitted on the block benches, does not |
+| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (20.1% to 20.5%): the chain's cutoff moves and the model, fitted on the block benches, does not |
 | `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` (4 failed checks) |
-| `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | LVS of `antsix_section_370`, which stops the extraction that every row simulates |
+| `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | LVS of `antsix_section_370` (CB's plates drawn at CA's areas), which would also stop the extraction that every row simulates |
 
 ## Building and testing
 
@@ -222,7 +242,7 @@ stops with an error on a time constant between zero and T/pi, or below zero, at 
 |---|---|
 | `xschem/` | the biquad leaf and its symbol |
 | `cells/` | the other cells as SPICE subcircuits, the sections, the estimated loads, `antsix_filter` and `antsix.spice`, which includes them all |
-| `layout/` | the Magic script that draws section_370, and the script of its picture |
+| `layout/` | the Magic script that draws section_370, the extraction script, the merged netlist writer, and the script of its picture |
 | `benches/` | the bench fixture, the Tcl command benches, their SystemVerilog testbenches, and the configurations of the crossings and the THD levels |
 | `model/` | the real-number model and its parameters at tt |
 | `rtl/` | the trim register |
