@@ -384,7 +384,8 @@ have put about 8.6 fF too much on each tail node.
 
 Both netlists were run from the same drawing, the finger-by-finger one through signoff's own
 extraction in a worktree of commit c39769b and the merged one through the ``extracted`` key, each
-bench alone with ``signoff sim`` at tt. CPU time is user time on the machine the README names.
+bench by its own ``signoff sim`` at tt. CPU time is user time on the machine the README names, with
+five to nine benches running side by side, where a bench takes about a third longer than alone.
 
 .. list-table::
    :header-rows: 1

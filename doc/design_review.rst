@@ -291,9 +291,10 @@ bench covers the same ground at every corner: it simulates each section with its
      - ``make layout`` writes the project's own netlist from Magic's capacitance-only extraction
        with parallel fingers merged into one device each (W summed, nf the count, never m), 22
        transistors, and signoff simulates it through the cell's ``extracted`` key. On this
-       project's machine the thd bench at tt takes 25 s of CPU against 97 s, about one yardstick
-       (README), and every row at tt and the 30 seeds at slow_cold agree with the finger-by-finger
-       run (design notes).
+       project's machine the thd bench at tt takes 25 s of CPU against 97 s with every bench
+       running side by side, and 19 s alone, 1.1 yardsticks. CI takes 10 min 0 s and 219
+       yardsticks (README). Every row at tt and the 30 seeds at slow_cold agree with the
+       finger-by-finger run (design notes).
      - ``netlist.test``; CPU time of CI against the yardstick (README); every row at tt and the
        seed rows with both netlists, recorded once in the design notes.
    * - R46

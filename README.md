@@ -160,11 +160,16 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The last clean
-run, of commit 5e981db in a fresh clone with an empty HOME, took 18 min 3 s on 8 cores and 102
-minutes of CPU time (user 99 min 15 s, sys 2 min 32 s), with the same figures as the run of
-e3a6aa5 that the results come from (19 min 7 s, 110 minutes of CPU). Most of it goes to the
-30-seed runs with the extracted section, the model bench at three corners and the planted faults,
-which rerun the model bench.
+run, of commit d0ff50a in a fresh clone with shared/ beside it and an empty HOME, took 10 min 0 s
+on an 8-core 2.0 GHz AMD EPYC and 64 minutes of CPU time (user 62 min 18 s, sys 1 min 38 s), with
+the same figures as the run of 4e88fd7 that the results come from. CPU time is also counted in
+yardsticks, the user time of `signoff sim signoff/antsix.toml thd --corner tt --samples 0
+--schematic` in a worktree of commit c39769b after `make`. On that machine, otherwise idle, the
+yardstick is 17.5 s (16.7 to 18.2 s over three runs; about 21 s on an 8-core 2.0 GHz Xeon), so the
+run took 219 yardsticks. The thd bench at tt with section_370 extracted takes 19 s alone, 1.1
+yardsticks. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a machine with 2
+cores finishes well inside CI's 120 minutes. Most of it goes to the 30-seed runs, the benches at
+three corners and the planted faults.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
