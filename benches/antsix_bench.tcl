@@ -142,6 +142,7 @@ proc antsix::bench::netlist {} {
     read_text [setting NETLIST] "can't be read"
 }
 
+# the wells include, which must exist once the section is drawn
 proc antsix::bench::wells370 {} {
     variable wellsPath
     if {![file readable $wellsPath]} {
