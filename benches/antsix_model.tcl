@@ -489,9 +489,7 @@ proc antsix::model::verilator_build {name sources top} {
     set status [catch {exec verilator {*}$options {*}$files >$log 2>@1} message]
     set binary [file join $build $name]
     if {$status || ![file executable $binary]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
+        set text [antsix::bench::read_text $log "was not written"]
         if {[regexp {(?m)^%Error[^\n]*} $text line]} {
             set message $line
         }
