@@ -3,7 +3,10 @@
 source [file join [file dirname [file normalize [info script]]] antsix_blocks.tcl]
 
 namespace eval antsix::model {
+    # The fit takes codes 0, 6 and 15, where its quadratic in the code is exact, so the model is
+    # also compared with the chain at two codes between them.
     variable codes {0 6 15}
+    variable comparedCodes {0 3 6 10 15}
     variable toneHz 40e6
     variable toneAmplitude 0.2
     # Each fit stops below the dip that the next section's resonance puts in the follower's
@@ -11,8 +14,9 @@ namespace eval antsix::model {
     # follower section's band is given at code 6 and scales with the section's f0.
     # Section_370 has no follower of its own.
     variable fitBands {195 {1e6 250e6} 262 {1e6 250e6} 370 {1e6 600e6}}
+    # the ADC's Nyquist band, which the model's records count
     variable noiseMinHz 1e6
-    variable noiseMaxHz 250e6
+    variable noiseMaxHz 500e6
     # the model's step (STEP_NS of model/antsix_filter.sv)
     variable modelStep 0.125e-9
 
@@ -121,9 +125,11 @@ proc antsix::model::block_control {section} {
 
 # the chain's own -3 dB point at each code, as the trim bench measures it
 proc antsix::model::chain_lines {} {
-    variable codes
+    variable comparedCodes
+    variable noiseMinHz
+    variable noiseMaxHz
     return [list .control "set num_threads=1" \
-        "foreach code $codes" \
+        "foreach code $comparedCodes" \
         "alterparam code=\$code" \
         reset \
         {*}[antsix::bench::cutoff_lines] \
@@ -136,6 +142,9 @@ proc antsix::model::chain_lines {} {
         "let level_262 = (v(xdut.s1p)+v(xdut.s1n))/2" \
         "let level_370 = (v(xdut.s2p)+v(xdut.s2n))/2" \
         "print level_262 level_370" \
+        "noise v(outp,outn) vsp dec 50 $noiseMinHz $noiseMaxHz" \
+        "let chain_noise_mvrms = 1000*onoise_total" \
+        "print chain_noise_mvrms" \
         .endc]
 }
 
@@ -435,8 +444,9 @@ proc antsix::model::section_parameters {section text} {
     }
     set density [expr {$noise_vrms / sqrt($power)}]
     dict set result noise_density $density
-    puts [format "section_%s: %.3f mVrms at its output (.noise, 1 to 250 MHz), %.2f nV/rtHz at its input" \
-        $section [expr {1000.0 * $noise_vrms}] [expr {1e9 * $density}]]
+    puts [format "section_%s: %.3f mVrms at its output (.noise, %g to %g MHz), %.2f nV/rtHz at its input" \
+        $section [expr {1000.0 * $noise_vrms}] [expr {$noiseMinHz / 1e6}] [expr {$noiseMaxHz / 1e6}] \
+        [expr {1e9 * $density}]]
     return $result
 }
 
@@ -520,21 +530,24 @@ proc antsix::model::records {arguments} {
 }
 
 proc antsix::model::run {} {
-    variable codes
+    variable comparedCodes
+    variable noiseMinHz
+    variable noiseMaxHz
     set dir [antsix::bench::setting DIR]
     cd $dir
     puts [antsix::bench::conditions]
 
     # transistors
     set chain [antsix::bench::simulate chain [list \
-        {*}[antsix::bench::circuit "antsix model, the chain's cutoff" 6 [antsix::bench::source_ac]] \
+        {*}[antsix::bench::circuit "antsix model, the chain's cutoff and noise" 6 [antsix::bench::source_ac 0]] \
         {*}[chain_lines]]]
     set names {}
-    foreach code $codes {
+    foreach code $comparedCodes {
         lappend names chain_f3db_c$code
     }
     set chainCutoffs [antsix::bench::figures $chain $names]
     set levels [antsix::bench::figures $chain {level_262 level_370}]
+    set chainNoise [dict get [antsix::bench::figures $chain chain_noise_mvrms] chain_noise_mvrms]
     dict set levels level_195 [antsix::bench::tia_cm]
 
     set texts [dict create]
@@ -557,7 +570,7 @@ proc antsix::model::run {} {
     # model
     set output [records [list +antsix_params=$path +antsix_noiseless +cutoff]]
     set worst 0.0
-    foreach code $codes {
+    foreach code $comparedCodes {
         set model [dict get [antsix::bench::figures $output [list model_f3db_c$code]] model_f3db_c$code]
         set transistors [dict get $chainCutoffs chain_f3db_c$code]
         set error [expr {100.0 * ($model - $transistors) / $transistors}]
@@ -580,7 +593,11 @@ proc antsix::model::run {} {
             puts $line
         }
     }
-    puts "model noise: an estimate from .noise, white at each section input"
+    puts [format "model noise: an estimate from .noise from %g to %g MHz, white at each section input" \
+        [expr {$noiseMinHz / 1e6}] [expr {$noiseMaxHz / 1e6}]]
+    set modelNoise [dict get [antsix::bench::figures $output model_noise_mvrms] model_noise_mvrms]
+    puts [format "output noise at code 6: chain %.3f mVrms (.noise, %g to %g MHz), model %.3f mVrms (record at 1 GS/s)" \
+        $chainNoise [expr {$noiseMinHz / 1e6}] [expr {$noiseMaxHz / 1e6}] $modelNoise]
     puts "dr_db = [dict get [antsix::bench::figures $output dr_db] dr_db]"
 }
 

@@ -18,7 +18,7 @@ module antsix_model_tb;
     localparam real FULL_SCALE_V = 0.2;      // 400 mVpp differential
 
     // SNDR of one record, the tone's bin against every other bin but DC
-    task automatic sndr(input real level_dbfs, output real sndr_db);
+    task automatic sndr(input real level_dbfs, output real sndr_db, output real rest_v);
         real amplitude, phase_step, turn_cos, turn_sin, cosine, sine, rotated;
         real bin_step, bin_cos, bin_sin, probe_cos, probe_sin, probe_rotated;
         real sum, square, in_phase, quadrature, signal, total;
@@ -64,10 +64,11 @@ module antsix_model_tb;
         signal = 2.0 * (in_phase * in_phase + quadrature * quadrature) / RECORD / RECORD;
         total = square / RECORD - (sum / RECORD) * (sum / RECORD);
         sndr_db = 10.0 * $log10(signal / (total - signal));
+        rest_v = $sqrt(total - signal);
     endtask
 
     initial begin
-        real f3db, level, figure, best;
+        real f3db, level, figure, best, rest;
         real levels[8];
 
         #1;
@@ -84,8 +85,11 @@ module antsix_model_tb;
             trim = 6;
             best = -1.0e9;
             foreach (levels[i]) begin
-                sndr(levels[i], figure);
+                sndr(levels[i], figure, rest);
                 $display("model_sndr_%0d_dbfs = %.2f", -$rtoi(levels[i]), figure);
+                // the lowest level's record holds the noise alone
+                if (i == 0)
+                    $display("model_noise_mvrms = %.4f", 1000.0 * rest);
                 if (figure > best)
                     best = figure;
             end

@@ -76,7 +76,7 @@ the second trim yield at fast_hot).
 | bank capacitance after power-up | -0.19 LSB | -0.17 LSB | -0.23 LSB | ±0.5 LSB (project) | met |
 | Q370 extracted against schematic, code 6 | +1.8% | +2.2% | +0.0% | ±5% (project) | met |
 | code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
-| model against the chain on the -3 dB point, codes 0, 6 and 15 | 0.80% | 0.22% | 1.28% | at most 3% | met |
+| model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.80% | 0.22% | 1.28% | at most 3% | met |
 | peak SNDR of the model over input level (noise estimated from .noise) | 41.2 dB | 39.2 dB | 41.8 dB | reported (stretch) | |
 | logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
 | register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.66 ns, 0.099 ns | | | 0, at least 0, at least 0 | met |
@@ -228,11 +228,15 @@ too long for the transistors. Each section is a second-order state space with it
 zero or its follower's pole, a cubic input term and an input-referred noise density, and the
 output buffer is a gain with one pole. The model bench (`benches/antsix_model.tcl`) simulates each
 section at the corner with its real load and at the common mode that the stage before it gives in
-the chain, at codes 0, 6 and 15, fits the model to those runs, and runs the model in Verilator. It
-prints the worst difference between the model's -3 dB point and the chain's at those codes
-(`cutoff_error_pct`), and the peak SNDR over input level from records of 65536 samples at 1 GS/s
-(`dr_db`). The model's noise is an estimate from .noise, white at each section input. Icarus gives
-the same figures from the same parameters, but takes about forty times as long over the records.
+the chain, at codes 0, 6 and 15, fits the model to those runs, and runs the model in Verilator. The
+fit is quadratic in the code, so it is exact at the three codes it is fitted on, and the bench
+prints the worst difference between the model's -3 dB point and the chain's at codes 0, 3, 6, 10
+and 15 (`cutoff_error_pct`). It also prints the peak SNDR over input level from records of 65536
+samples at 1 GS/s (`dr_db`). The model's noise is white at each section input, with the density
+that gives the section's .noise from 1 to 500 MHz, the ADC's Nyquist band. The records count all
+of the model's output noise, folded into that band by the sampling, and the bench prints it beside
+the chain's .noise over the same band. Icarus gives the same figures from the same parameters, but
+takes about forty times as long over the records.
 
 The model steps at 0.125 ns. A follower pole whose time constant is under T/pi (0.0398 ns) lies
 above the model's Nyquist rate. The fit writes such a pole as zero, which is no pole, and the model
