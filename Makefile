@@ -66,7 +66,8 @@ thd-levels: netlists layout
 plots:
 	tclsh doc/plots/antsix_plots.tcl $(PLOT_RUNS) $(THD_LEVELS_OUT) $(PRODUCTION_OUT) doc/plots
 
-unit:
+# The example deck's test simulates section_370 extracted, so the suites need the layout.
+unit: netlists layout
 	tclsh tests/run_tests.tcl
 
 # Model parameters at tt for the logic bench, fitted by the model bench and committed

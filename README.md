@@ -122,6 +122,61 @@ one merged device draws once for its whole area, as the fingers' draws do on ave
 the netlist's capacitors as plain numbers at every corner, so the p-well junctions, which follow the
 corner, stay out of it: antsix_loads adds the kit's junction less what Magic gave.
 
+## Using the macro in a deck
+
+The netlists need the kit's combined models, which are also the models that signoff loads:
+
+```
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+```
+
+The well loads in `cells/antsix_loads.spice` are computed from junction parameters
+(`sw_pw_dnw_cj` and its kin) that only the combined models define, so a deck with the models of
+`libs.tech/ngspice` stops with "Undefined parameter". ngspice must also find the kit's
+`libs.tech/combined/spinit`, copied as `.spiceinit`, in the folder it is started in. It sets
+`ngbehavior=hsa`, as signoff does, and without it the cutoff at code 6 comes out 5.7% low.
+
+`cells/antsix.spice` includes every cell of the macro with section_370 from its schematic. For the
+extracted section, which every row of the results was measured with, run `make layout` and include
+the cells one by one, with `build/layout/antsix_section_370.spice` in place of
+`cells/antsix_section_370.spice` and `build/layout/antsix_section_370_wells.spice` after it, and
+set three parameters on the instance:
+
+```
+xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 vdd vss antsix_filter
++ given370p={antsix_section_370_ep_vdd} given370n={antsix_section_370_en_vdd} wire370=0
+```
+
+| Parameter | Schematic | Extracted | Description |
+|---|---|---|---|
+| given370p, given370n | 0 | `{antsix_section_370_ep_vdd}`, `{antsix_section_370_en_vdd}` | p-well capacitance of section_370 that the netlist already holds, in F |
+| wire370 | 1 | 0 | 1 adds the estimated wiring of section_370, 0 leaves it to the extraction |
+
+`benches/antsix_example.sp` is such a deck, with the extracted section. It drives the macro from a
+200 Ohm differential source at 0.9 V common mode, feeds 10 uA into iref, holds code 6 on the trim
+pins through 1 kOhm, loads each output with 0.5 pF, and prints the -3 dB cutoff, the attenuation at
+500 MHz, and the output swing and THD of a 400 mVpp tone at 40 MHz. From the project's root:
+
+```
+$ cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
+$ ngspice -b benches/antsix_example.sp
+```
+
+The run takes 0.8 yardsticks of CPU time, about three quarters of the thd bench, and prints the
+following at tt. For the schematic view, `cells/antsix.spice` is included in place of the cells and
+the three parameters are left out.
+
+| Figure | section_370 extracted | section_370 schematic |
+|---|---|---|
+| `cutoff_mhz` | 251.7 | 251.4 |
+| `atten500_db` | 30.6 | 30.2 |
+| `vout_mvpp` | 404.6 | 404.6 |
+| `thd_dbc` | -43.5 | -43.5 |
+
+The reference is a constant 10 uA, where the benches use the PTAT/R generator of
+`benches/antsix_fixture.spice`, so the cutoff differs from the results by 0.4 MHz. The test suites
+run the deck in a folder that holds only the `.spiceinit`.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and
@@ -156,7 +211,7 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make model-params` | runs the model bench at tt and writes `model/antsix_filter_tt.params` for the logic bench |
 | `make thd-levels` | runs THD against input level on the transistors at the three corners, outside CI |
 | `make plots` | draws the datasheet's plots in `doc/plots/` from a signoff run (`PLOT_RUNS`), the THD levels and the production trim |
-| `make unit` | runs the Tcl test suites (`tests/run_tests.tcl`) |
+| `make unit` | builds the netlists and the layout, then runs the Tcl test suites (`tests/run_tests.tcl`) |
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The last clean
@@ -248,7 +303,7 @@ stops with an error on a time constant between zero and T/pi, or below zero, at 
 | `xschem/` | the biquad leaf and its symbol |
 | `cells/` | the other cells as SPICE subcircuits, the sections, the estimated loads, `antsix_filter` and `antsix.spice`, which includes them all |
 | `layout/` | the Magic script that draws section_370, the extraction script, the merged netlist writer, and the script of its picture |
-| `benches/` | the bench fixture, the Tcl command benches, their SystemVerilog testbenches, and the configurations of the crossings and the THD levels |
+| `benches/` | the bench fixture, the Tcl command benches, their SystemVerilog testbenches, the configurations of the crossings and the THD levels, and the example deck `antsix_example.sp` |
 | `model/` | the real-number model and its parameters at tt |
 | `rtl/` | the trim register |
 | `flow/` | the register's stock OpenROAD flow: its configuration, constraints and script |
