@@ -23,16 +23,27 @@ proc antsix::logic::run {} {
             puts $line
         }
     }
-    set failures [dict get [antsix::bench::figures $output failures] failures]
+    set model [antsix::bench::figures $output {checks failures}]
 
     set image [antsix::bench::compile_verilog antsix_reset_tb {rtl/antsix_trim_reg.sv benches/antsix_reset_tb.sv}]
     set output [antsix::bench::run_vvp $image {}]
     foreach line [split $output \n] {
-        if {[string match "unknown output *" $line] || [string match "reset test:*" $line]} {
+        if {[string match "unknown output *" $line] || [string match "FAIL*" $line]} {
             puts $line
         }
     }
-    set unknown [dict get [antsix::bench::figures $output unknown_outputs] unknown_outputs]
+    set reset [antsix::bench::figures $output {release_phases samples checks failures unknown_outputs}]
+
+    # A testbench that ran no checks has judged nothing, which is no pass.
+    lassign [lmap name {checks failures} {dict get $model $name}] model_checks model_failures
+    lassign [lmap name {release_phases samples checks failures unknown_outputs} {dict get $reset $name}] \
+        phases samples reset_checks reset_failures unknown
+    if {$model_checks == 0 || $reset_checks == 0 || $phases == 0 || $samples == 0} {
+        antsix::bench::Fail "a testbench ran no checks"
+    }
+    puts "model test: $model_checks checks, $model_failures failed"
+    puts "reset test: $phases release phases, $samples samples of trim, $reset_checks checks, $reset_failures failed"
+    set failures [expr {$model_failures + $reset_failures}]
 
     puts "failures = $failures"
     puts "unknown_outputs = $unknown"

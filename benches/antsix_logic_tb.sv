@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Self-checking testbench of antsix_trim_reg around the filter's model. Every code is
-// loaded through the configuration interface and read back, and the model's cutoff must
-// fall as the code rises and rise again on the way down, one step at a time.
+// loaded through the configuration interface and read back on each side of its clock
+// edge, and the model's cutoff must fall as the code rises and rise again on the way
+// down, one step at a time.
 module antsix_logic_tb;
 
     localparam real CLOCK_NS = 20.0;
@@ -19,6 +20,7 @@ module antsix_logic_tb;
     real vout;
 
     integer failures = 0;
+    integer checks = 0;
     real rising[16];
 
     antsix_trim_reg register (.clk(clk), .rst_n(rst_n), .load(load), .data(data), .trim(trim));
@@ -29,20 +31,28 @@ module antsix_logic_tb;
     always #(CLOCK_NS / 2) clk = ~clk;
 
     task automatic check(input bit condition, input string message);
+        checks++;
         if (!condition) begin
             failures++;
             $display("FAIL at %0t ns: %s", $time, message);
         end
     endtask
 
-    // data and load change a quarter period after the rising edge
+    // data and load change a quarter period after a rising edge, and trim is read 1 ns
+    // either side of the next rising edge, so a register that takes the code on the
+    // falling edge fails.
     task automatic write_code(input logic [3:0] code);
+        logic [3:0] held;
         @(posedge clk);
         #(CLOCK_NS / 4);
+        held = trim;
         data = code;
         load = 1'b1;
-        @(posedge clk);
-        #(CLOCK_NS / 4);
+        #(CLOCK_NS * 3 / 4 - 1);
+        check(trim === held, $sformatf("code %b 1 ns before the edge that loads %0d, expected %0d", trim, code, held));
+        #2;
+        check(trim === code, $sformatf("code %b 1 ns after the edge that loads %0d", trim, code));
+        #(CLOCK_NS / 4 - 1);
         load = 1'b0;
         data = ~code;
     endtask
@@ -67,7 +77,6 @@ module antsix_logic_tb;
         // every code, upward
         for (int code = 0; code < 16; code++) begin
             write_code(code);
-            check(trim === code, $sformatf("read back %b after loading %0d", trim, code));
             cutoff(f3db);
             rising[code] = f3db;
             $display("code %2d: model cutoff %.2f MHz", code, f3db / 1.0e6);
@@ -82,7 +91,6 @@ module antsix_logic_tb;
         // and down again
         for (int code = 14; code >= 0; code--) begin
             write_code(code);
-            check(trim === code, $sformatf("read back %b after loading %0d", trim, code));
             cutoff(f3db);
             check(f3db > previous, $sformatf("cutoff fell from code %0d to %0d", code + 1, code));
             check(f3db / rising[code] - 1.0 < 1.0e-3 && rising[code] / f3db - 1.0 < 1.0e-3,
@@ -100,6 +108,7 @@ module antsix_logic_tb;
         #(CLOCK_NS * 2);
         rst_n = 1'b1;
 
+        $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
     end
