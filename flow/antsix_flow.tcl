@@ -132,8 +132,9 @@ set sta_script {
     puts "hold_slack = [worst min]"
 
     # With the input delays at zero, a port's slack gives its own setup and hold against the clk pin.
-    set_input_delay 0 -clock clk [get_ports {rst_n load data[*]}]
-    foreach port {data load rst_n} {
+    # rst_n is a false path, released through the synchroniser.
+    set_input_delay 0 -clock clk [get_ports {load data[*]}]
+    foreach port {data load} {
         set pattern [expr {$port eq "data" ? "data\[*\]" : $port}]
         puts "${port}_setup = [expr {[get_property [get_clocks clk] period] - [worst max -from [get_ports $pattern]]}]"
         puts "${port}_hold = [expr {-[worst min -from [get_ports $pattern]]}]"
@@ -161,7 +162,7 @@ foreach {corner variable} {slow SLOW_LIB_FILES fast FAST_LIB_FILES} {
     dict set corner_libs $corner $library
 }
 
-set figure_names {setup_slack hold_slack data_setup data_hold load_setup load_hold rst_n_setup rst_n_hold}
+set figure_names {setup_slack hold_slack data_setup data_hold load_setup load_hold}
 dict for {corner library} $corner_libs {
     set env(CORNER_LIB) $library
     set sta_log [file join $work sta_$corner.log]
@@ -228,7 +229,6 @@ foreach corner {slow fast} {
     dict with figures {
         puts "interface: data setup $data_setup ns, hold $data_hold ns at the $corner corner"
         puts "interface: load setup $load_setup ns, hold $load_hold ns at the $corner corner"
-        puts "interface: rst_n recovery $rst_n_setup ns, removal $rst_n_hold ns at the $corner corner"
     }
 }
 puts "flow run time $flow_seconds s"

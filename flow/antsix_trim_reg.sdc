@@ -9,12 +9,14 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
 # Configuration interface
-# rst_n feeds only the reset synchroniser, which takes a release at any phase of clk. It keeps
-# the input delays of data, so recovery and removal at the synchroniser tell which edge takes a
-# release. Repairing removal puts delay cells on rst_n, which slow the assertion by about 3 ns.
-set interface_inputs [get_ports {rst_n load data[*]}]
+set interface_inputs [get_ports {load data[*]}]
 set_input_delay -clock clk -max [expr {$clock_period * $io_fraction}] $interface_inputs
 set_input_delay -clock clk -min 0.0 $interface_inputs
+
+# Asynchronous reset
+# rst_n feeds only the reset synchroniser, which takes its release at any phase of clk, so it is
+# not timed. Timed against clk, its removal check only made the flow put delay cells on it.
+set_false_path -from [get_ports rst_n]
 set_output_delay -clock clk -max [expr {$clock_period * $io_fraction}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -250,17 +250,17 @@ From Tcl, `source trim/antsix_trim.tcl` and call `antsix::trim::pick_file measur
 `rtl/antsix_trim_reg.sv` holds the code on the chip. The configuration interface puts a code on
 `data` and raises `load` for one cycle of `clk`, and the code is taken on that rising edge. An
 active-low `rst_n` returns the code to 6 at once, whatever the clock does. Its release passes a
-two-flop synchroniser, so `rst_n` may rise at any phase of `clk`, and the code register leaves reset
-on the second rising edge of `clk` after `rst_n` rises (the third when the release falls just before
-an edge, see below). For example, with `rst_n` rising 5 ns after an edge, the next two edges release
-the register and a load held over the third edge is taken there. The code reaches the banks as
-static levels, so a new code changes the cutoff on the spot, and codes should be written while the
-channel is idle.
+two-flop synchroniser, so `rst_n` may rise at any phase of `clk`. The code register leaves reset on
+the second rising edge of `clk` after `rst_n` rises, or on the third when the release falls too
+close before an edge for the first stage to take it, and a load is taken from the edge after that.
+For example, with `rst_n` rising 5 ns after an edge, the next two edges release the register and a
+load held over the third edge is taken there. The code reaches the banks as static levels, so a new
+code changes the cutoff on the spot, and codes should be written while the channel is idle.
 
 | Port | Direction | Description |
 |---|---|---|
 | clk | in | configuration clock, at most 50 MHz |
-| rst_n | in | reset to code 6, active low, asserted at once and released through a two-flop synchroniser |
+| rst_n | in | reset to code 6, active low, asserted at once and released through a two-flop synchroniser, at any phase of `clk` |
 | load | in | takes `data` on the next rising edge of `clk` |
 | data[3:0] | in | new code |
 | trim[3:0] | out | code to the six banks (`trim0` to `trim3` of antsix_filter) |
@@ -273,20 +273,17 @@ clock uncertainty, measured at the ports against `clk`.
 |---|---|---|
 | `clk` period | 20 | ns |
 | `data` setup to `clk` | 3.4 | ns |
-| `load` setup to `clk` | 2.7 | ns |
+| `load` setup to `clk` | 2.6 | ns |
 | `data`, `load` hold after `clk` | 0 | ns |
-| `rst_n` release before `clk`, taken on that edge (recovery) | 2.1 | ns |
-| `rst_n` release after `clk`, left to the next edge (removal) | -0.4 | ns |
 
 The flow's own hold figures are negative (-1.11 ns for `data` at the slow corner), so a hold of
 zero keeps a margin. The setup figures include the hold buffers that the fast corner needs.
 
-The `rst_n` rows are not requirements. They say which edge takes a release, from the recovery and
-removal checks at the synchroniser (2.06 ns and -1.24 ns at the slow corner, 0.88 ns and -0.45 ns
-at the fast one). A release less than 2.1 ns but more than 0.4 ns before an edge may be taken on
-that edge or the next, and the first stage may go metastable, which the second stage is given a
-whole cycle to absorb. The code register then leaves reset on the second or third rising edge after
-`rst_n` rises.
+`rst_n` is a false path in the constraints, because the synchroniser takes its release at any
+phase. The synchroniser's output is timed to the code register's reset pins as a recovery and
+removal check inside the block. A release that comes within the first stage's setup or hold
+window of an edge may leave that stage metastable, and the second stage has a whole cycle of
+`clk` to let it settle.
 
 ## Model
 
