@@ -89,7 +89,8 @@ The code is written to antsix_trim_reg, which takes ``data`` on the rising edge 
      - configuration clock, at most 50 MHz
    * - rst_n
      - in
-     - asynchronous reset to code 6, active low, released in step with clk
+     - reset to code 6, active low, asserted at once and released through a two-flop
+       synchroniser at any phase of clk
    * - load
      - in
      - takes data on the next rising edge of clk
@@ -118,12 +119,10 @@ The code is written to antsix_trim_reg, which takes ``data`` on the rising edge 
    * - data and load hold after clk
      - 0
      - ns
-   * - rst_n release before clk (recovery)
-     - 2.2
-     - ns
-   * - rst_n release after clk (removal)
-     - 0
-     - ns
+
+rst_n is not timed against clk. The code register leaves reset on the second rising edge of clk
+after rst_n rises, or on the third when the release falls too close before an edge for the
+synchroniser's first stage to take it, and a load is taken from the edge after that.
 
 The startup bench runs this register in Icarus under ngspice's d_cosim. Its outputs drive the
 trim pins through kit inverters powered from the ramping supply and 1 kOhm of pad resistance, and
@@ -385,7 +384,7 @@ Other figures
      - 18196 um² (see the layout below)
      - layout, ``make layout``
    * - Area of the trim register's core
-     - 2903 um², 30 cells and 4 flip-flops
+     - 2903 um², 33 cells and 6 flip-flops
      - F
    * - Figure of merit P/(N·fc·DR), full scale over noise
      - 0.068 fJ at tt (DR 47.3 dB)
