@@ -489,3 +489,44 @@ were compared as distributions (``signoff sim ... thd stability --corner slow_co
      - 41.72
 
 The worst ring-down moves by 0.37 dB, under 0.5 dB. The two seed runs took 6301 and 1511 s of CPU.
+
+Logic bench blind to the clock edge
+-----------------------------------
+
+The logic bench raised load a quarter period after a rising edge and read trim a quarter period
+after the next one, so a register that took the code on the falling edge passed every check.
+Each write now reads trim 1 ns before the rising edge that takes the code and 1 ns after it, and
+the falling-edge register fails 207 checks (``trim_reg_falling_edge``). We also tried the reset
+cases on a synchroniser of one stage. It still passes the release exactly on the edge, where
+either outcome is allowed, but fails the other 87 phases.
+
+Delay cells on rst_n
+--------------------
+
+With the synchroniser in, rst_n kept the input delays of data, and the flow repaired the removal
+check at the synchroniser's reset pins by putting two delay cells on rst_n. They slowed the
+assertion by about 3 ns to no purpose, because the synchroniser takes a release at any phase.
+rst_n is now a false path, the delay cells are gone (33 cells instead of 35) and the flow's rows
+are unchanged (setup slack 12.62 ns at the slow corner, hold slack 0.100 ns at the fast one, from
+``signoff sim signoff/antsix.toml flow``).
+
+The macro in a plain deck
+-------------------------
+
+An ngspice deck built on the kit's classic library (libs.tech/ngspice) stopped with "Undefined
+parameter [sw_pw_dnw_cj]", because antsix_loads computes the well capacitors from junction
+parameters that only the combined models define. With the combined library but without the kit's
+spinit as .spiceinit, the deck ran in ngspice's default mode and gave 237.4 MHz at code 6 at tt
+against 251.7 MHz, 5.7% low in both views. The README names the combined library and the
+spinit, and ``tests/bench/example.test`` runs ``benches/antsix_example.sp`` from a folder that
+holds only the spinit and checks that ngspice reports the hsa mode.
+
+Model noise above 250 MHz
+-------------------------
+
+The model's noise density was fitted from each section's .noise from 1 to 250 MHz, while its
+records at 1 GS/s count every frequency up to 500 MHz and fold the rest into that band. Fitted from
+1 to 500 MHz, the densities at tt moved from 22.1, 17.3 and 15.8 nV/rtHz to 23.1, 17.8 and
+15.4 nV/rtHz (sections 195, 262 and 370). At code 6 the model's records hold 0.906 mVrms of noise
+against 0.874 mVrms from the chain's .noise from 1 to 500 MHz (tt, model bench with section_370
+extracted), and dr_db moved from 41.18 to 41.16 dB.

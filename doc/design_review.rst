@@ -5,8 +5,8 @@ The plan was reviewed before any circuit existed. Reviewers who had no part in i
 requirements and the plan only, worked concrete cases through it by hand with the kit's model files,
 and reported the faults they could show. A second review of the same plan added the cases R13 to R15. After the first cut, a review of its
 corners (R16 to R20) and a review of the plan for closing them and drawing section_370 (R21 to
-R25) followed. A review of the whole built specification found the margins that R26 to R31, R35,
-R36 and R42 record. A review of the margins landing found the cost of the extracted view (R43,
+R25) followed. A review of the whole built specification found the margins that R26 to R36, R41
+and R42 record. A review of the margins landing found the cost of the extracted view (R43,
 R46, R53 and R54), and a review of the plan for the extracted view and the whole drawn macro found
 R47, R48, R51 and R52, which shaped it.
 The table keeps each failing case, its severity, what was done about it, and the run that covers
@@ -263,6 +263,37 @@ bench covers the same ground at every corner: it simulates each section with its
        RD mirrored at two units each side of it, and the M1 buses mirrored (inp 30.9 fF, inn 30.8 fF,
        vcp to sn 3.63 fF, vcn to sp 3.62 fF).
      - LVS of ``antsix_section_370``; the couplings printed by the ``q370`` bench; offset sigma at tt.
+   * - R32
+     - The logic bench could not tell the clock edge. A register that took the code on the falling
+       edge gave no failure, because load was raised a quarter period after a rising edge and trim
+       was read a quarter period after the next one.
+     - major
+     - Every write reads trim 1 ns before the rising edge that takes the code, where it must still
+       hold the old one, and 1 ns after it. The slip is planted as ``trim_reg_falling_edge`` (the
+       code register on the falling edge), which fails 207 checks of the logic bench.
+     - ``logic_bench`` row; faults check of ``trim_reg_falling_edge`` in CI.
+   * - R33
+     - The documents said rst_n is released in step with clk, but antsix_trim_reg had no
+       synchroniser and the benches drove rst_n only from an asynchronous power-on edge.
+     - minor
+     - A two-flop reset synchroniser: rst_n resets the code at once and its release reaches the code
+       register on the second rising edge of clk, or the third when it falls inside the first
+       stage's window. The reset testbench releases rst_n at 88 phases (a sweep over one period in
+       0.25 ns steps, one of them on the edge, and 8 from a fixed seed) with load held high, and
+       checks that trim reads 6 within 0.1 ns of the assertion, holds it until the release has
+       passed two edges, then takes the held code and a new one on their edges, with no unknown
+       sample. rst_n is a false path in the flow's constraints, and the synchroniser's output is
+       timed to the code register's reset pins.
+     - ``logic_bench`` and ``logic_reset`` rows; the flow rows; ``startup_code`` row.
+   * - R34
+     - model_cutoff compared the chain and the model only at codes 0, 6 and 15, where the fit's
+       quadratic in the code is exact by construction. dr_db counted the model's noise to 500 MHz,
+       while the noise density was fitted from .noise from 1 to 250 MHz only.
+     - minor
+     - The model bench also compares codes 3 and 10, and fits each section's noise density from
+       .noise from 1 to 500 MHz, the ADC's Nyquist band. It prints the model's output noise beside
+       the chain's .noise over that band, and the datasheet states the band of dr_db.
+     - ``model_cutoff`` row at every corner; model bench log.
    * - R35
      - The datasheet gave the figure of merit in pJ where the figures give fJ, and took DR from the
        model's peak SNDR only.
@@ -277,6 +308,18 @@ bench covers the same ground at every corner: it simulates each section with its
      - The ports tables state the law exactly, with the resistor, and what a constant reference does
        from ``make crossings``. The macro's own reference is the next step of the plan.
      - Ports tables; the constant-reference crossing in doc/crossings.rst.
+   * - R41
+     - Dropped into a plain ngspice deck with the kit's classic library (libs.tech/ngspice), the
+       macro stopped with "Undefined parameter [sw_pw_dnw_cj]", because its well estimates use
+       parameters of the kit's combined models, which signoff loads.
+     - major
+     - The README says which library and .spiceinit the netlists need and how to include either
+       view, and ``benches/antsix_example.sp`` is a plain deck with section_370 extracted (TIA
+       source, 10 uA into iref, code 6 through 1 kOhm, 0.5 pF loads, AC and a 40 MHz tone). It runs
+       with ngspice and the kit's spinit alone. At tt and code 6 the schematic macro now gives
+       251.4 MHz and the extracted one 251.7 MHz (R26 brought them together), against 246.9 MHz
+       when the finding was made.
+     - ``example.test`` in the unit suites, which CI runs.
    * - R42
      - The bench's reference gave 9.40 uA at tt and 27 C against the 10 uA of the ports table.
      - minor
