@@ -132,7 +132,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit 4e88fd7 in a fresh clone. The
+``signoff/antsix_section_370.toml``, the clean CI run of commit 23a0d2e in a fresh clone. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
 (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
 trim run their own trim search at the corner. The margin is taken at the worst corner. The source
@@ -262,7 +262,7 @@ column says where a figure comes from:
      - at most 20
      - 11.5 mV
      - T, 30 seeds
-   * - Model cutoff against the transistors (%)
+   * - Model cutoff against the transistors, worst of codes 0, 3, 6, 10 and 15 (%)
      - 0.80
      - 0.22
      - 1.28
@@ -271,11 +271,11 @@ column says where a figure comes from:
      - M and T
    * - Dynamic range, peak SNDR (dB)
      - 41.2
-     - 39.2
+     - 39.1
      - 41.8
      - reported (stretch)
      - 
-     - M, noise from .noise
+     - M, noise from .noise to 500 MHz
    * - Failed checks of the logic bench
      - 0
      - 
@@ -298,18 +298,18 @@ column says where a figure comes from:
      - 
      - F
    * - Flow setup slack, slow corner (ns)
-     - 12.66
+     - 12.62
      - 
      - 
      - at least 0
-     - 12.66 ns
+     - 12.62 ns
      - F
    * - Flow hold slack, fast corner (ns)
-     - 0.099
+     - 0.100
      - 
      - 
      - at least 0
-     - 0.099 ns
+     - 0.100 ns
      - F
    * - Cutoff drift at the 27 C code (%)
      - 0.0
@@ -397,9 +397,12 @@ Both figures of merit take P = 5.50 mW, N = 6 and fc = 251.3 MHz at tt. The firs
 filter literature does: the power of the full-scale tone (400 mVpp differential, 141 mVrms, where
 THD is -43.4 dBc, inside the -36 dBc limit) over the integrated output noise from 1 to 250 MHz
 (0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
-level at tt (41.2 dB, 13100), which counts the distortion and the model's noise over its whole
-band. The model's noise is an estimate from .noise, white at each section input, so that DR is an
-estimate too. Only section_370 is drawn, so no area is given for the whole macro.
+level at tt (41.2 dB, 13100), which counts the distortion and all of the model's output noise,
+folded by the 1 GS/s sampling into the ADC's band from 0 to 500 MHz. Each section's noise is white
+at its input, with the density that gives its own .noise from 1 to 500 MHz, so that DR is an
+estimate too. At code 6 the records hold 0.906 mVrms of noise against 0.874 mVrms from the chain's
+.noise from 1 to 500 MHz at tt (0.711 against 0.698 at slow_cold, 1.010 against 0.941 at
+fast_hot, model bench). Only section_370 is drawn, so no area is given for the whole macro.
 
 
 Plots
@@ -434,7 +437,7 @@ output files. ``doc/plots/sources.txt`` names the run folder and the source of e
 .. figure:: plots/model_sndr.png
 
    SNDR of the real-number model against input level at code 6, from records of 65536 samples at
-   1 GS/s. The model's noise is an estimate from .noise.
+   1 GS/s. The model's noise is fitted from each section's .noise from 1 to 500 MHz.
 
 .. figure:: plots/noise_density.png
 

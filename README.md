@@ -47,7 +47,7 @@ temperature. A reference of another law moves f0 and Q: a constant 10 uA leaves 
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit 4e88fd7 in a fresh clone, with
+`signoff/antsix_section_370.toml`, the clean CI run of commit 23a0d2e in a fresh clone, with
 section_370 extracted from its layout by Magic (fingers merged, see below) and every other cell
 from its schematic, at the
 three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
@@ -77,9 +77,9 @@ the second trim yield at fast_hot).
 | Q370 extracted against schematic, code 6 | +1.8% | +2.2% | +0.0% | ±5% (project) | met |
 | code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
 | model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.80% | 0.22% | 1.28% | at most 3% | met |
-| peak SNDR of the model over input level (noise estimated from .noise) | 41.2 dB | 39.2 dB | 41.8 dB | reported (stretch) | |
+| peak SNDR of the model over input level (noise fitted from .noise, 1 to 500 MHz) | 41.2 dB | 39.1 dB | 41.8 dB | reported (stretch) | |
 | logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
-| register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.66 ns, 0.099 ns | | | 0, at least 0, at least 0 | met |
+| register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.62 ns, 0.100 ns | | | 0, at least 0, at least 0 | met |
 | offset, sigma of 30 seeds (untrimmed) | 5.2 mV | | | reported | |
 | output common mode | 0.87 V | 0.72 V | 1.02 V | reported | |
 | area of section_370 (drawn) | 18196 um² | | | reported | |
@@ -216,16 +216,15 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The last clean
-run, of commit d0ff50a in a fresh clone with shared/ beside it and an empty HOME, took 10 min 0 s
-on an 8-core 2.0 GHz AMD EPYC and 64 minutes of CPU time (user 62 min 18 s, sys 1 min 38 s), with
-the same figures as the run of 4e88fd7 that the results come from. CPU time is also counted in
-yardsticks, the user time of `signoff sim signoff/antsix.toml thd --corner tt --samples 0
---schematic` in a worktree of commit c39769b after `make`. On that machine, otherwise idle, the
-yardstick is 17.5 s (16.7 to 18.2 s over three runs; about 21 s on an 8-core 2.0 GHz Xeon), so the
-run took 219 yardsticks. The thd bench at tt with section_370 extracted takes 19 s alone, 1.1
-yardsticks. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a machine with 2
-cores finishes well inside CI's 120 minutes. Most of it goes to the 30-seed runs, the benches at
-three corners and the planted faults.
+run, of commit 23a0d2e in a fresh clone with shared/ beside it and an empty HOME, took 11 min 4 s
+on an 8-core 2.0 GHz AMD EPYC and 68 minutes of CPU time (user 66 min 42 s, sys 1 min 41 s). The
+results above come from that run. CPU time is also counted in yardsticks, the user time of
+`signoff sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit
+c39769b after `make`. On that machine, otherwise idle, the yardstick is 17.5 s (16.7 to 18.2 s over
+three runs; about 21 s on an 8-core 2.0 GHz Xeon), so the run took 234 yardsticks. The thd bench at
+tt with section_370 extracted takes 19 s alone, 1.1 yardsticks. CI must stay within 30 minutes on
+8 cores and 430 yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes.
+Most of it goes to the 30-seed runs, the benches at three corners and the planted faults.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
