@@ -162,8 +162,8 @@ $ cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 $ ngspice -b benches/antsix_example.sp
 ```
 
-The run takes 0.8 yardsticks of CPU time, about three quarters of the thd bench, and prints the
-following at tt. For the schematic view, `cells/antsix.spice` is included in place of the cells and
+The run takes 17.5 s of CPU time on the machine of the CI figures below, one yardstick, and prints
+the following at tt. For the schematic view, `cells/antsix.spice` is included in place of the cells and
 the three parameters are left out.
 
 | Figure | section_370 extracted | section_370 schematic |
