@@ -215,7 +215,7 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make unit` | builds the netlists and the layout, then runs the Tcl test suites (`tests/run_tests.tcl`) |
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The last clean
+CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
 run, of commit 23a0d2e in a fresh clone with shared/ beside it and an empty HOME, took 11 min 4 s
 on an 8-core 2.0 GHz AMD EPYC and 68 minutes of CPU time (user 66 min 42 s, sys 1 min 41 s). The
 results above come from that run. CPU time is also counted in yardsticks, the user time of
