@@ -216,15 +216,17 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
-run, of commit 23a0d2e in a fresh clone with shared/ beside it and an empty HOME, took 11 min 4 s
-on an 8-core 2.0 GHz AMD EPYC and 68 minutes of CPU time (user 66 min 42 s, sys 1 min 41 s). The
-results above come from that run. CPU time is also counted in yardsticks, the user time of
-`signoff sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit
-c39769b after `make`. On that machine, otherwise idle, the yardstick is 17.5 s (16.7 to 18.2 s over
-three runs; about 21 s on an 8-core 2.0 GHz Xeon), so the run took 234 yardsticks. The thd bench at
-tt with section_370 extracted takes 19 s alone, 1.1 yardsticks. CI must stay within 30 minutes on
-8 cores and 430 yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes.
-Most of it goes to the 30-seed runs, the benches at three corners and the planted faults.
+run of commit 23a0d2e in a fresh clone with shared/ beside it and an empty HOME, which the results
+above come from, took 11 min 4 s on an 8-core 2.0 GHz AMD EPYC and 68 minutes of CPU time (user
+66 min 42 s, sys 1 min 41 s). The run of e31ac06, which changes only documents, gave the same
+figures in 11 min 15 s and 69 minutes of CPU time (user 67 min 17 s, sys 1 min 41 s). CPU time is
+also counted in yardsticks, the user time of `signoff sim signoff/antsix.toml thd --corner tt
+--samples 0 --schematic` in a worktree of commit c39769b after `make`. On that machine, otherwise
+idle, the yardstick is 17.5 s (16.7 to 21.3 s over six runs on one day; about 21 s on an 8-core
+2.0 GHz Xeon), so the run of e31ac06 took 236 yardsticks. The thd bench at tt with section_370
+extracted takes 19 s alone, 1.1 yardsticks. CI must stay within 30 minutes on 8 cores and 430
+yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes. Most of it goes
+to the 30-seed runs, the benches at three corners and the planted faults.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
