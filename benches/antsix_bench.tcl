@@ -99,9 +99,19 @@ proc antsix::bench::iref_ptat {} {
     return [expr {int($value)}]
 }
 
+# 1 runs the macro from its own reference, with the iref pin shunted
+proc antsix::bench::ref_int {} {
+    set value [parameter REF_INT 0]
+    if {$value != 0 && $value != 1} {
+        Fail "SIGNOFF_REF_INT = $value; expected 0 (the iref pin) or 1 (antsix_iref)"
+    }
+    return [expr {int($value)}]
+}
+
 proc antsix::bench::conditions {} {
     set law [expr {[iref_ptat] ? "PTAT" : "constant 10 uA"}]
-    return "conditions: TIA common mode [tia_cm] V, iref $law"
+    set reference [expr {[ref_int] ? "antsix_iref, iref pin shunted" : "the iref pin"}]
+    return "conditions: TIA common mode [tia_cm] V, iref $law, bias from $reference"
 }
 
 # circuit
@@ -158,8 +168,8 @@ proc antsix::bench::drawn370 {given wire} {
 }
 
 # antsix_filter with the loads of section_370 that the netlist leaves out
-proc antsix::bench::filter {} {
-    set instance "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter"
+proc antsix::bench::filter {{supply vdd}} {
+    set instance "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 pd ref_int $supply 0 antsix_filter"
     if {![section370_drawn [netlist]]} {
         puts "section_370: schematic, estimated wire and well loads"
         return [list $instance]
@@ -187,11 +197,23 @@ proc antsix::bench::circuit {title code stimulus {supply "vdd vdd 0 {vdd}"} {dri
         $supply \
         {*}[filter] \
         "xiref iref vdd 0 antsix_iref_gen ptat=[iref_ptat]" \
+        "xmode pd ref_int vdd 0 antsix_mode_drive internal=[ref_int]" \
         {*}$drive \
         "cloadp outp 0 0.5p" \
         "cloadn outn 0 0.5p" \
         {*}$stimulus
-    return $lines
+    return [list {*}$lines {*}[reference_nodeset]]
+}
+
+# A self-biased loop has a second operating point at zero current, and the solver can land
+# there at fast_hot. Decks that start from an operating point with antsix_iref selected
+# therefore start its gate line near its running value. The reference and powerdown benches
+# show its start-up from supply ramps and from pd in transients instead.
+proc antsix::bench::reference_nodeset {} {
+    if {![ref_int]} {
+        return {}
+    }
+    return [list ".nodeset v(xdut.xbias.xiref.ng)=0.55"]
 }
 
 proc antsix::bench::source_ac {{noisy 1}} {

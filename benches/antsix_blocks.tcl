@@ -7,7 +7,7 @@ namespace eval antsix::blocks {
     variable sections {
         195 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln t0 t1 t2 t3 vbn vdd 0 antsix_section_262"
         262 {v(xdut.xp) v(xdut.xn)} "xload op on lp ln lvp lvn lep len lsp lsn t0 t1 t2 t3 vbn vdd 0 antsix_section_370"
-        370 {v(op) v(on)} "xload op on lp ln vbn vdd 0 antsix_outbuf\ncloadp lp 0 0.5p\ncloadn ln 0 0.5p"
+        370 {v(op) v(on)} "xload op on lp ln vbn pd vdd 0 antsix_outbuf\ncloadp lp 0 0.5p\ncloadn ln 0 0.5p"
     }
 }
 
@@ -27,7 +27,8 @@ proc antsix::blocks::deck {section load} {
         ".param code=6" \
         "vdd vdd 0 {vdd}" \
         "xiref iref vdd 0 antsix_iref_gen ptat=[antsix::bench::iref_ptat]" \
-        "xbias iref vbn 0 antsix_bias" \
+        "xbias iref vbn pd ref_int vdd 0 antsix_bias" \
+        "xmode pd ref_int vdd 0 antsix_mode_drive" \
         "xtrim t0 t1 t2 t3 0 antsix_trim_drive code={code}" \
         {*}[section $section] \
         $load \

@@ -16,6 +16,7 @@
 .include ../cells/antsix_capbank.spice
 .include ../cells/antsix_follower.spice
 .include ../cells/antsix_outbuf.spice
+.include ../cells/antsix_iref.spice
 .include ../cells/antsix_bias.spice
 .include ../cells/antsix_loads.spice
 .include ../cells/antsix_section_195.spice
@@ -26,7 +27,7 @@
 
 * The extraction already holds section_370's wiring and part of its p-well junctions, so the
 * parameters take the estimates away and add only the rest of each junction.
-xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter
+xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 pd ref_int vdd 0 antsix_filter
 + given370p={antsix_section_370_ep_vdd} given370n={antsix_section_370_en_vdd} wire370=0
 
 * supply
@@ -53,6 +54,13 @@ rtrim0 level0 trim0 1k
 rtrim1 level1 trim1 1k
 rtrim2 level2 trim2 1k
 rtrim3 level3 trim3 1k
+
+* awake, biased from the iref pin
+* With ref_int high the macro runs from its own antsix_iref and shunts the iref pin to vss.
+vpd pdlevel 0 0
+vref reflevel 0 0
+rpd pdlevel pd 1k
+rref reflevel ref_int 1k
 
 * ADC
 cadcp outp 0 0.5p

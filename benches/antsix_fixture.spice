@@ -37,3 +37,11 @@ xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 rpad out trim 1k
 .ends antsix_trim_pad
+
+* static mode pins through the pad driver's resistance, following the supply as a pad does
+.subckt antsix_mode_drive pd ref_int vdd vss power_down=0 internal=0
+epd levelpd vss vdd vss {power_down}
+eref levelref vss vdd vss {internal}
+rpd levelpd pd 1k
+rref levelref ref_int 1k
+.ends antsix_mode_drive

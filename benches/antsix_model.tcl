@@ -50,7 +50,8 @@ proc antsix::model::block_deck {section level} {
         ".param code=6" \
         "vdd vdd 0 {vdd}" \
         "xiref iref vdd 0 antsix_iref_gen ptat=[antsix::bench::iref_ptat]" \
-        "xbias iref vbn 0 antsix_bias" \
+        "xbias iref vbn pd ref_int vdd 0 antsix_bias" \
+        "xmode pd ref_int vdd 0 antsix_mode_drive" \
         "xtrim t0 t1 t2 t3 0 antsix_trim_drive code={code}"
     switch -- $section {
         195 {
@@ -66,7 +67,7 @@ proc antsix::model::block_deck {section level} {
         }
         370 {
             lappend lines {*}[antsix::blocks::section 370] \
-                "xload op on lp ln vbn vdd 0 antsix_outbuf" \
+                "xload op on lp ln vbn pd vdd 0 antsix_outbuf" \
                 "cloadp lp 0 0.5p" \
                 "cloadn ln 0 0.5p"
         }

@@ -11,6 +11,7 @@ namespace eval antsix::section370 {
     variable sharedCells {
         cells/antsix_outbuf.spice
         cells/antsix_bias.spice
+        cells/antsix_iref.spice
         cells/antsix_loads.spice
         benches/antsix_fixture.spice
     }
@@ -86,11 +87,12 @@ proc antsix::section370::deck {title includes loads} {
         ".param code=$code" \
         "vdd vdd 0 {vdd}" \
         "xiref iref vdd 0 antsix_iref_gen ptat=[antsix::bench::iref_ptat]" \
-        "xbias iref vbn 0 antsix_bias" \
+        "xbias iref vbn pd ref_int vdd 0 antsix_bias" \
+        "xmode pd ref_int vdd 0 antsix_mode_drive" \
         "xtrim t0 t1 t2 t3 0 antsix_trim_drive code={code}" \
         "xdut inp inn op on vp vn ep en tp tn t0 t1 t2 t3 vbn vdd 0 antsix_section_370" \
         "xloads vp vn op on ep en tp tn vbn vdd 0 antsix_loads $loads" \
-        "xload op on lp ln vbn vdd 0 antsix_outbuf" \
+        "xload op on lp ln vbn pd vdd 0 antsix_outbuf" \
         "cloadp lp 0 0.5p" \
         "cloadn ln 0 0.5p" \
         "vsp sp 0 dc $level ac 0.5" \

@@ -3,6 +3,7 @@
 .include antsix_capbank.spice
 .include antsix_follower.spice
 .include antsix_outbuf.spice
+.include antsix_iref.spice
 .include antsix_bias.spice
 .include antsix_loads.spice
 .include antsix_section_195.spice

@@ -50,13 +50,25 @@ set blocks [caseText crossing_blocks.log]
 
 test crossings-1.1 {the specification's values when no param is set} -body {
     withSetting TIA_CM {} {withSetting IREF_PTAT {} {antsix::bench::conditions}}
-} -result {conditions: TIA common mode 0.9 V, iref PTAT}
+} -result {conditions: TIA common mode 0.9 V, iref PTAT, bias from the iref pin}
 
 test crossings-1.2 {params of a crossing} -body {
     withSetting TIA_CM 0.85 {withSetting IREF_PTAT 0 {
         list [antsix::bench::conditions] [antsix::bench::source_ac] [antsix::bench::iref_ptat]
     }}
-} -result {{conditions: TIA common mode 0.85 V, iref constant 10 uA} {{vsp sp 0 dc 0.85 ac 0.5} {vsn sn 0 dc 0.85 ac 0.5 180} {rsp sp inp 200} {rsn sn inn 200}} 0}
+} -result {{conditions: TIA common mode 0.85 V, iref constant 10 uA, bias from the iref pin} {{vsp sp 0 dc 0.85 ac 0.5} {vsn sn 0 dc 0.85 ac 0.5 180} {rsp sp inp 200} {rsn sn inn 200}} 0}
+
+test crossings-1.2.1 {the internal reference selected by a param} -body {
+    withSetting REF_INT 1.0 {
+        list [antsix::bench::conditions] [antsix::bench::ref_int] [antsix::bench::reference_nodeset]
+    }
+} -result {{conditions: TIA common mode 0.9 V, iref PTAT, bias from antsix_iref, iref pin shunted} 1 {{.nodeset v(xdut.xbias.xiref.ng)=0.55}}}
+
+test crossings-1.2.2 {the iref pin without the param, and a garbled one} -body {
+    list [withSetting REF_INT {} {list [antsix::bench::ref_int] [antsix::bench::reference_nodeset]}] \
+        [withSetting REF_INT 2 {failure {antsix::bench::ref_int}}] \
+        [withSetting REF_INT x {failure {antsix::bench::ref_int}}]
+} -result {{0 {}} {SIGNOFF_REF_INT = 2; expected 0 (the iref pin) or 1 (antsix_iref)} {SIGNOFF_REF_INT = "x" is not a number}}
 
 test crossings-1.3 {step source at another common mode} -body {
     withSetting TIA_CM 0.95 {lrange [antsix::bench::source_step] 0 1}

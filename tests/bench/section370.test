@@ -235,7 +235,7 @@ test section370-5.3 {the filter takes the wells include and no wire estimates wi
         set lines [antsix::bench::filter]
     }
     list [lindex $lines 0] [lindex $lines 1]
-} -result [list ".include [file join $cases section370_wells.spice]" "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 vdd 0 antsix_filter given370p={antsix_section_370_ep_vdd} given370n={antsix_section_370_en_vdd} wire370=0"]
+} -result [list ".include [file join $cases section370_wells.spice]" "xdut inp inn outp outn iref trim0 trim1 trim2 trim3 pd ref_int vdd 0 antsix_filter given370p={antsix_section_370_ep_vdd} given370n={antsix_section_370_en_vdd} wire370=0"]
 
 test section370-5.4 {a missing wells include fails} -body {
     set saved $antsix::bench::wellsPath
