@@ -328,7 +328,8 @@ proc antsix::bench::read_csv {path} {
 
 # The lines in reset rebuild the circuit for each code; a search at other
 # conditions than the corner's sets them there. The lines in record run after
-# each code's sweep, with the code in $code.
+# each code's sweep, with the code in $code. The sweep has 20 points a decade from
+# 2.5 MHz, so 25 and 250 MHz fall on it, and the phase at 1 GHz is unwrapped from there.
 proc antsix::bench::search_lines {{reset reset} {record {}}} {
     variable codes
     set lines [list .control "set num_threads=1" \
@@ -337,7 +338,7 @@ proc antsix::bench::search_lines {{reset reset} {record {}}} {
         "foreach code $codes" \
         "alterparam code=\$code" \
         {*}$reset \
-        "ac dec 100 1e6 2e9" \
+        "ac dec 20 2.5e6 2.5e9" \
         "let gain = db(v(outp)-v(outn))" \
         "let phase = 180/pi*cph(v(outp)-v(outn))" \
         "meas ac g25 find gain at=25e6" \

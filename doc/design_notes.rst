@@ -530,3 +530,75 @@ records at 1 GS/s count every frequency up to 500 MHz and fold the rest into tha
 15.4 nV/rtHz (sections 195, 262 and 370). At code 6 the model's records hold 0.906 mVrms of noise
 against 0.874 mVrms from the chain's .noise from 1 to 500 MHz (tt, model bench with section_370
 extracted), and dr_db moved from 41.18 to 41.16 dB.
+
+Reference loop too slow to wake
+-------------------------------
+
+The first antsix_iref put MA and MB at 380/2 um and 3200/2 um (inversion coefficient near 0.1)
+with L 2 um pfets of 80 um. It held the law within 1.5% of the bench's generator over the three
+corners, but its gate line carried about 60 pF, and from ``on`` rising the current took 0.63 to
+0.98 us to settle within 1%, which leaves nothing of the 1 us wake-up at slow_cold. With MA at 96/2
+um, MB at 708/2 um, 32/1 um pfets and the cascode biases at 8 and 5 uA instead of 1.3 uA, the same
+settling takes 0.2 to 0.3 us at the three corners (scratch decks of antsix_iref alone into the bias
+diode, schematic). The price is the law at -40 C: at slow_cold the current sits 3.0% above the
+generator's ratio at tt, against 1.5% before. L 1 um pairs of the same W/L were 1.5 to 4% off, and
+L 0.5 um ones 3.5 to 4.6%, so L 2 um stays.
+
+Reference current following the supply
+--------------------------------------
+
+A version of antsix_iref with plain pfets and a stacked cascode diode on MA moved its current by 2.2%
+at tt and 4% at slow_cold from 1.62 to 1.98 V. The output pfet sees the supply across its drain,
+and at 1.62 V the stack of two VGS left the mirror pfet of MA in triode. Every pfet of the loop and
+the output now has a cascode with its gate at pc, and the nfet cascodes take nc from a long diode,
+as in the first version. The change from 1.62 to 1.98 V is then 0.1 to 0.3% at the three processes.
+
+Boost ended before it began
+---------------------------
+
+The first wake-up boost compared a copy of the line's current with nine tenths of a copy of vd's
+current on a node that started low and was pulled up by the smaller copy. The pfet mirror at L 4 um
+took about 300 ns to come up, and in that time the threshold copy reached the node first, so the
+boost ended 80 ns after pd fell and the wake at tt took 1.32 us. The mirror now runs at L 1 um and
+settles in about 30 ns, and the detecting node is held high while the boost is off, so that only
+the line's own current, once it exceeds the threshold, can pull it down. The wake at tt then took
+0.29 us.
+
+Boost chasing the reference's overshoot
+---------------------------------------
+
+With ref_int high, antsix_iref rings for about 100 ns after it starts, with peaks of 1.4 to 1.8
+times its settled current at fast_hot. The boost drives the line to vd's value at the moment it
+ends, so the line was left up to 24 mV high, and the tails reached 1.65 times their settled current
+at tt and 1.52 at fast_hot in the mode_toggle run. The boost is now held off while the reference's
+start-up node su is above about the nfet threshold (antsix_iref's busy output), and xsud, which
+empties su, is a weak lvt device (0.42/4 um), so that su falls only after the loop has settled.
+The first cut of the busy inverter had its weak device on the wrong side, and its threshold sat near
+1.3 V at fast_hot. With the weak pfet the worst tail in mode_toggle is 1.15 times its settled
+current.
+
+Line charged slowly while the reference starts
+----------------------------------------------
+
+While busy held the boost off, the line stayed joined to vd, and antsix_iref charged the whole 25 pF
+with its 7 uA at slow_cold. When the boost finally ran, the chain had spent 0.5 us half biased and
+took 0.6 us more to settle, and the wake with ref_int high read 1.42 us. The line is now held at vss
+and opened from vd until busy falls, so the boost starts from the same state as with the pin. The
+wake then reads 0.52 us at slow_cold.
+
+Output switch leaking at fast_hot
+---------------------------------
+
+The first drain switches of antsix_outbuf were 48/0.15 um pfets. With pd high and an output held at
+0 V, the follower pulls the switch's drain to the output, and at fast_hot the switch leaked 1.89 uA
+into each output against the limit of 1 uA. At L 0.35 um and 120 um the leakage is 0.011 uA and the
+drop at 0.4 mA stays near 20 mV.
+
+Reference at zero current in the operating point
+------------------------------------------------
+
+With ref_int high, the trim, thd and noise benches at fast_hot read a cutoff of 0.1 MHz and a THD of
++3 dBc. The operating point had landed on the loop's second state at zero current, which a part
+never reaches, since it always starts from a supply ramp or from pd. Those benches now start
+antsix_iref's gate line at 0.55 V with a .nodeset, and start-up itself is judged by the reference
+and powerdown benches, which begin from a supply at zero or from pd.

@@ -6,7 +6,7 @@ requirements and the plan only, worked concrete cases through it by hand with th
 and reported the faults they could show. A second review of the same plan added the cases R13 to R15. After the first cut, a review of its
 corners (R16 to R20) and a review of the plan for closing them and drawing section_370 (R21 to
 R25) followed. A review of the whole built specification found the margins that R26 to R36, R41
-and R42 record. A review of the margins landing found the cost of the extracted view (R43,
+and R42 record, and a review of the plan's steps 4 and 5 found R37 to R40. A review of the margins landing found the cost of the extracted view (R43,
 R46, R53 and R54), and a review of the plan for the extracted view and the whole drawn macro found
 R47, R48, R51 and R52, which shaped it.
 The table keeps each failing case, its severity, what was done about it, and the run that covers
@@ -308,6 +308,47 @@ bench covers the same ground at every corner: it simulates each section with its
      - The ports tables state the law exactly, with the resistor, and what a constant reference does
        from ``make crossings``. The macro's own reference is the next step of the plan.
      - Ports tables; the constant-reference crossing in doc/crossings.rst.
+   * - R37
+     - The current budget did not close: twice the current in sections 262 and 370 and the
+       reference's 0.03 mA gave 3.8 to 3.9 mA against the 4 mA limit.
+     - major
+     - Sections 262 and 370 went to 1.5 times the current (R27). The supply current is also a row
+       with ref_int high, where antsix_iref adds @SUPPLY_DELTA@: @SUPPLY_INT@ mA at tt against
+       @SUPPLY_PIN@ mA from the iref pin.
+     - ``supply_current`` and ``supply_current_internal`` rows of the startup bench at tt.
+   * - R38
+     - Wake-up within 1 us missed at slow_cold: about 25 pF of mirror gates on vbn charged by the
+       pin's 7.8 uA take 1.0 to 1.5 us, and with ref_int high the reference must start first.
+     - major
+     - antsix_bias opens the line from the diode during wake-up and boosts it with up to 100
+       times the shortfall of a copy of the line's current against a copy of the diode's, and a
+       latch ends the boost when the line's copy reaches nine tenths of the diode's, a condition
+       and not a timer. With ref_int high the boost waits until antsix_iref's start-up node has
+       fallen. The wake time is @WAKE_PIN@ us from the pin and @WAKE_INT@ us from antsix_iref over
+       the three corners, and the reference starts from both ramps within @REF_STARTUP@% at every
+       corner and in 30 seeds at slow_cold.
+     - ``wake_time`` and ``wake_time_internal`` rows of the powerdown bench, ``ref_startup`` and
+       ``ref_startup_seeds`` of the reference bench, at every corner.
+   * - R39
+     - With ref_int high and the chip's reference still connected, the tails would double; an
+       opened pin drives the chip's reference out of compliance and dumps its charge on vbn; a
+       change of ref_int while running leaves the macro unbiased.
+     - major
+     - The iref pin is switched to the diode only while pd and ref_int are both low, and shunted to
+       vss by an nfet otherwise. ref_int is static and changed only under pd (ports tables). The
+       benches with ref_int high leave the bench's generator connected to the shunted pin.
+     - ``mode_toggle_cm`` and ``mode_toggle_tail`` rows (pd, a change of ref_int under pd, wake,
+       and back), at every corner: @TOGGLE_CM@ mV and @TOGGLE_TAIL@ times.
+   * - R40
+     - The plan wrote I = n·UT·ln(K)/RB, which with MB's body at vss gives a resistor 26% short.
+     - minor
+     - MB's body is at vss. In the kit's models the pair gives I·RB near 1.3·UT·ln(K) rather than
+       UT·ln(K) even at an inversion coefficient of 0.1, so RB was set by simulation: 16 units of
+       RC's resistor, 6.9 kOhm, with K = 59/8 for 10.0 uA at tt and 27 C. The current's ratio to
+       the bench's generator moves by @LAW_COLD@% at slow_cold and @LAW_HOT@% at fast_hot from its
+       value at tt.
+     - ``ref_current`` row of the reference bench at every corner, and its spread over 30 seeds at
+       slow_cold.
    * - R41
      - Dropped into a plain ngspice deck with the kit's classic library (libs.tech/ngspice), the
        macro stopped with "Undefined parameter [sw_pw_dnw_cj]", because its well estimates use

@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] benches antsix_drift.tcl]
 source [file join $antsix::bench::root benches plots antsix_thd_levels.tcl]
+source [file join $antsix::bench::root benches antsix_powerdown.tcl]
 
 namespace eval antsix::plots {
     variable corners {tt slow_cold fast_hot}
@@ -23,6 +24,12 @@ namespace eval antsix::plots {
     variable stepAt 20e-9
     variable settledFrom 5e-9
     variable settledTo 19e-9
+
+    # the wake-up plot: from just before pd falls, every fourth sample of the tone, and
+    # the common mode over one period of it in steps of a tenth
+    variable wakeFrom -0.1e-6
+    variable wakeTo 1.2e-6
+    variable wakeThin 4
 
     variable terminal {set terminal pngcairo noenhanced size 640,400 font "sans,10" linewidth 1.2}
 }
@@ -194,6 +201,44 @@ proc antsix::plots::step_mv {rows} {
     }
 }
 
+# Differential output in mV and common mode in V against time from the pd edge in us,
+# from the wrdata rows of a wake-up run
+proc antsix::plots::wake_traces {rows} {
+    variable wakeFrom
+    variable wakeTo
+    variable wakeThin
+    set step $antsix::powerdown::sampleStep
+    set edge $antsix::powerdown::wakeAt
+    set period [expr {int(round(1.0/$antsix::powerdown::toneHz/$step))}]
+    set times {}
+    set commons {}
+    set output {}
+    set index 0
+    foreach row $rows {
+        lassign $row time plus - minus
+        lappend times $time
+        lappend commons [expr {($plus + $minus)/2.0}]
+        set from [expr {$time - $edge}]
+        if {$index % $wakeThin == 0 && $from >= $wakeFrom && $from <= $wakeTo} {
+            lappend output [list [expr {1e6*$from}] [expr {1e3*($plus - $minus)}]]
+        }
+        incr index
+    }
+    set common {}
+    for {set first 0} {$first + $period <= [llength $times]} {incr first [expr {$period/10}]} {
+        set middle [expr {[lindex $times [expr {$first + $period/2}]] - $edge}]
+        if {$middle < $wakeFrom || $middle > $wakeTo} {
+            continue
+        }
+        lassign [antsix::powerdown::tone $times $commons $first [expr {$first + $period - 1}]] - level
+        lappend common [list [expr {1e6*$middle}] $level]
+    }
+    if {[llength $output] < 2 || [llength $common] < 2} {
+        Fail "the wake-up data hold no samples around the pd edge"
+    }
+    return [list $output $common]
+}
+
 # gathering
 
 # Every input the plots read, and the folders and sources for sources.txt.
@@ -240,6 +285,21 @@ proc antsix::plots::gather {runs levelRuns production} {
                 code $code step [antsix::bench::read_columns [file join $folder step_c$code] 2]]
         } message]} {
             lappend problems "stability, $corner: $message (make signoff, or PLOT_RUNS)"
+        }
+
+        if {[catch {
+            set folder [run_folder $runs powerdown $corner]
+            set text [log $folder]
+            set entry [dict create folder $folder source [source $text]]
+            foreach internal {0 1} name {wake_pin_us wake_internal_us} {
+                lassign [wake_traces [antsix::bench::read_columns [file join $folder wake_ref$internal.dat] 4]] output common
+                dict set entry output$internal $output
+                dict set entry common$internal $common
+                dict set entry time$internal [figure $text $name]
+            }
+            dict set data powerdown $corner $entry
+        } message]} {
+            lappend problems "powerdown, $corner: $message (make signoff, or PLOT_RUNS)"
         }
 
         if {[catch {
@@ -301,10 +361,10 @@ proc antsix::plots::color {corner} {
 }
 
 # Anything gnuplot writes to stderr, a warning included, fails the plot.
-proc antsix::plots::draw {path script} {
+proc antsix::plots::draw {path script {size 640,400}} {
     variable terminal
     file delete $path
-    set text [join [list $terminal "set output \"$path\"" $script "unset output"] \n]
+    set text [join [list [string map [list 640,400 $size] $terminal] "set output \"$path\"" $script "unset output"] \n]
     if {[catch {exec gnuplot << $text} message]} {
         Fail "gnuplot failed on $path: $message"
     }
@@ -494,6 +554,33 @@ proc antsix::plots::delay {data path} {
         "plot [join $plots {, }]"] \n]
 }
 
+# Wake-up from pd: the tone at tt in both reference modes, and the common mode at every corner
+proc antsix::plots::wake {data path} {
+    variable corners
+    set tt [dict get $data powerdown tt]
+    set blocks [list [block out0 [dict get $tt output0]] [block out1 [dict get $tt output1]]]
+    set plots {}
+    foreach corner $corners {
+        set entry [dict get $data powerdown $corner]
+        foreach internal {0 1} style {{dt 1} {dt 2}} {
+            lappend blocks [block ${corner}_$internal [dict get $entry common$internal]]
+            set mode [expr {$internal ? "antsix_iref" : "iref pin"}]
+            lappend plots [format {$%s_%d using 1:2 with lines lw 1.5 %s lc rgb "%s" title "%s, %s, %.2f us"} \
+                $corner $internal $style [color $corner] $corner $mode [dict get $entry time$internal]]
+        }
+    }
+    draw $path [join [list {*}$blocks \
+        "set multiplot layout 2,1" \
+        "set xrange \[-0.1:1.2\]" {set grid xtics ytics lc rgb "#e0e0e0"} \
+        {set ylabel "Differential output (mV)"} {set format x ""} {set key bottom right font "sans,9"} \
+        {set title "Full-scale 40 MHz tone, pd falling at 0 through 1 kOhm" font "sans,10"} \
+        [format {plot $out0 using 1:2 with lines lw 0.8 lc rgb "%s" title "tt, iref pin", $out1 using 1:2 with lines lw 0.8 lc rgb "#e08e0b" title "tt, antsix_iref"} [color tt]] \
+        {unset title} {set format x "%g"} {set xlabel "Time from pd falling (us)"} \
+        {set ylabel "Output common mode (V)"} {set key top right font "sans,8" maxrows 3} \
+        "plot [join $plots {, }]" \
+        "unset multiplot"] \n] 640,560
+}
+
 # Cutoff after the one-time trim at 27 C and 1.8 V, every process and supply
 proc antsix::plots::drift {data path} {
     variable corners
@@ -577,6 +664,7 @@ proc antsix::plots::run {runs levelRuns production out} {
         step.png          step            stability  {held step at the trimmed code, stability bench}
         group_delay.png   delay           trim       {group delay at the trimmed code, trim bench}
         trim_drift.png    drift           production {cutoff after the one-time trim at 27 C and 1.8 V, production trim}
+        wake.png          wake            powerdown  {wake-up from pd in both reference modes, powerdown bench}
     }
     foreach {file drawer group what} $plots {
         $drawer $data [file join $out $file]

@@ -167,7 +167,34 @@ test plots-3.1 {empty runs stop the generator with every input named} -body {
     set message [failure {antsix::plots::gather [file join $scratch runs] [file join $scratch levels] [file join $scratch production]}]
     set lines [split $message \n]
     list [lindex $lines 0] [llength $lines] [string match "*trim, tt: no run of bench trim at tt: *runs/spec/trim/tt is missing (make signoff, or PLOT_RUNS)" [lindex $lines 1]]
-} -result {{inputs missing or unreadable, so no plot was drawn:} 19 1}
+} -result {{inputs missing or unreadable, so no plot was drawn:} 22 1}
 
 file delete -force $scratch
+# wake-up traces
+
+# wrdata rows at the bench's step: a 0.4 V differential tone on 0.8 V from 0 to span
+proc toneRows {span} {
+    set step $antsix::powerdown::sampleStep
+    set rows {}
+    for {set index 0} {$index*$step <= $span} {incr index} {
+        set time [expr {$index*$step}]
+        set tone [expr {0.2*sin(2*acos(-1)*40e6*$time)}]
+        lappend rows [list $time [expr {0.8 + $tone}] $time [expr {0.8 - $tone}]]
+    }
+    return $rows
+}
+
+test plots-6.1 {wake traces: output in mV and common mode from the pd edge} -body {
+    lassign [antsix::plots::wake_traces [toneRows 1.6e-6]] output common
+    set levels [lmap point $common {lindex $point 1}]
+    set peak [tcl::mathfunc::max {*}[lmap point $output {lindex $point 1}]]
+    list [within [lindex $output 0 0] -0.1 1e-6] [within [lindex $output end 0] 1.2 1e-3] \
+        [within $peak 400 1.0] [within [tcl::mathfunc::min {*}$levels] 0.8 1e-9] \
+        [within [tcl::mathfunc::max {*}$levels] 0.8 1e-9] [within [lindex $common 0 0] -0.1 0.003]
+} -result {ok ok ok ok ok ok}
+
+test plots-6.2 {wake traces of a run that ends before the pd edge fail} -body {
+    failure {antsix::plots::wake_traces [toneRows 0.05e-6]}
+} -result {the wake-up data hold no samples around the pd edge}
+
 cleanupTests
