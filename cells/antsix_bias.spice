@@ -19,8 +19,8 @@ xpinin pinoff pinon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 a
 
 * iref pin: to the diode while selected and awake, shunted otherwise
 * The shunt keeps a chip reference in compliance and off vbn while the macro does not use it.
-xpinsn iref pinon vd vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xpinsp iref pinoff vd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+* lvt, so that it conducts at vd's level at slow_cold and the pin stays near vd
+xpinsw iref pinon vd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xshunt iref pinoff vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * internal reference
@@ -60,16 +60,13 @@ xenn3 boost hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 xenip boostb boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xenin boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* line opened from the diode while the boost runs or antsix_iref starts, so that vd settles alone
-* on its small node, and held at vss until the boost can start from there
-xlkp1 linkm boost vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlkp2 linkon hold linkm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlkn1 linkon boost vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlkn2 linkon hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlkip linkoff linkon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlkin linkoff linkon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xlinkn vd linkon line vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlinkp vd linkoff line vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
+* line opened from the diode from pd until the boost ends, so that vd settles alone on its small
+* node, and held at vss while antsix_iref starts so that the boost starts from there
+* The latch drives the link, because a gate of boost and hold would close it for a moment as hold
+* falls and empty vd into the line.
+* An lvt nfet, because at slow_cold a pfet at vd does not conduct and a standard nfet sits near its
+* threshold, which left the line on hundreds of kOhm and slowed its recovery after a step.
+xlink vd wakeb line vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 xholdb line hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
 
 * comparison of the line against the diode
@@ -81,6 +78,7 @@ xmpd cmp cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 xmpoff cmp boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpm rep cmp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmr rep line vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrepoff rep boostb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * shortfall of the line's current, amplified 100 times into the line
 * The boost falls to zero as the line reaches vd, so it cannot overshoot by more than the loop's delay.
@@ -91,12 +89,18 @@ xmzoff boostg boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xmbst line boostg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
 * end of the boost, once the line's copy carries nine tenths of MC's current
-* det is held high while the boost is off, so only the line's own current can pull it down.
-* Off, every node of the comparison sits at a rail and nothing in it carries current.
+* det is charged high in power-down, so that after pd only the line's own current can pull it
+* down, and held low once the latch is clear, so that the latch has one state while running and an
+* operating point cannot land between its two. Off, every node of the comparison sits at a rail and
+* nothing in it carries current, because a floating node kicked below vss by the line's fall turned
+* MR2 on at the boost's start.
 xmtenth det cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-xmr2 det line mr2s vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmr2e mr2s boost vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdeton det boost vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2 det sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xsensen line boost sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsensep line boostb sense vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsenseoff sense boostb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdeton det pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetoff det wakeb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdtp done det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdtn done det vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

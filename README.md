@@ -9,10 +9,10 @@ the gains a tester measures at 25 and 250 MHz. The 370 MHz section is drawn in M
 measured with it extracted.
 
 ```
-             iref (10 uA, PTAT/R)
-               |
-         antsix_bias: tails and follower sinks of every stage
-               |
+             iref (10 uA, PTAT/R)     pd, ref_int
+               |                        |
+         antsix_bias + antsix_iref: tails and follower sinks of every stage, wake-up boost
+               |                                                  | pd
  TIA  --->  section_195 -> F -> section_262 -> F -> section_370 ---> antsix_outbuf ---> ADC
  inp/inn    (schematic)        (schematic)        (drawn)         (follower)          outp/outn
  (200 Ohm)  2 banks            2 banks            2 banks                             (0.5 pF each)
@@ -34,6 +34,8 @@ production trim) in [doc/crossings.rst](doc/crossings.rst).
 | outp, outn | out | to the ADC, 400 mVpp differential full scale |
 | iref | in | reference current into a diode-connected nfet: 10 uA at 27 C, PTAT and set by a res_high_po resistor, I = 0.1 V·(T/300.15 K)/R (see below) |
 | trim0 to trim3 | in | cutoff code, 1.8 V CMOS, static, nominal code 6 |
+| pd | in | power-down, 1.8 V CMOS, active high: every stage off, outputs high impedance, iref pin shunted to vss |
+| ref_int | in | reference select, 1.8 V CMOS, static, changed only while pd is high: 0 takes the bias from the iref pin, 1 from antsix_iref with the iref pin shunted to vss |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 Every row was measured with the bench's reference generator, which stands for the chip's bias
@@ -43,6 +45,40 @@ has 1 MOhm and 0.5 pF of output impedance. It delivers 10.0 uA into the pin at t
 the resistor is the same kind as the filter's, gm·R of every stage holds over process and
 temperature. A reference of another law moves f0 and Q: a constant 10 uA leaves the attenuation at
 500 MHz short of 24 dB at 85 C (`make crossings`, doc/crossings.rst).
+
+## Power-down and the internal reference
+
+pd high turns the macro off. antsix_bias pulls both ends of the bias line to vss, so every tail and
+sink is off, stops antsix_iref and shunts the iref pin to vss, which keeps the chip's reference in
+compliance. The drain switches of antsix_outbuf open, so the outputs float and another channel can
+drive the same ADC, and the x nodes rise to vdd through RC with no current. The trim register keeps
+its code.
+
+| pd | ref_int | Bias from | iref pin | Outputs |
+|---|---|---|---|---|
+| 0 | 0 | the iref pin, as every row of the specification is measured | into the bias diode | driven |
+| 0 | 1 | antsix_iref | shunted to vss | driven |
+| 1 | 0 or 1 | none | shunted to vss | high impedance |
+
+ref_int is static and may only change while pd is high, because a change while running leaves the
+macro without bias until the new reference has started. With ref_int high the chip's reference may
+stay connected, since its current goes to vss.
+
+On pd falling the diode's node vd settles by itself on its small capacitance, because the bias
+line (about 25 pF of mirror gates) is held apart from it. A boost then drives the line with up to
+100 times the shortfall of a copy of the line's current against a copy of vd's, so the boost fades
+as the line comes up, and a latch ends it when the line's copy reaches nine tenths of vd's. The line
+is then joined to vd again, and the comparison sits at the rails and draws no current. With ref_int
+high the boost waits until antsix_iref's start-up node has fallen (its busy output), which happens
+once the loop has settled, and the line is held at vss meanwhile.
+
+antsix_iref is a self-biased beta multiplier. MA and MB (K = 59/8) run in weak inversion with their
+bodies at vss, RB in MB's source is 16 units of the resistor of section_195's RC (6.9 kOhm at 27 C),
+and a cascoded pfet mirror at L 1 um feeds MA, MB and the output. The pair sets I·RB to a multiple
+of UT·ln(K), so the current follows UT/RB, the law of the bench's generator, and gives 10.0 uA at
+tt and 27 C. A start-up node held high by a MIM capacitor during a supply ramp, and by a pfet while
+the reference is off, pulls the pfet gates down until the loop carries current, and is then emptied,
+so the branch carries no current once the loop runs.
 
 ## Results
 
