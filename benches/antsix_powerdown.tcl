@@ -291,7 +291,8 @@ proc antsix::powerdown::toggle {} {
         lappend saves $path
         lappend tailNames $path
     }
-    lappend lines "save [join $saves]" "tran 2n $toggleEnd 0 5n" "let common = (v(outp)+v(outn))/2"
+    # The boost's loop settles in a few ns, and with a 5 ns step the transient can end it early.
+    lappend lines "save [join $saves]" "tran 1n $toggleEnd 0 1n" "let common = (v(outp)+v(outn))/2"
 
     # phase 0 runs from the operating point until the first pd
     set first [lindex $sleeps 0]

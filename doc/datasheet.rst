@@ -14,10 +14,10 @@ Block diagram
 
 ::
 
-                 iref (10 uA at 27 C, PTAT)
-                   |
-             antsix_bias: tails and follower sinks of every stage
-                   |
+                 iref (10 uA at 27 C, PTAT)      pd, ref_int
+                   |                               |
+             antsix_bias + antsix_iref: tails and follower sinks of every stage, wake-up boost
+                   |                                                   | pd
      TIA  --->  section_195 -> F -> section_262 -> F -> section_370 ---> antsix_outbuf ---> ADC
      inp/inn    Q 0.6              Q 1.0              Q 1.7           (follower)          outp/outn
      (200 Ohm)  2 banks            2 banks            2 banks                             (0.5 pF each)
@@ -54,6 +54,14 @@ Ports
    * - trim0 to trim3
      - in
      - cutoff code from antsix_trim_reg, 1.8 V CMOS, static in operation
+   * - pd
+     - in
+     - power-down, 1.8 V CMOS, active high: every stage off, outputs high impedance, iref pin
+       shunted to vss; the macro is back within the wake-up time of pd falling
+   * - ref_int
+     - in
+     - reference select, 1.8 V CMOS, static, changed only while pd is high: 0 biases the macro from
+       the iref pin, 1 from antsix_iref with the iref pin shunted to vss
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V, -40 to 85 C

@@ -602,3 +602,56 @@ With ref_int high, the trim, thd and noise benches at fast_hot read a cutoff of 
 never reaches, since it always starts from a supply ramp or from pd. Those benches now start
 antsix_iref's gate line at 0.55 V with a .nodeset, and start-up itself is judged by the reference
 and powerdown benches, which begin from a supply at zero or from pd.
+
+Operating point in gmin stepping
+--------------------------------
+
+With the wake-up comparison in antsix_bias, every operating point failed its first Newton run and
+its dynamic gmin stepping, and took about 2100 iterations of true gmin stepping instead of about
+300. The trim search solves one for each of its 16 codes, so it took 2.4 times as long, and CI's CPU
+time rose with it. While the boost was off, the pfet mirror's gate, MR's drain and MR2's source
+floated. Each of them now sits at a rail while the comparison is off: a pfet pulls the mirror's
+gate to vdd, an nfet holds MR's drain at vss, and MR2's gate is switched to the line only while the
+boost runs. The operating point then needs 213 iterations at fast_hot and 310 at tt, as the chain did before.
+
+Wake-up lost in the mode changes
+--------------------------------
+
+After that change, mode_toggle read 189 mV of common-mode error at tt: on waking with ref_int high,
+the latch cleared at the moment the boost should have started, and the line was left to the diode
+alone. With the transient's step limited to 0.5 ns the same sequence woke correctly, and with 1 ns
+or 5 ns it did not. MR2's source, then switched by a series nfet, floated while the boost was off
+and was kicked below vss when the line was pulled down. MR2 therefore conducted as the boost began
+and cleared the latch. With MR2's source at vss and its gate switched instead, the sequence reads
+0.28 mV at 5 ns and 0.26 mV at 1 ns.
+
+Line on a switch that does not conduct
+--------------------------------------
+
+In the first signoff run with the comparison's nodes fixed, stability_seeds read 37.9 dB in one
+seed at slow_cold. The error after a held step decayed with about 25 ns, and with the link between
+vd and the line replaced by a 1 Ohm resistor the same seed read 56.8 dB. At slow_cold vd sits at
+0.67 V, so the link's pfet (VSG 0.67 V) was off and its nfet (VGS 0.95 V with about 0.8 V of
+threshold under body effect) was barely on, and the line hung on hundreds of kOhm. The link and the
+pin's switch are now lvt nfets 10 um wide. The seed reads 54.5 dB, and the nominal ring-down at
+slow_cold 43.0 dB.
+
+Latch between its states
+------------------------
+
+With the link as one nfet gated by the latch, the operating point of the same seed settled with
+the latch's two outputs at 0.75 and 0.77 V, the boost half on, and the line 110 mV under vd. A NOR
+latch that keeps its state with both inputs low has a third, unstable, solution, and the solver can
+land there. det is now pulled low whenever the latch is clear, so that done holds the latch clear
+while running and the operating point has one solution. det is charged high in power-down instead,
+so that only the line's own current can end the boost after pd.
+
+Boost ended early on a coarse step
+----------------------------------
+
+In the clean CI run of commit 7354568, mode_toggle read 9.1 mV at tt: on the wake back to the pin,
+the latch cleared with the line at 0.24 V, and the diode alone took the line the rest of the way.
+The boost's loop settles in a few nanoseconds, and the mode-change transient ran with a 5 ns step.
+With the same circuit and a 1 ns step the sequence reads 0.22 and 0.04 mV at tt, 0.46 and 0.07 mV
+at slow_cold and 0.11 and 0.03 mV at fast_hot, so the bench now steps at 1 ns. The wake-up runs
+step at 0.2 ns.

@@ -34,8 +34,8 @@ production trim) in [doc/crossings.rst](doc/crossings.rst).
 | outp, outn | out | to the ADC, 400 mVpp differential full scale |
 | iref | in | reference current into a diode-connected nfet: 10 uA at 27 C, PTAT and set by a res_high_po resistor, I = 0.1 V·(T/300.15 K)/R (see below) |
 | trim0 to trim3 | in | cutoff code, 1.8 V CMOS, static, nominal code 6 |
-| pd | in | power-down, 1.8 V CMOS, active high: every stage off, outputs high impedance, iref pin shunted to vss |
-| ref_int | in | reference select, 1.8 V CMOS, static, changed only while pd is high: 0 takes the bias from the iref pin, 1 from antsix_iref with the iref pin shunted to vss |
+| pd | in | power-down, 1.8 V CMOS, active high, asynchronous: every stage off, outputs high impedance, iref pin shunted to vss; running again within the wake-up time after pd falls |
+| ref_int | in | reference select, 1.8 V CMOS, static, changed only while pd is high (0.3 us after pd rises and before it falls in the benches): 0 takes the bias from the iref pin, 1 from antsix_iref with the iref pin shunted to vss |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 Every row was measured with the bench's reference generator, which stands for the chip's bias
@@ -179,7 +179,7 @@ the cells one by one, with `build/layout/antsix_section_370.spice` in place of
 set three parameters on the instance:
 
 ```
-xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 vdd vss antsix_filter
+xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 pd ref_int vdd vss antsix_filter
 + given370p={antsix_section_370_ep_vdd} given370n={antsix_section_370_en_vdd} wire370=0
 ```
 
@@ -190,7 +190,7 @@ xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 vdd vss antsix_filter
 
 `benches/antsix_example.sp` is such a deck, with the extracted section. It drives the macro from a
 200 Ohm differential source at 0.9 V common mode, feeds 10 uA into iref, holds code 6 on the trim
-pins through 1 kOhm, loads each output with 0.5 pF, and prints the -3 dB cutoff, the attenuation at
+pins and pd and ref_int low through 1 kOhm, loads each output with 0.5 pF, and prints the -3 dB cutoff, the attenuation at
 500 MHz, and the output swing and THD of a 400 mVpp tone at 40 MHz. From the project's root:
 
 ```
