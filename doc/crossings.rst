@@ -12,7 +12,9 @@ They run section_370 from its extraction, as CI does, and every other block from
 ``antsix_loads`` instead (``signoff sim --schematic``). The crossing tables come from one run of
 ``make crossings`` on the design of commit e3a6aa5, with section_370 extracted finger by finger.
 The production-trim tables come from one run of ``make production-trim`` on commit 4e88fd7, with
-the merged extraction that CI simulates (the circuit is the same).
+the merged extraction that CI simulates (the circuit is the same). Both runs predate the power-down
+circuit and antsix_iref, which put a switch between the bias diode and the bias line, and neither
+was run again since.
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
 ``signoff/antsix.toml``, so the locked corners and rows come in unchanged through that include

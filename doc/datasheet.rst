@@ -140,7 +140,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit 23a0d2e in a fresh clone. The
+``signoff/antsix_section_370.toml``, the clean CI run of commit 307283f in a fresh clone. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
 (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
 trim run their own trim search at the corner. The margin is taken at the worst corner. The source
@@ -166,11 +166,11 @@ column says where a figure comes from:
      - Margin (worst)
      - Source
    * - -3 dB cutoff after trim (MHz)
-     - 251.3
-     - 251.0
-     - 248.8
+     - 251.8
+     - 251.6
+     - 249.2
      - 240 to 260
-     - 8.7 MHz
+     - 8.2 MHz
      - T
    * - Code picked by the trim
      - 6
@@ -187,11 +187,11 @@ column says where a figure comes from:
      - 0.32 dB
      - T
    * - Attenuation at 500 MHz (dB)
-     - 30.6
-     - 27.5
-     - 31.5
+     - 30.7
+     - 27.7
+     - 31.6
      - at least 24 (27 stretch)
-     - 3.5 dB (0.5 dB)
+     - 3.7 dB (0.7 dB)
      - T
    * - Seeds of 30 that trim into the window
      - 
@@ -229,32 +229,32 @@ column says where a figure comes from:
      - 0.94 mA
      - T
    * - Passband gain at 20 MHz (dB)
-     - +0.11
+     - +0.10
      - -0.38
      - +0.42
      - ±1 at tt, ±2
-     - 0.89 dB at tt, 1.58 dB
+     - 0.90 dB at tt, 1.58 dB
      - T
    * - Untrimmed offset, sigma of 30 seeds (mV)
-     - 5.2
+     - 5.7
      - 
      - 
      - reported
      - 
      - T, 30 seeds
    * - Ring-down 10 ns after a held step (dB)
-     - 48.9
-     - 43.2
+     - 48.7
+     - 43.0
      - 58.4
      - at least 40
-     - 3.2 dB
+     - 3.0 dB
      - T
    * - Ring-down, worst of 30 seeds (dB)
      - 
-     - 41.7
+     - 41.5
      - 
      - at least 40
-     - 1.7 dB
+     - 1.5 dB
      - T, 30 seeds
    * - Differential output after the supply ramp (mV)
      - 0.00
@@ -265,22 +265,22 @@ column says where a figure comes from:
      - T
    * - The same, worst of 30 seeds (mV)
      - 
-     - 8.5
+     - 11.3
      - 
      - at most 20
-     - 11.5 mV
+     - 8.7 mV
      - T, 30 seeds
    * - Model cutoff against the transistors, worst of codes 0, 3, 6, 10 and 15 (%)
-     - 0.80
-     - 0.22
-     - 1.28
+     - 0.79
+     - 0.14
+     - 1.63
      - at most 3
-     - 1.7 %
+     - 1.4 %
      - M and T
    * - Dynamic range, peak SNDR (dB)
      - 41.2
      - 39.1
-     - 41.8
+     - 41.9
      - reported (stretch)
      - 
      - M, noise from .noise to 500 MHz
@@ -321,10 +321,10 @@ column says where a figure comes from:
      - F
    * - Cutoff drift at the 27 C code (%)
      - 0.0
-     - -0.19
-     - -2.78
+     - -0.16
+     - -2.79
      - ±2.5 (project)
-     - missed by 0.28 %
+     - missed by 0.29 %
      - T
    * - Code read by the banks after power-up
      - 6
@@ -348,14 +348,14 @@ column says where a figure comes from:
      - 12 mV
      - T
    * - Q370 extracted against schematic, code 6 (%)
-     - +1.8
+     - +1.7
      - +2.2
-     - +0.0
+     - +0.2
      - ±5 (project)
      - 2.8 %
      - E
    * - Output common mode (V)
-     - 0.87
+     - 0.86
      - 0.72
      - 1.02
      - reported
@@ -363,12 +363,167 @@ column says where a figure comes from:
      - T
 
 One project row is missed and stands in ``signoff/pending``. At fast_hot the cutoff at the code
-trimmed at 27 C moves by -2.78%, because the PTAT reference holds gm·R but not R·C and the cutoff
+trimmed at 27 C moves by -2.79%, because the PTAT reference holds gm·R but not R·C and the cutoff
 follows the resistors' temperature coefficient. A part trimmed once at 27 C and 1.8 V stays between
 237.8 and 253.3 MHz over -40 to 85 C and 1.62 to 1.98 V at every process, and only ff at 85 C and
 1.62 V falls below 240 MHz (``make production-trim``, `trim_drift.png`_). The tails' and sinks'
 currents per width against the bias diode's are printed by the function bench and miss the aim of
 3% (0.86 to 1.03 and 1.02 to 1.11 over the corners). That aim is listed in ``signoff/pending`` too.
+
+Power-down and internal reference
+---------------------------------
+
+pd high turns every stage off and leaves the outputs high impedance, so that channels can share
+one ADC. With ref_int high the macro runs from its own reference, antsix_iref, and the iref pin is
+shunted to vss. The boost that recharges the bias line after pd ends when a copy of the line's
+current reaches nine tenths of a copy of the diode's, and with ref_int high it waits until
+antsix_iref has settled. The rows below are the project's own, from the powerdown and reference
+benches (T, with the generator of the bench still connected to the shunted pin when ref_int is
+high).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 16 13
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Margin (worst)
+   * - Supply current with pd high, worse of both reference modes (uA)
+     - 0.002
+     - 0.0001
+     - 0.38
+     - at most 10
+     - 9.6 uA
+   * - Current into an output held at 0 V or vdd, pd high (uA)
+     - 0.007
+     - 0.005
+     - 0.011
+     - at most 1
+     - 0.99 uA
+   * - Wake-up from pd, bias from the iref pin (us)
+     - 0.30
+     - 0.29
+     - 0.31
+     - at most 1
+     - 0.69 us
+   * - Wake-up from pd, bias from antsix_iref (us)
+     - 0.58
+     - 0.65
+     - 0.54
+     - at most 1
+     - 0.35 us
+   * - Output common mode 1 us after each wake of the mode changes, from settled (mV)
+     - 0.22
+     - 0.46
+     - 0.11
+     - at most 5
+     - 4.5 mV
+   * - Largest tail current over settled in the mode changes
+     - 1.12
+     - 1.07
+     - 1.14
+     - at most 1.2
+     - 0.06
+   * - antsix_iref 10 us after the supply reaches 1.62 V, from settled, ramps of 1 and 100 us (%)
+     - 0.04
+     - 0.0001
+     - 0.02
+     - at most 2
+     - 1.96 %
+   * - The same, worst of 30 seeds (%)
+     - 
+     - 0.001
+     - 
+     - at most 2
+     - 2.0 %
+
+The wake-up time runs from pd falling (a 1 ns edge through 1 kOhm) until every one-period window
+of the output holds the full-scale 40 MHz tone within 1% of its settled amplitude and its common
+mode within 5 mV, both settled values taken over the last 100 ns of a 2.5 us run (`wake.png`_).
+The mode changes are pd rising while running from the pin, ref_int rising 0.3 us later, pd falling
+0.3 us after that, 2.5 us of running from antsix_iref, and the same back to the pin.
+
+antsix_iref follows the law of the bench's generator, I = UT·ln(K)/RB up to a factor that the
+kit's model sets, with RB of the filter's own resistor unit, so I·RC of every stage is PTAT and
+does not follow the resistor's process. Its current over the corners and its spread over 30 seeds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - antsix_iref into the bias diode (uA)
+     - 9.99
+     - 7.25
+     - 13.39
+   * - sigma/mean over 30 seeds
+     - 
+     - 3.4%
+     - 
+
+Against the bench's generator at the same corner, the current sits 3.0% above its ratio at tt at
+slow_cold and 0.7% below it at fast_hot (antsix_iref alone into the bias diode, scratch decks,
+schematic). With ref_int high, the specification's rows for the response after trim, THD, noise and
+supply current hold at every corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 9 9 9 16 13
+
+   * - Figure (ref_int high)
+     - tt
+     - slow_cold
+     - fast_hot
+     - Limit
+     - Margin (worst)
+   * - -3 dB cutoff after trim (MHz), code
+     - 252.0, 6
+     - 254.2, 3
+     - 253.4, 10
+     - 240 to 260
+     - 5.8 MHz
+   * - Passband ripple, 1 to 150 MHz (dB)
+     - 0.37
+     - 0.78
+     - 0.33
+     - at most 1
+     - 0.22 dB
+   * - Attenuation at 500 MHz (dB)
+     - 30.7
+     - 30.0
+     - 29.9
+     - at least 24
+     - 5.9 dB
+   * - THD, 400 mVpp differential at 40 MHz (dBc)
+     - -43.4
+     - -38.1
+     - -46.0
+     - at most -36
+     - 2.1 dB
+   * - Output noise, 1 to 250 MHz (mVrms)
+     - 0.61
+     - 0.53
+     - 0.65
+     - at most 0.8
+     - 0.15 mVrms
+   * - Supply current at 1.8 V (mA)
+     - 3.10
+     - 
+     - 
+     - at most 4
+     - 0.90 mA
+
+These rows are the project's own, with the specification's limits. At slow_cold the internal
+reference gives about 3% more current than the pin, the trim picks code 3 instead of 2, and the
+least VDS - VDSAT over the full-scale tone is 44.8 mV, under the 50 mV that the headroom row holds
+with the pin (thd bench, not a row). The supply current with ref_int high counts the reference
+(about 0.04 mA) and the bench's generator, which still delivers its 10 uA into the shunted pin.
+
 
 Other figures
 -------------
@@ -383,10 +538,10 @@ Other figures
      - 3.06 mA (5.50 mW)
      - T, startup bench
    * - Untrimmed output offset
-     - 5.2 mV sigma over 30 seeds at tt
+     - 5.7 mV sigma over 30 seeds at tt
      - T, function bench
    * - Output common mode
-     - 0.72 V (slow_cold) to 1.02 V (fast_hot), 0.87 V at tt
+     - 0.72 V (slow_cold) to 1.02 V (fast_hot), 0.86 V at tt
      - T, function bench
    * - Area of section_370, drawn
      - 18196 um² (see the layout below)
@@ -401,16 +556,17 @@ Other figures
      - 0.28 fJ at tt (DR 41.2 dB)
      - T and M
 
-Both figures of merit take P = 5.50 mW, N = 6 and fc = 251.3 MHz at tt. The first takes DR as the
+Both figures of merit take P = 5.50 mW, N = 6 and fc = 251.8 MHz at tt. The first takes DR as the
 filter literature does: the power of the full-scale tone (400 mVpp differential, 141 mVrms, where
 THD is -43.4 dBc, inside the -36 dBc limit) over the integrated output noise from 1 to 250 MHz
 (0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
-level at tt (41.2 dB, 13100), which counts the distortion and all of the model's output noise,
+level at tt (41.2 dB, 13000), which counts the distortion and all of the model's output noise,
 folded by the 1 GS/s sampling into the ADC's band from 0 to 500 MHz. Each section's noise is white
 at its input, with the density that gives its own .noise from 1 to 500 MHz, so that DR is an
 estimate too. At code 6 the records hold 0.906 mVrms of noise against 0.874 mVrms from the chain's
 .noise from 1 to 500 MHz at tt (0.711 against 0.698 at slow_cold, 1.010 against 0.941 at
-fast_hot, model bench). Only section_370 is drawn, so no area is given for the whole macro.
+fast_hot, model bench). Only section_370 is drawn, so no area is given for the whole macro. The supply current and
+figures of merit are those of the macro biased from the iref pin.
 
 
 Plots
@@ -466,6 +622,14 @@ output files. ``doc/plots/sources.txt`` names the run folder and the source of e
 
    Cutoff after a one-time trim at 27 C and 1.8 V, against temperature and supply, for each
    process (``make production-trim``).
+
+.. _wake.png:
+
+.. figure:: plots/wake.png
+
+   Wake-up from pd with the full-scale 40 MHz tone at the input: the differential output at tt in
+   both reference modes, and the output common mode over one period of the tone at the three
+   corners (powerdown bench). The legend gives each wake-up time.
 
 .. figure:: antsix_section_370.png
 

@@ -539,10 +539,12 @@ with L 2 um pfets of 80 um. It held the law within 1.5% of the bench's generator
 corners, but its gate line carried about 60 pF, and from ``on`` rising the current took 0.63 to
 0.98 us to settle within 1%, which leaves nothing of the 1 us wake-up at slow_cold. With MA at 96/2
 um, MB at 708/2 um, 32/1 um pfets and the cascode biases at 8 and 5 uA instead of 1.3 uA, the same
-settling takes 0.2 to 0.3 us at the three corners (scratch decks of antsix_iref alone into the bias
-diode, schematic). The price is the law at -40 C: at slow_cold the current sits 3.0% above the
-generator's ratio at tt, against 1.5% before. L 1 um pairs of the same W/L were 1.5 to 4% off, and
-L 0.5 um ones 3.5 to 4.6%, so L 2 um stays.
+settling takes 0.2 to 0.3 us at the three corners, and 0.3 to 0.4 us with the slower start-up node
+that a later note describes (scratch decks of antsix_iref alone into the bias diode, schematic). The
+price is the law at -40 C: at slow_cold the current sits 3.0% above the generator's ratio at tt,
+against 1.5% before. Pairs at L 1 um were 1.5 to 4.3% off there, and pairs at L 0.5 um 3.2 to
+4.6%, so L 2 um stays. The smaller pair also spreads more: 3.4% sigma/mean over 30 seeds at
+slow_cold, against 1.8% before.
 
 Reference current following the supply
 --------------------------------------

@@ -313,8 +313,8 @@ bench covers the same ground at every corner: it simulates each section with its
        reference's 0.03 mA gave 3.8 to 3.9 mA against the 4 mA limit.
      - major
      - Sections 262 and 370 went to 1.5 times the current (R27). The supply current is also a row
-       with ref_int high, where antsix_iref adds @SUPPLY_DELTA@: @SUPPLY_INT@ mA at tt against
-       @SUPPLY_PIN@ mA from the iref pin.
+       with ref_int high, where antsix_iref adds about 0.04 mA: 3.10 mA at tt against
+       3.06 mA from the iref pin.
      - ``supply_current`` and ``supply_current_internal`` rows of the startup bench at tt.
    * - R38
      - Wake-up within 1 us missed at slow_cold: about 25 pF of mirror gates on vbn charged by the
@@ -324,8 +324,8 @@ bench covers the same ground at every corner: it simulates each section with its
        times the shortfall of a copy of the line's current against a copy of the diode's, and a
        latch ends the boost when the line's copy reaches nine tenths of the diode's, a condition
        and not a timer. With ref_int high the boost waits until antsix_iref's start-up node has
-       fallen. The wake time is @WAKE_PIN@ us from the pin and @WAKE_INT@ us from antsix_iref over
-       the three corners, and the reference starts from both ramps within @REF_STARTUP@% at every
+       fallen. The wake time is 0.29 to 0.31 us from the pin and 0.54 to 0.65 us from antsix_iref over
+       the three corners, and the reference starts from both ramps within 0.04% at every
        corner and in 30 seeds at slow_cold.
      - ``wake_time`` and ``wake_time_internal`` rows of the powerdown bench, ``ref_startup`` and
        ``ref_startup_seeds`` of the reference bench, at every corner.
@@ -338,15 +338,17 @@ bench covers the same ground at every corner: it simulates each section with its
        vss by an nfet otherwise. ref_int is static and changed only under pd (ports tables). The
        benches with ref_int high leave the bench's generator connected to the shunted pin.
      - ``mode_toggle_cm`` and ``mode_toggle_tail`` rows (pd, a change of ref_int under pd, wake,
-       and back), at every corner: @TOGGLE_CM@ mV and @TOGGLE_TAIL@ times.
+       and back), at every corner: at most 0.46 mV and 1.14 times.
    * - R40
      - The plan wrote I = n·UT·ln(K)/RB, which with MB's body at vss gives a resistor 26% short.
      - minor
      - MB's body is at vss. In the kit's models the pair gives I·RB near 1.3·UT·ln(K) rather than
        UT·ln(K) even at an inversion coefficient of 0.1, so RB was set by simulation: 16 units of
        RC's resistor, 6.9 kOhm, with K = 59/8 for 10.0 uA at tt and 27 C. The current's ratio to
-       the bench's generator moves by @LAW_COLD@% at slow_cold and @LAW_HOT@% at fast_hot from its
-       value at tt.
+       the bench's generator moves by +3.0% at slow_cold and -0.7% at fast_hot from its
+       value at tt (scratch decks of antsix_iref alone into the bias diode). In the macro it gives
+       9.99, 7.25 and 13.39 uA at the three corners, with 3.4% sigma/mean over 30 seeds at
+       slow_cold.
      - ``ref_current`` row of the reference bench at every corner, and its spread over 30 seeds at
        slow_cold.
    * - R41

@@ -83,48 +83,71 @@ so the branch carries no current once the loop runs.
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit 23a0d2e in a fresh clone, with
+`signoff/antsix_section_370.toml`, the clean CI run of commit 307283f in a fresh clone, with
 section_370 extracted from its layout by Magic (fingers merged, see below) and every other cell
 from its schematic, at the
 three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
 MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Each row that trims runs its own
 trim search at its corner. The rows with 30 seeds run mismatch at slow_cold (the offset at tt, and
-the second trim yield at fast_hot).
+the second trim yield at fast_hot). Every row runs with pd and ref_int low through 1 kOhm, except the
+power-down rows and the rows marked "with ref_int high", which are the project's own.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 251.3 MHz | 251.0 MHz | 248.8 MHz | 240 to 260 MHz | met |
+| -3 dB cutoff after trim | 251.8 MHz | 251.6 MHz | 249.2 MHz | 240 to 260 MHz | met |
 | trim code picked | 6 | 2 | 11 | | |
 | passband ripple, 1 to 150 MHz | 0.37 dB | 0.68 dB | 0.37 dB | at most 1 dB | met |
-| attenuation at 500 MHz | 30.6 dB | 27.5 dB | 31.5 dB | at least 24 dB (27 stretch) | met |
+| attenuation at 500 MHz | 30.7 dB | 27.7 dB | 31.6 dB | at least 24 dB (27 stretch) | met |
 | mismatch seeds in the window (30) | | 30 of 30 | 30 of 30 | at least 0.966 (fast_hot: project) | met |
 | THD, 400 mVpp differential at 40 MHz | -43.4 dBc | -37.6 dBc | -46.0 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
 | THD, worst of 30 seeds | | -36.9 dBc | | at most -36 dBc | met |
 | output noise, 1 to 250 MHz (.noise) | 0.61 mVrms | 0.49 mVrms | 0.66 mVrms | at most 0.8 mVrms | met |
-| passband gain at 20 MHz | +0.11 dB | -0.38 dB | +0.42 dB | ±1 dB at tt, ±2 dB | met |
+| passband gain at 20 MHz | +0.10 dB | -0.38 dB | +0.42 dB | ±1 dB at tt, ±2 dB | met |
 | supply current at 1.8 V | 3.06 mA | | | at most 4 mA | met |
-| ring-down 10 ns after a held step | 48.9 dB | 43.2 dB | 58.4 dB | at least 40 dB | met |
-| ring-down, worst of 30 seeds | | 41.7 dB | | at least 40 dB | met |
+| ring-down 10 ns after a held step | 48.7 dB | 43.0 dB | 58.4 dB | at least 40 dB | met |
+| ring-down, worst of 30 seeds | | 41.5 dB | | at least 40 dB | met |
 | differential output after the supply ramp | 0.0 mV | 0.0 mV | 0.0 mV | at most 20 mV | met |
-| the same, worst of 30 seeds | | 8.5 mV | | at most 20 mV | met |
+| the same, worst of 30 seeds | | 11.3 mV | | at most 20 mV | met |
 | least VDS - VDSAT over the full-scale tone | 156 mV | 62 mV | 137 mV | at least 50 mV (project) | met |
-| cutoff drift at the 27 C code | 0.0% | -0.19% | -2.78% | ±2.5% (project) | missed at fast_hot |
+| cutoff drift at the 27 C code | 0.0% | -0.16% | -2.79% | ±2.5% (project) | missed at fast_hot |
 | bank capacitance after power-up | -0.19 LSB | -0.17 LSB | -0.23 LSB | ±0.5 LSB (project) | met |
-| Q370 extracted against schematic, code 6 | +1.8% | +2.2% | +0.0% | ±5% (project) | met |
+| Q370 extracted against schematic, code 6 | +1.7% | +2.2% | +0.2% | ±5% (project) | met |
 | code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
-| model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.80% | 0.22% | 1.28% | at most 3% | met |
-| peak SNDR of the model over input level (noise fitted from .noise, 1 to 500 MHz) | 41.2 dB | 39.1 dB | 41.8 dB | reported (stretch) | |
+| model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.79% | 0.14% | 1.63% | at most 3% | met |
+| peak SNDR of the model over input level (noise fitted from .noise, 1 to 500 MHz) | 41.2 dB | 39.1 dB | 41.9 dB | reported (stretch) | |
 | logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
 | register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.62 ns, 0.100 ns | | | 0, at least 0, at least 0 | met |
-| offset, sigma of 30 seeds (untrimmed) | 5.2 mV | | | reported | |
-| output common mode | 0.87 V | 0.72 V | 1.02 V | reported | |
+| offset, sigma of 30 seeds (untrimmed) | 5.7 mV | | | reported | |
+| output common mode | 0.86 V | 0.72 V | 1.02 V | reported | |
 | area of section_370 (drawn) | 18196 um² | | | reported | |
+| supply current in power-down, worse of both reference modes | 0.002 uA | 0.0001 uA | 0.38 uA | at most 10 uA (project) | met |
+| current into an output held at 0 V or vdd in power-down | 0.007 uA | 0.005 uA | 0.011 uA | at most 1 uA (project) | met |
+| wake-up from pd, bias from the iref pin | 0.30 us | 0.29 us | 0.31 us | at most 1 us (project) | met |
+| wake-up from pd, bias from antsix_iref | 0.58 us | 0.65 us | 0.54 us | at most 1 us (project) | met |
+| output common mode 1 us after each wake of the mode changes, from settled | 0.22 mV | 0.46 mV | 0.11 mV | at most 5 mV (project) | met |
+| largest tail current over settled in the mode changes | 1.12 | 1.07 | 1.14 | at most 1.2 (project) | met |
+| antsix_iref 10 us after the supply reaches 1.62 V, from settled, ramps of 1 and 100 us | 0.04% | 0.0001% | 0.02% | at most 2% (project) | met |
+| the same, worst of 30 seeds | | 0.001% | | at most 2% (project) | met |
+| antsix_iref current into the bias diode | 9.99 uA | 7.25 uA | 13.39 uA | reported (stretch) | |
+| the same, sigma/mean of 30 seeds | | 3.4% | | reported (stretch) | |
+| with ref_int high: -3 dB cutoff after trim (code) | 252.0 MHz (6) | 254.2 MHz (3) | 253.4 MHz (10) | 240 to 260 MHz (project) | met |
+| with ref_int high: passband ripple | 0.37 dB | 0.78 dB | 0.33 dB | at most 1 dB (project) | met |
+| with ref_int high: attenuation at 500 MHz | 30.7 dB | 30.0 dB | 29.9 dB | at least 24 dB (project) | met |
+| with ref_int high: THD at full scale | -43.4 dBc | -38.1 dBc | -46.0 dBc | at most -36 dBc (project) | met |
+| with ref_int high: output noise, 1 to 250 MHz | 0.61 mVrms | 0.53 mVrms | 0.65 mVrms | at most 0.8 mVrms (project) | met |
+| with ref_int high: supply current at 1.8 V | 3.10 mA | | | at most 4 mA (project) | met |
 
 Sections 262 and 370 run at 1.5 times the current of section 195, at two thirds of its impedance,
 which is what brought the noise from 0.79 to 0.66 mVrms at fast_hot. The function bench also prints
 each tail's and sink's current per width against the bias diode's. Over the three corners the tails
 carry 0.86 to 1.03 of it and the sinks 1.02 to 1.11, which misses the aim of 3% and is listed in
 [signoff/pending](signoff/pending) with the reason.
+
+With ref_int high at slow_cold the internal reference gives about 3% more current than the pin,
+the trim picks code 3 instead of 2, and the least VDS - VDSAT over the full-scale tone is 44.8 mV,
+under the 50 mV that the headroom row holds with the pin (thd bench, not a row), while THD reads
+-38.1 dBc. The supply current with ref_int high counts antsix_iref (about 0.04 mA) and the bench's
+generator, which still delivers its 10 uA into the shunted pin.
 
 The noise row is integrated from .noise at the output with the TIA's 200 Ohm source resistors made
 noiseless, so it holds the noise of the macro alone, every device and resistor of the chain
@@ -198,15 +221,15 @@ $ cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 $ ngspice -b benches/antsix_example.sp
 ```
 
-The run takes 17.5 s of CPU time on the machine of the CI figures below, one yardstick, and prints
+The run takes 22.8 s of CPU time on the machine of the CI figures below, 1.3 yardsticks, and prints
 the following at tt. For the schematic view, `cells/antsix.spice` is included in place of the cells and
 the three parameters are left out.
 
 | Figure | section_370 extracted | section_370 schematic |
 |---|---|---|
-| `cutoff_mhz` | 251.7 | 251.4 |
-| `atten500_db` | 30.6 | 30.2 |
-| `vout_mvpp` | 404.6 | 404.6 |
+| `cutoff_mhz` | 252.2 | 251.9 |
+| `atten500_db` | 30.7 | 30.3 |
+| `vout_mvpp` | 404.5 | 404.5 |
 | `thd_dbc` | -43.5 | -43.5 |
 
 The reference is a constant 10 uA, where the benches use the PTAT/R generator of
@@ -223,9 +246,10 @@ cells from their schematics.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-19.2 to -21.6 dB) |
-| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (20.1% to 20.5%): the chain's cutoff moves and the model, fitted on the block benches, does not |
+| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (19.9% to 20.3%): the chain's cutoff moves and the model, fitted on the block benches, does not |
 | `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` (181 failed checks) |
 | `trim_reg_falling_edge` | the trim register's code register loads on the falling edge of `clk` | `logic_bench` (207 failed checks) |
+| `iref_startup_gate` | antsix_iref's start-up switch gated by onb instead of on, so the branch that pulls the pfet gates down is off while the reference runs | `ref_startup` (100% at tt and slow_cold): the loop stays at zero current after the supply ramps |
 | `section370_cb_drawn_as_ca` | section_370's CB bank drawn with CA's sizes | LVS of `antsix_section_370` (CB's plates drawn at CA's areas), which would also stop the extraction that every row simulates |
 
 ## Building and testing
@@ -241,7 +265,7 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make` | netlists the biquad from its xschem schematic into `build/xschem` |
 | `make layout` | draws section_370 in Magic into `build/layout` (GDS and .mag, never committed), extracts it and writes the merged netlist that signoff simulates |
 | `make layout-png` | renders `doc/antsix_section_370.png` from that GDS |
-| `make sim` | builds the netlists and the layout, then runs function, startup, trim, thd, noise and stability at one corner (`CORNER=tt`), side by side on every core (`SIM_JOBS`) |
+| `make sim` | builds the netlists and the layout, then runs function, startup, trim, thd, noise, stability, powerdown and reference at one corner (`CORNER=tt`), side by side on every core (`SIM_JOBS`) |
 | `make blocks` | runs the block bench of each section at one corner: f0 and Q at codes 0, 6 and 15, and THD at 40 MHz |
 | `make crossings` | runs the shortest bench of each block at the crossings, outside CI |
 | `make production-trim` | trims once at 27 C and 1.8 V at each process and reports the cutoff over temperature and supply, outside CI |
@@ -252,17 +276,20 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
-run of commit 23a0d2e in a fresh clone with shared/ beside it and an empty HOME, which the results
-above come from, took 11 min 4 s on an 8-core 2.0 GHz AMD EPYC and 68 minutes of CPU time (user
-66 min 42 s, sys 1 min 41 s). The run of e31ac06, which changes only documents, gave the same
-figures in 11 min 15 s and 69 minutes of CPU time (user 67 min 17 s, sys 1 min 41 s). CPU time is
-also counted in yardsticks, the user time of `signoff sim signoff/antsix.toml thd --corner tt
---samples 0 --schematic` in a worktree of commit c39769b after `make`. On that machine, otherwise
-idle, the yardstick is 17.5 s (16.7 to 21.3 s over six runs on one day; about 21 s on an 8-core
-2.0 GHz Xeon), so the run of e31ac06 took 236 yardsticks. The thd bench at tt with section_370
-extracted takes 19 s alone, 1.1 yardsticks. CI must stay within 30 minutes on 8 cores and 430
-yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes. Most of it goes
-to the 30-seed runs, the benches at three corners and the planted faults.
+run of commit 307283f in a fresh clone with shared/ beside it and an empty HOME, which the results
+above come from, took 29 min 50 s on an 8-core 2.0 GHz AMD EPYC and 180 minutes of CPU time (user
+177 min 15 s, sys 3 min 11 s). CPU time is also counted in yardsticks, the user time of `signoff
+sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit c39769b
+after `make`. On that machine, otherwise idle, the yardstick read 17.0 to 18.2 s right after that
+run (17.4 s is used), 25.7 and 26.5 s an hour before it, and about 21 s on an 8-core 2.0 GHz Xeon.
+The run therefore took about 620 yardsticks. CI must stay within 30 minutes on 8 cores and 430
+yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes, and this run
+misses the CPU budget and sits at the wall-time limit. The run of e31ac06, before power-down, took
+11 min 15 s and 236 yardsticks. antsix_bias went from one transistor to about 70, and antsix_iref
+adds about 30, and every chain simulation carries them whether pd and ref_int are used or not: the
+thd bench at tt takes 37.6 s alone against 19 s before. The new rows add about a tenth. The
+overrun stands in `signoff/pending` (`ci-time`). Most of the time goes to the 30-seed runs, the
+benches at three corners and the planted faults.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
