@@ -91,9 +91,9 @@ xmbst line boostg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 
 * end of the boost, once the line's copy carries nine tenths of MC's current
 * det is charged high in power-down, so that after pd only the line's own current can pull it
 * down, and held low once the latch is clear, so that the latch has one state while running and an
-* operating point cannot land between its two. Off, every node of the comparison sits at a rail and
-* nothing in it carries current, because a floating node kicked below vss by the line's fall turned
-* MR2 on at the boost's start.
+* operating point cannot land between its two. Off, every node of the comparison is held at a rail
+* and nothing in it carries current. A floating source of MR2, kicked below vss by the line's fall,
+* once turned MR2 on as the boost began.
 xmtenth det cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
 xmr2 det sense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xsensen line boost sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
