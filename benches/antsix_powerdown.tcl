@@ -14,8 +14,8 @@ namespace eval antsix::powerdown {
     variable amplitudeTolerance 0.01
     variable commonTolerance 0.005
 
-    # mode changes: pd rises, ref_int changes under pd, pd falls, each wake
-    # followed by toggleAwake of running
+    # mode changes: pd rises, ref_int changes under pd, pd falls, and each wake runs
+    # until the next pd or toggleEnd
     variable toggleEvents {
         0.3e-6 pd 1
         0.6e-6 ref_int 1

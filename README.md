@@ -278,13 +278,16 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
 run of commit 307283f in a fresh clone with shared/ beside it and an empty HOME, which the results
 above come from, took 29 min 50 s on an 8-core 2.0 GHz AMD EPYC and 180 minutes of CPU time (user
-177 min 15 s, sys 3 min 11 s). CPU time is also counted in yardsticks, the user time of `signoff
-sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit c39769b
-after `make`. On that machine, otherwise idle, the yardstick read 17.0 to 18.2 s right after that
-run (17.4 s is used), 25.7 and 26.5 s an hour before it, and about 21 s on an 8-core 2.0 GHz Xeon.
-The run therefore took about 620 yardsticks. CI must stay within 30 minutes on 8 cores and 430
-yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes, and this run
-misses the CPU budget and sits at the wall-time limit. The run of e31ac06, before power-down, took
+177 min 15 s, sys 3 min 11 s). The clean run of b107811, which changes only a comment and the
+documents, gave the same figures in 26 min 22 s and 165 minutes of CPU time (user 162 min 7 s,
+sys 2 min 57 s). CPU time is also counted in yardsticks, the user time of `signoff sim
+signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit c39769b after
+`make`. On that machine, otherwise idle, the yardstick read 17.7 to 20.2 s over six runs just
+before and after the run of b107811 (19.2 s is used), 17.0 to 18.2 s after the run of 307283f,
+25.7 and 26.5 s an hour before that, and about 21 s on an 8-core 2.0 GHz Xeon. The run of b107811
+therefore took about 515 yardsticks. CI must stay within 30 minutes on 8 cores and 430
+yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes, and these runs
+miss the CPU budget while keeping within the wall time. The run of e31ac06, before power-down, took
 11 min 15 s and 236 yardsticks. antsix_bias went from one transistor to about 70, and antsix_iref
 adds about 30, and every chain simulation carries them whether pd and ref_int are used or not: the
 thd bench at tt takes 37.6 s alone against 19 s before. The new rows add about a tenth. The
