@@ -34,7 +34,7 @@ xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 pd ref_int vdd 0 antsix_f
 vdd vdd 0 1.8
 
 * TIA, 0.9 V common mode through 200 Ohm each side
-* The tone is 400 mVpp differential at 40 MHz, full scale at the ADC.
+* The tone is 400 mVpp differential at 40 MHz, full scale at the input.
 vtiap tiap 0 dc 0.9 ac 0.5 sin(0.9 0.1 40meg)
 vtian tian 0 dc 0.9 ac 0.5 180 sin(0.9 -0.1 40meg)
 rtiap tiap inp 200

@@ -163,7 +163,8 @@ Code  tt -40 C  tt 27 C  tt 85 C  ss -40 C  ss 27 C  ss 85 C  ff -40 C  ff 27 C 
 After one trim at 27 C and 1.8 V the cutoff stays between 237.8 and 253.3 MHz over -40 to 85 C and
 1.62 to 1.98 V at every process. Only ff at 85 C leaves the ±4% window, at 237.8 MHz with 1.62 V,
 because the cutoff at a fixed code falls with the resistors at 85 C (the open ``trim_drift`` row)
-and the 27 C trim landed 0.2% low there. The slow process trims to code 2 and the fast one to code
+and the 27 C trim landed 0.2% low there. The specification's cutoff row is therefore missed after
+the production trim, and stands in ``signoff/pending`` as ``cutoff-production-trim``. The slow process trims to code 2 and the fast one to code
 12, so each end of the range keeps spare codes.
 
 Rows in CI

@@ -43,10 +43,11 @@ Ports
      - Description
    * - inp, inn
      - in
-     - differential input from the TIA, common mode 0.90 V (0.85 to 0.95 V)
+     - differential input from the TIA, common mode 0.90 V (0.85 to 0.95 V), full scale 400 mVpp
+       differential from the TIA's 200 Ohm source
    * - outp, outn
      - out
-     - to the ADC, 400 mVpp differential full scale, 0.5 pF load on each side
+     - to the ADC, the input times the passband gain, 0.5 pF load on each side
    * - iref
      - in
      - reference current into a diode-connected nfet, 10 uA at 27 C, PTAT and set by a
@@ -170,7 +171,8 @@ column says where a figure comes from:
      - 251.6
      - 249.2
      - 240 to 260
-     - 8.2 MHz
+     - 8.2 MHz with a trim at the corner, missed after the production trim (237.8 MHz at ff,
+       85 C, 1.62 V)
      - T
    * - Code picked by the trim
      - 6
@@ -200,7 +202,7 @@ column says where a figure comes from:
      - at least 0.966 (fast_hot: project)
      - one seed
      - T, 30 seeds
-   * - THD, 400 mVpp differential at 40 MHz (dBc)
+   * - THD, 400 mVpp differential 40 MHz tone at the input (dBc)
      - -43.4
      - -37.6
      - -46.0
@@ -362,13 +364,22 @@ column says where a figure comes from:
      - 
      - T
 
-One project row is missed and stands in ``signoff/pending``. At fast_hot the cutoff at the code
-trimmed at 27 C moves by -2.79%, because the PTAT reference holds gm·R but not R·C and the cutoff
-follows the resistors' temperature coefficient. A part trimmed once at 27 C and 1.8 V stays between
-237.8 and 253.3 MHz over -40 to 85 C and 1.62 to 1.98 V at every process, and only ff at 85 C and
-1.62 V falls below 240 MHz (``make production-trim``, `trim_drift.png`_). The tails' and sinks'
-currents per width against the bias diode's are printed by the function bench and miss the aim of
-3% (0.86 to 1.03 and 1.02 to 1.11 over the corners). That aim is listed in ``signoff/pending`` too.
+Every row that trims runs its own trim search at its corner. A part on the tester is trimmed once,
+at 27 C and 1.8 V, and keeps that code at every other temperature and supply. At fast_hot the
+cutoff at the code trimmed at 27 C moves by -2.79%, which misses the project's ``trim_drift`` row,
+because the PTAT reference holds gm·R but not R·C and the cutoff follows the resistors' temperature
+coefficient. After the production trim the cutoff stays between 237.8 and 253.3 MHz over -40 to
+85 C and 1.62 to 1.98 V at every process, and only ff at 85 C and 1.62 V falls below 240 MHz
+(``make production-trim`` on commit 4e88fd7, `trim_drift.png`_), so the specification's cutoff row
+is missed there after the production trim. Both stand in ``signoff/pending``.
+
+The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
+output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
+driven to 400 mVpp at the output takes a larger input there than these rows cover.
+
+The tails' and sinks' currents per width against the bias diode's are printed by the function bench
+and miss the aim of 3% (0.86 to 1.03 and 1.02 to 1.11 over the corners). That aim is listed in
+``signoff/pending`` too.
 
 Power-down and internal reference
 ---------------------------------
@@ -466,10 +477,9 @@ does not follow the resistor's process. Its current over the corners and its spr
      - 3.4%
      - 
 
-Against the bench's generator at the same corner, the current sits 3.0% above its ratio at tt at
-slow_cold and 0.7% below it at fast_hot (antsix_iref alone into the bias diode, scratch decks,
-schematic). With ref_int high, the specification's rows for the response after trim, THD, noise and
-supply current hold at every corner:
+With ref_int high, the specification's rows for the response after trim, THD, noise and supply
+current hold at every corner for a part trimmed at its own temperature and supply, which is what
+the trim search of these rows does:
 
 .. list-table::
    :header-rows: 1
@@ -499,7 +509,7 @@ supply current hold at every corner:
      - 29.9
      - at least 24
      - 5.9 dB
-   * - THD, 400 mVpp differential at 40 MHz (dBc)
+   * - THD, 400 mVpp differential 40 MHz tone at the input (dBc)
      - -43.4
      - -38.1
      - -46.0
@@ -518,8 +528,10 @@ supply current hold at every corner:
      - at most 4
      - 0.90 mA
 
-These rows are the project's own, with the specification's limits. At slow_cold the internal
-reference gives about 3% more current than the pin, the trim picks code 3 instead of 2, and the
+These rows are the project's own, with the specification's limits. After one trim at 27 C and
+1.8 V with ref_int high the cutoff leaves the window at -40 C and at ff, 85 C, so ref_int high is
+not for a part that is trimmed once in production. ``make production-trim`` runs with the pin as
+reference and does not measure this case. At slow_cold the trim picks code 3 instead of 2, and the
 least VDS - VDSAT over the full-scale tone is 44.8 mV, under the 50 mV that the headroom row holds
 with the pin (thd bench, not a row). The supply current with ref_int high counts the reference
 (about 0.04 mA) and the bench's generator, which still delivers its 10 uA into the shunted pin.
@@ -557,8 +569,8 @@ Other figures
      - T and M
 
 Both figures of merit take P = 5.50 mW, N = 6 and fc = 251.8 MHz at tt. The first takes DR as the
-filter literature does: the power of the full-scale tone (400 mVpp differential, 141 mVrms, where
-THD is -43.4 dBc, inside the -36 dBc limit) over the integrated output noise from 1 to 250 MHz
+filter literature does: the power of the full-scale tone (400 mVpp differential at the input, 141 mVrms, with +0.10 dB of
+passband gain and THD of -43.4 dBc at tt) over the integrated output noise from 1 to 250 MHz
 (0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
 level at tt (41.2 dB, 13000), which counts the distortion and all of the model's output noise,
 folded by the 1 GS/s sampling into the ADC's band from 0 to 500 MHz. Each section's noise is white

@@ -346,7 +346,8 @@ bench covers the same ground at every corner: it simulates each section with its
        UT·ln(K) even at an inversion coefficient of 0.1, so RB was set by simulation: 16 units of
        RC's resistor, 6.9 kOhm, with K = 59/8 for 10.0 uA at tt and 27 C. The current's ratio to
        the bench's generator moves by +3.0% at slow_cold and -0.7% at fast_hot from its
-       value at tt (scratch decks of antsix_iref alone into the bias diode). In the macro it gives
+       value at tt in scratch decks of antsix_iref alone into the bias diode, which do not hold in
+       place in the macro. In the macro it gives
        9.99, 7.25 and 13.39 uA at the three corners, with 3.4% sigma/mean over 30 seeds at
        slow_cold.
      - ``ref_current`` row of the reference bench at every corner, and its spread over 30 seeds at

@@ -30,8 +30,8 @@ production trim) in [doc/crossings.rst](doc/crossings.rst).
 
 | Port | Direction | Description |
 |---|---|---|
-| inp, inn | in | differential input from the TIA, common mode 0.90 V (0.85 to 0.95 V) |
-| outp, outn | out | to the ADC, 400 mVpp differential full scale |
+| inp, inn | in | differential input from the TIA, common mode 0.90 V (0.85 to 0.95 V), full scale 400 mVpp differential from the TIA's 200 Ohm source |
+| outp, outn | out | to the ADC, the input times the passband gain, 0.5 pF load on each side |
 | iref | in | reference current into a diode-connected nfet: 10 uA at 27 C, PTAT and set by a res_high_po resistor, I = 0.1 V·(T/300.15 K)/R (see below) |
 | trim0 to trim3 | in | cutoff code, 1.8 V CMOS, static, nominal code 6 |
 | pd | in | power-down, 1.8 V CMOS, active high, asynchronous: every stage off, outputs high impedance, iref pin shunted to vss; running again within the wake-up time after pd falls |
@@ -94,12 +94,12 @@ power-down rows and the rows marked "with ref_int high", which are the project's
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 251.8 MHz | 251.6 MHz | 249.2 MHz | 240 to 260 MHz | met |
+| -3 dB cutoff after trim | 251.8 MHz | 251.6 MHz | 249.2 MHz | 240 to 260 MHz | met with a trim at the corner, missed after the production trim at ff, 85 C, 1.62 V (237.8 MHz, `make production-trim`) |
 | trim code picked | 6 | 2 | 11 | | |
 | passband ripple, 1 to 150 MHz | 0.37 dB | 0.68 dB | 0.37 dB | at most 1 dB | met |
 | attenuation at 500 MHz | 30.7 dB | 27.7 dB | 31.6 dB | at least 24 dB (27 stretch) | met |
 | mismatch seeds in the window (30) | | 30 of 30 | 30 of 30 | at least 0.966 (fast_hot: project) | met |
-| THD, 400 mVpp differential at 40 MHz | -43.4 dBc | -37.6 dBc | -46.0 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
+| THD, 400 mVpp differential 40 MHz tone at the input | -43.4 dBc | -37.6 dBc | -46.0 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
 | THD, worst of 30 seeds | | -36.9 dBc | | at most -36 dBc | met |
 | output noise, 1 to 250 MHz (.noise) | 0.61 mVrms | 0.49 mVrms | 0.66 mVrms | at most 0.8 mVrms | met |
 | passband gain at 20 MHz | +0.10 dB | -0.38 dB | +0.42 dB | ±1 dB at tt, ±2 dB | met |
@@ -130,10 +130,10 @@ power-down rows and the rows marked "with ref_int high", which are the project's
 | the same, worst of 30 seeds | | 0.001% | | at most 2% (project) | met |
 | antsix_iref current into the bias diode | 9.99 uA | 7.25 uA | 13.39 uA | reported (stretch) | |
 | the same, sigma/mean of 30 seeds | | 3.4% | | reported (stretch) | |
-| with ref_int high: -3 dB cutoff after trim (code) | 252.0 MHz (6) | 254.2 MHz (3) | 253.4 MHz (10) | 240 to 260 MHz (project) | met |
+| with ref_int high: -3 dB cutoff after trim (code) | 252.0 MHz (6) | 254.2 MHz (3) | 253.4 MHz (10) | 240 to 260 MHz (project) | met with a trim at the corner |
 | with ref_int high: passband ripple | 0.37 dB | 0.78 dB | 0.33 dB | at most 1 dB (project) | met |
 | with ref_int high: attenuation at 500 MHz | 30.7 dB | 30.0 dB | 29.9 dB | at least 24 dB (project) | met |
-| with ref_int high: THD at full scale | -43.4 dBc | -38.1 dBc | -46.0 dBc | at most -36 dBc (project) | met |
+| with ref_int high: THD, 400 mVpp tone at the input | -43.4 dBc | -38.1 dBc | -46.0 dBc | at most -36 dBc (project) | met |
 | with ref_int high: output noise, 1 to 250 MHz | 0.61 mVrms | 0.53 mVrms | 0.65 mVrms | at most 0.8 mVrms (project) | met |
 | with ref_int high: supply current at 1.8 V | 3.10 mA | | | at most 4 mA (project) | met |
 
@@ -143,10 +143,25 @@ each tail's and sink's current per width against the bias diode's. Over the thre
 carry 0.86 to 1.03 of it and the sinks 1.02 to 1.11, which misses the aim of 3% and is listed in
 [signoff/pending](signoff/pending) with the reason.
 
-With ref_int high at slow_cold the internal reference gives about 3% more current than the pin,
-the trim picks code 3 instead of 2, and the least VDS - VDSAT over the full-scale tone is 44.8 mV,
-under the 50 mV that the headroom row holds with the pin (thd bench, not a row), while THD reads
--38.1 dBc. The supply current with ref_int high counts antsix_iref (about 0.04 mA) and the bench's
+A part on the tester is trimmed once, at 27 C and 1.8 V, and keeps that code at every other
+temperature and supply. The one run of `make production-trim` (commit 4e88fd7, with the pin as
+reference, [doc/crossings.rst](doc/crossings.rst)) keeps the cutoff within 240 to 260 MHz at every
+process, temperature and supply except ff with resistors and MIM low at 85 C and 1.62 V, where it
+reads 237.8 MHz. The specification's cutoff row is therefore missed after the production trim. It
+stands in [signoff/pending](signoff/pending) beside the project's `trim_drift` row, which has the
+same cause.
+
+The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
+output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
+driven to 400 mVpp at the output takes a larger input there than these rows cover.
+
+The rows with ref_int high, like the others, run their own trim search at each corner, so they hold
+for a part trimmed at its own temperature and supply. After one trim at 27 C and 1.8 V with ref_int
+high the cutoff leaves the window at -40 C and at ff, 85 C, so ref_int high is not for a part that
+is trimmed once in production. `make production-trim` runs with the pin as reference and does not
+measure this case. At slow_cold with ref_int high the trim picks code 3 instead of 2, and the least
+VDS - VDSAT over the full-scale tone is 44.8 mV, under the 50 mV that the headroom row holds with
+the pin (thd bench, not a row), while THD reads -38.1 dBc. The supply current with ref_int high counts antsix_iref (about 0.04 mA) and the bench's
 generator, which still delivers its 10 uA into the shunted pin.
 
 The noise row is integrated from .noise at the output with the TIA's 200 Ohm source resistors made
@@ -214,7 +229,7 @@ xfilter inp inn outp outn iref trim0 trim1 trim2 trim3 pd ref_int vdd vss antsix
 `benches/antsix_example.sp` is such a deck, with the extracted section. It drives the macro from a
 200 Ohm differential source at 0.9 V common mode, feeds 10 uA into iref, holds code 6 on the trim
 pins and pd and ref_int low through 1 kOhm, loads each output with 0.5 pF, and prints the -3 dB cutoff, the attenuation at
-500 MHz, and the output swing and THD of a 400 mVpp tone at 40 MHz. From the project's root:
+500 MHz, and the output swing and THD of a 400 mVpp tone at 40 MHz at the input. From the project's root:
 
 ```
 $ cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
