@@ -60,6 +60,9 @@ namespace eval antsix::bench {
     variable cutoffMinMhz 240.0
     variable cutoffMaxMhz 260.0
     variable rippleMaxDb 1.0
+
+    # The slow process trims to the lowest codes, so the stop band is judged there.
+    variable stopbandCodes {0 1}
 }
 
 source [file join $antsix::bench::root trim antsix_trim.tcl]
@@ -435,6 +438,48 @@ proc antsix::bench::response_lines {{data ""}} {
     return $lines
 }
 
+# Attenuation at twice each code's own -3 dB point, code by code without a trim
+proc antsix::bench::stopband_lines {codes} {
+    return [list .control "set num_threads=1" \
+        "foreach code $codes" \
+        "alterparam code=\$code" \
+        reset \
+        {*}[cutoff_lines] \
+        "let twice = 2*f3db" \
+        "meas ac gain2x find relative at=\$&twice" \
+        "let atten2x = -gain2x" \
+        {echo "stopband code $code = $&atten2x"} \
+        end .endc]
+}
+
+# Attenuation of each code asked for, and the least of them
+proc antsix::bench::stopband_figures {text codes} {
+    set found [dict create]
+    foreach {line code value} [regexp -all -inline -line {^stopband code (\S+) = (\S*)$} $text] {
+        if {$code ni $codes || [dict exists $found $code]} {
+            Fail "stop band of code $code printed, expected each of $codes once"
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            Fail "stop band of code $code is \"$value\""
+        }
+        dict set found $code $value
+    }
+    set result [dict create]
+    set least ""
+    foreach code $codes {
+        if {![dict exists $found $code]} {
+            Fail "no stop band was printed for code $code"
+        }
+        set value [dict get $found $code]
+        dict set result atten2x_code${code}_db $value
+        if {$least eq "" || $value < $least} {
+            set least $value
+        }
+    }
+    dict set result atten2x_db $least
+    return $result
+}
+
 # Harmonics 2 to 9 and every other bin of a four-period window, by direct DFT.
 # The transient must store exactly that window (its tstart).
 proc antsix::bench::spectrum_lines {node frequency} {
@@ -769,8 +814,13 @@ proc antsix::bench::check_cosim {name text} {
 }
 
 proc antsix::bench::untrimmed {bench} {
+    variable stopbandCodes
     set level [tia_cm]
     switch -- $bench {
+        stopband {
+            set text [simulate stopband [list {*}[circuit "antsix stop band at codes $stopbandCodes" [lindex $stopbandCodes 0] [source_ac]] {*}[stopband_lines $stopbandCodes]]]
+            return [stopband_figures $text $stopbandCodes]
+        }
         function {
             set stimulus [list \
                 "vsp sp 0 dc $level sin($level 25m 20meg)" \
@@ -818,7 +868,7 @@ proc antsix::bench::untrimmed {bench} {
 proc antsix::bench::run {bench} {
     cd [setting DIR]
     puts [conditions]
-    if {$bench in {function startup}} {
+    if {$bench in {function startup stopband}} {
         dict for {name value} [untrimmed $bench] {
             puts "$name = $value"
         }
@@ -864,7 +914,7 @@ proc antsix::bench::run {bench} {
             set result [dict create decay_db [worst_decay $decays]]
         }
         default {
-            Fail "unknown bench \"$bench\"; expected function, startup, trim, thd, noise or stability"
+            Fail "unknown bench \"$bench\"; expected function, startup, stopband, trim, thd, noise or stability"
         }
     }
     dict for {name value} $result {
@@ -894,7 +944,7 @@ proc antsix::bench::worst_decay {decays} {
 # script mode
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh [file tail [info script]] function|startup|trim|thd|noise|stability"
+        puts stderr "usage: tclsh [file tail [info script]] function|startup|stopband|trim|thd|noise|stability"
         exit 1
     }
     if {[catch {antsix::bench::run [lindex $argv 0]} message]} {

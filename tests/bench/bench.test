@@ -377,5 +377,60 @@ test bench-7.6 {every mirror is read per width against the diode's} -body {
         [llength [lsearch -all $lines {echo "mirror *}]]
 } -result {op 10 10}
 
+# stop band at twice each code's cutoff
+
+# Series RLC low-pass whose Q moves from q0 at code 0 to q1 at code 1
+proc codedSecondOrder {f0 q0 q1} {
+    set capacitance 1e-12
+    set inductance [expr {1.0 / ((2 * acos(-1) * $f0)**2 * $capacitance)}]
+    set impedance [expr {sqrt($inductance / $capacitance)}]
+    set r0 [expr {$impedance / $q0}]
+    set r1 [expr {$impedance / $q1}]
+    return [list \
+        ".param code=0" \
+        "ein drive 0 inp inn 1" \
+        "rseries drive middle {$r0 + code*($r1 - $r0)}" \
+        "lseries middle out $inductance" \
+        "cshunt out 0 $capacitance" \
+        "eoutp outp 0 out 0 0.5" \
+        "eoutn outn 0 out 0 -0.5"]
+}
+
+proc stopband {title circuit} {
+    set text [simulate $title [list {*}[antsix::bench::source_ac] {*}$circuit] [antsix::bench::stopband_lines {0 1}]]
+    set result [antsix::bench::stopband_figures $text {0 1}]
+    lmap name {atten2x_code0_db atten2x_code1_db atten2x_db} {dict get $result $name}
+}
+
+proc stopbandText {values} {
+    join [lmap {code value} $values {string cat "stopband code $code = $value"}] \n
+}
+
+test bench-8.1 {Butterworth at code 0 and Q 1 at code 1} -body {
+    # Butterworth: 10*log10(1 + 2^4) = 12.304 dB at twice the cutoff.
+    # Q 1: cutoff x^2 = (1 + sqrt(5))/2, so x = 2.544 at twice it, 10*log10((1 - x^2)^2 + x^2) = 15.613 dB
+    lassign [stopband "butterworth, then q 1" [codedSecondOrder 200e6 [expr {sqrt(0.5)}] 1.0]] first second least
+    list [within $first 12.304 0.05] [within $second 15.613 0.05] [within $least 12.304 0.05]
+} -result {ok ok ok}
+
+test bench-8.2 {the same two codes in the other order} -body {
+    lassign [stopband "q 1, then butterworth" [codedSecondOrder 200e6 1.0 [expr {sqrt(0.5)}]]] first second least
+    list [within $first 15.613 0.05] [within $second 12.304 0.05] [within $least 12.304 0.05]
+} -result {ok ok ok}
+
+test bench-8.3 {the least of the codes, whatever the order} -body {
+    list [dict get [antsix::bench::stopband_figures [stopbandText {0 2.94e+01 1 2.81e+01}] {0 1}] atten2x_db] \
+        [dict get [antsix::bench::stopband_figures [stopbandText {1 2.81e+01 0 2.94e+01}] {0 1}] atten2x_db] \
+        [dict get [antsix::bench::stopband_figures [stopbandText {0 -3.5 1 2.81e+01}] {0 1}] atten2x_db]
+} -result {2.81e+01 2.81e+01 -3.5}
+
+test bench-8.4 {a code missing, twice, unknown or garbled} -body {
+    list [failure {antsix::bench::stopband_figures [stopbandText {0 29.4}] {0 1}}] \
+        [failure {antsix::bench::stopband_figures [stopbandText {0 29.4 1 28.1 1 28.2}] {0 1}}] \
+        [failure {antsix::bench::stopband_figures [stopbandText {0 29.4 2 28.1}] {0 1}}] \
+        [failure {antsix::bench::stopband_figures [stopbandText {0 29.4 1 nan}] {0 1}}] \
+        [failure {antsix::bench::stopband_figures "stopband code 1 = \nstopband code 0 = 29.4" {0 1}}]
+} -result {{no stop band was printed for code 1} {stop band of code 1 printed, expected each of 0 1 once} {stop band of code 2 printed, expected each of 0 1 once} {stop band of code 1 is "nan"} {stop band of code 1 is ""}}
+
 file delete -force $scratch
 cleanupTests
