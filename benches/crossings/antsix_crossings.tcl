@@ -73,7 +73,7 @@ proc antsix::crossings::check_conditions {text tia law} {
     if {[llength $lines] != 1} {
         Fail "the bench printed [llength $lines] conditions lines, expected one"
     }
-    set expected "conditions: TIA common mode $tia V, iref $law"
+    set expected "conditions: TIA common mode $tia V, iref $law, bias from the iref pin"
     if {[lindex $lines 0] ne $expected} {
         Fail "the bench ran at \"[lindex $lines 0]\", expected \"$expected\""
     }

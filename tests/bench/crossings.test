@@ -105,7 +105,7 @@ test crossings-2.5 {conditions of the run} -body {
     list [antsix::crossings::check_conditions $trim 0.9 {constant 10 uA}] \
         [failure {antsix::crossings::check_conditions $trim 0.9 PTAT}] \
         [failure {antsix::crossings::check_conditions "trim_code = 7" 0.9 PTAT}]
-} -result {{} {the bench ran at "conditions: TIA common mode 0.9 V, iref constant 10 uA", expected "conditions: TIA common mode 0.9 V, iref PTAT"} {the bench printed 0 conditions lines, expected one}}
+} -result {{} {the bench ran at "conditions: TIA common mode 0.9 V, iref constant 10 uA, bias from the iref pin", expected "conditions: TIA common mode 0.9 V, iref PTAT, bias from the iref pin"} {the bench printed 0 conditions lines, expected one}}
 
 test crossings-2.6 {a run folder holds exactly one log of the bench} -body {
     set out [file join $scratch run]
