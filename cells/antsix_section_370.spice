@@ -6,7 +6,7 @@
 * the biquad's default scale k=1.5, the drawn one
 xbiquad inp inn outp outn vcp vcn ep en sp sn vbn vdd vss antsix_biquad
 
-* CA and CB banks, fitted with the chain so that tt trims to code 6
-xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=7.40 lf=7.40 wu=5.12 lu=5.12
-xbank_b outp outn t0 t1 t2 t3 vss antsix_capbank wf=6.82 lf=6.82 wu=3.83 lu=3.83
+* CA and CB banks, one f0 ratio per code step in every section
+xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=9.82 lf=9.82 wu=4.37 lu=4.37
+xbank_b outp outn t0 t1 t2 t3 vss antsix_capbank wf=8.81 lf=8.81 wu=3.19 lu=3.19
 .ends antsix_section_370

@@ -86,12 +86,22 @@ the reference. They sit at a lower VDS than the diode, so each k = 1 tail carrie
        diode's width, so the mirror holds its ratio
 
 Each bank (``antsix_capbank``) has a fixed cap_mim_m3_1 and 15 unit capacitors in binary groups,
-each group switched to vss by an nfet. The six bank sizes were fitted on the whole chain at tt and
-code 6, by Gauss-Newton on the relative gain at 14 frequencies from 25 to 600 MHz, against the
-landed design's response at tt with the Q of the 262.5 and 370 MHz poles taken 10% lower. The same
-fit set the units so that the cutoff moves by 4.1% from code 0 to code 1, with the unit share of CB
-against CA raised in sections 262 and 370 so that Q does not rise with the code (design notes). The
-drawn section_370 uses the same sizes, because antsix_loads now holds its wiring.
+each group switched to vss by an nfet. A node's whole capacitance is its bank, the off units in
+series with their switches, and the devices, resistors, wiring and well junctions on the node. At the
+lowest codes the parasitics are a large part of it, and each node has its own share. The banks are
+sized so that one code step moves every section's f0 by the same ratio and leaves its Q where it
+is. In the first-order analysis this holds when all six nodes carry the same ratio of fixed to
+switched capacitance, parasitics included, so a stays constant and w0 follows the node capacitance.
+
+The sizes keep each section's f0 and Q at code 6 from the earlier fit, which was made on the whole
+chain at tt and code 6 against the landed design's response with the Q of the 262.5 and 370 MHz
+poles taken 10% lower. For the rest, each section's f0 and Q were read in place in the chain at
+slow_cold, at the -90 degree point of its x against its own input, and the 12 sizes were fitted by
+Gauss-Newton to an f0 ratio of 1.39 from code 0 to code 6 and 1.42 from code 6 to code 15 in every
+section, with Q equal at codes 0, 6 and 15. The followers and the output buffer do not scale with
+the code, so the chain's cutoff moves by less than the sections' f0. At 27 C and 1.8 V it steps by
+3.9% at code 0 and 2.9% at code 15 at tt (``make production-trim``). The drawn section_370 uses the
+same sizes, because antsix_loads holds its wiring.
 
 .. list-table:: Bank sizes (square MIM sides in um)
    :header-rows: 1
@@ -102,20 +112,20 @@ drawn section_370 uses the same sizes, because antsix_loads now holds its wiring
      - CB fixed
      - CB unit
    * - 195 (k = 1)
-     - 10.05
-     - 4.56
-     - 17.56
-     - 5.78
+     - 11.39
+     - 3.99
+     - 18.48
+     - 5.31
    * - 262 (k = 1.5)
-     - 10.08
-     - 4.94
-     - 10.86
-     - 4.62
+     - 10.77
+     - 4.69
+     - 11.32
+     - 4.46
    * - 370 (k = 1.5, drawn)
-     - 7.40
-     - 5.12
-     - 6.82
-     - 3.83
+     - 9.82
+     - 4.37
+     - 8.81
+     - 3.19
 
 Q over codes and corners
 ------------------------
@@ -133,25 +143,26 @@ schematic.
      - slow_cold
      - fast_hot
    * - 195
-     - 0.56, 0.58, 0.59
-     - 0.59, 0.60, 0.62
-     - 0.55, 0.56, 0.57
+     - 0.59, 0.58, 0.57
+     - 0.61, 0.60, 0.60
+     - 0.57, 0.56, 0.56
    * - 262
-     - 1.15, 1.18, 1.19
-     - 1.23, 1.25, 1.25
-     - 1.07, 1.10, 1.11
+     - 1.18, 1.18, 1.16
+     - 1.26, 1.25, 1.23
+     - 1.09, 1.10, 1.09
    * - 370
-     - 2.61, 2.26, 2.24
-     - 3.03, 2.49, 2.40
-     - 2.15, 1.95, 1.97
+     - 2.38, 2.29, 2.33
+     - 2.71, 2.53, 2.53
+     - 2.00, 1.97, 2.04
 
 Q370 at code 6 spreads by +10% and -14% around tt, because about half of its damping term is
 parasitic and follows the process. The ±6% window of the plan is out of reach by construction, so
-the Q budget is judged by the rows after trim (cutoff, ripple, attenuation and trim_yield), which
-hold at every corner and seed. Q370 is highest at code 0, below the codes that slow_cold trims to
-(code 2, 0.67 dB of ripple), and the Q of sections 262 and 370 moves by less than 2% from code 6 to
-code 15, which keeps the ring-down at code 15 above 40 dB. This reading of Q is biased by the phase of the input network, so the values are not
-the Q of the pole set.
+the Q budget is judged by the rows after trim (cutoff, ripple and attenuation at every corner, and
+trim_yield and attenuation_seeds over 30 seeds at slow_cold) and by the attenuation at twice the
+cutoff at codes 0 and 1 over the slow process's supply and temperature (stopband_low_codes). Over
+the codes Q moves by at most 4% at tt and fast_hot. At slow_cold this bench reads Q370 7% higher at
+code 0 than at code 6, where the in-place reading of the fit moved by 2%. The reading here is biased
+by the phase of the input network, so the values are not the Q of the pole set.
 
 Equations against simulation
 ----------------------------

@@ -657,3 +657,55 @@ The boost's loop settles in a few nanoseconds, and the mode-change transient ran
 With the same circuit and a 1 ns step the sequence reads 0.22 and 0.04 mV at tt, 0.46 and 0.07 mV
 at slow_cold and 0.11 and 0.03 mV at fast_hot, so the bench now steps at 1 ns. The wake-up runs
 step at 0.2 ns.
+
+Stop band lost at the lowest codes
+----------------------------------
+
+A part at slow_cold that needs code 0 or 1 to reach 250 MHz kept less than 24 dB at 500 MHz. The
+banks had been fitted on the chain at tt and code 6 alone, and the six nodes did not hold the same
+share of fixed capacitance, parasitics included. In place in the chain at slow_cold, read at the
+-90 degree point of each section's x against its own input (scratch decks, section_370 from its
+schematic), f0 rose from code 6 to code 0 by 1.53 in section 195, 1.46 in section 262 and 1.58 in
+section 370, and Q370 rose by 12%. The chain's cutoff rose by only 1.28, because the followers and
+the output buffer do not move with the code, so at code 0 the 370 MHz pole sat near twice the
+cutoff. With section_370 extracted, the attenuation at twice the cutoff at codes 0 and 1 of the
+slow process read 23.9 dB at -40 C and 1.62 V and 22.5 dB at -40 C and 1.98 V (``stopband``
+bench), and the 30 seeds at slow_cold, which trim to codes 1 to 3, kept 24.01 dB at worst at
+500 MHz (``trim`` bench, ``attenuation_seeds`` row). Neither had been judged before, because the
+attenuation row ran only without mismatch, where slow_cold trims to code 2.
+
+The 12 bank sizes were fitted again at slow_cold by Gauss-Newton on those in-place readings, with
+f0 and Q at code 6 held, Q held equal at codes 0, 6 and 15, and one f0 ratio for every section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - f0 ratio, code 0 to code 6
+     - Chain's step at code 0
+     - Cutoff ratio, codes 0 to 15
+     - At twice the cutoff, code 0
+     - Result
+   * - 1.534 in every section (section 195's own)
+     - 6.4%
+     - 2.02
+     - 29.3 dB
+     - steps too coarse for the trim procedure's 0.48 dB
+   * - 1.39 in every section
+     - 4.7%
+     - 1.74
+     - 30.1 dB
+     - kept
+   * - 1.39, and 1.43 or 1.47 in section 370
+     - 4.4% and 4.1%
+     - 1.69 and 1.64
+     - 28.7 and 27.2 dB
+     - shorter trim range, for 0.7 and 1.3 dB more at fast_hot's code 11
+
+The figures are at slow_cold with section_370 from its schematic (scratch decks), where the old
+banks gave a step of 4.7%, a ratio of 1.73 and 24.6 dB. With the kept sizes and section_370 drawn
+and extracted again, the ``stopband`` bench reads at least 28.2 dB (code 0, -40 C, 1.98 V) over
+1.62 and 1.98 V and -40, 27 and 85 C, the 30 seeds at slow_cold trim to codes 1 to 3 with at least
+28.2 dB at 500 MHz, and the corners still trim to codes 6, 2 and 11 (``signoff sim`` runs before
+the CI run). At fast_hot the attenuation after trim fell from 31.6 to 29.1 dB. The old section_370
+was the steepest of the three, which had placed its pole further above the cutoff at fast_hot's
+high codes.

@@ -443,3 +443,9 @@ bench covers the same ground at every corner: it simulates each section with its
      - ``make sim`` builds the netlists and the layout first and runs the benches side by side,
        one ngspice run to a core.
      - ``make sim`` in a fresh clone (README).
+   * - R55
+     - At slow_cold, code 0 kept 22.5 dB at twice the cutoff, because section_370's f0 moved fastest
+       with the code.
+     - major
+     - Banks resized for one f0 ratio per code step in every section.
+     - ``stopband_low_codes`` and ``attenuation_seeds`` rows.
