@@ -57,8 +57,9 @@ proc antsix::crossings::Fail {message} {
 
 # reading the runs
 
+# The rows with ref_int high run the same benches again, and the crossings judge the pin alone.
 proc antsix::crossings::bench_log {out bench} {
-    set logs [glob -nocomplain [file join $out spec $bench * command.log]]
+    set logs [lsearch -all -inline -not [glob -nocomplain [file join $out spec $bench * command.log]] *_ref_int_1*]
     if {[llength $logs] != 1} {
         Fail "$out holds [llength $logs] logs of bench $bench, expected one"
     }
