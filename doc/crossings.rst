@@ -9,12 +9,9 @@ where the faults of the first cut came from. Two make targets cover this outside
 ``make crossings`` and ``make production-trim``. Both print their tables in the form used below.
 They run section_370 from its extraction, as CI does, and every other block from its schematic.
 ``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic with the estimated wiring of
-``antsix_loads`` instead (``signoff sim --schematic``). The crossing tables come from one run of
-``make crossings`` on the design of commit e3a6aa5, with section_370 extracted finger by finger.
-The production-trim tables come from one run of ``make production-trim`` on commit 4e88fd7, with
-the merged extraction that CI simulates (the circuit is the same). Both runs predate the power-down
-circuit and antsix_iref, which put a switch between the bias diode and the bias line, and neither
-was run again since.
+``antsix_loads`` instead (``signoff sim --schematic``). The tables come from one run of ``make
+crossings`` on commit 378e3c5 and one of ``make production-trim`` on the circuit of commit fc35646,
+which is the same, with the merged extraction of section_370 that CI simulates.
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
 ``signoff/antsix.toml``, so the locked corners and rows come in unchanged through that include
@@ -34,7 +31,8 @@ ripple and attenuation after a trim search at the crossing's own conditions), ``
 400 mVpp 40 MHz tone, and the least VDS - VDSAT over the tone with the device that has it), and
 ``blocks`` (f0 and Q of each section at codes 0, 6 and 15). Temperature and supply crossings of a
 locked corner use ``--at``. Process against the opposite passives, the TIA common mode and the
-constant reference need corners of their own.
+constant reference need corners of their own. The rows with ref_int high run the trim and thd
+benches a second time at each crossing, and the table leaves those runs out.
 
 .. list-table::
    :header-rows: 1
@@ -79,33 +77,33 @@ and the bench measures that code anyway.
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
 Crossing                  Code           THD dBc  Headroom mV  Least headroom          Cutoff MHz  Ripple dB  Atten. dB  Q195  Q262  Q370
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
-tt, -40 C                 6              -38.9    147          xsection1.xbiquad.xtn   250.4       0.38       30.5       0.59  1.19  2.24
-tt, 85 C                  5              -46.1    160          xsection1.xbiquad.xtn   252.2       0.34       29.0       0.57  1.17  2.23
-ss, 1.62 V, 85 C          2              -45.6    52           xsection2.xbiquad.xtn   246.9       0.66       28.9       0.58  1.24  2.51
-ff, 1.62 V, -40 C         12             -38.9    172          xsection1.xbiquad.xtn   247.9       0.32       33.0       0.59  1.13  1.99
-ff, 1.62 V, 85 C          10             -45.8    93           xsection1.xbiquad.xm1n  250.5       0.36       30.5       0.56  1.10  1.95
-ss, R and MIM low         15 (rejected)  -36.0    36           xsection2.xbiquad.xtp   267.1       1.22       37.8       0.63  1.32  2.86
-ff, R and MIM high        0 (rejected)   -46.7    133          xsection2.xbiquad.xm1n  222.5       0.95       22.3       0.54  1.06  1.80
-tt, TIA at 0.85 V         6              -43.3    114          xsection1.xbiquad.xtn   250.9       0.37       30.6       0.58  1.18  2.26
-tt, TIA at 0.95 V         6              -43.5    197          xsection1.xbiquad.xtn   250.1       0.35       30.7       0.57  1.17  2.25
-slow_cold, TIA at 0.85 V  2              -37.2    63           xsection3.x11           251.0       0.69       27.5       0.60  1.26  2.50
-slow_cold, TIA at 0.95 V  2              -37.7    59           xsection2.xbiquad.xtn   249.8       0.66       27.7       0.60  1.25  2.49
-tt, constant iref, -40 C  9              -41.1    134          xsection1.xbiquad.xtn   252.5       0.44       35.5       0.57  1.20  2.35
-tt, constant iref, 85 C   1              -44.3    183          xsection1.xbiquad.xtn   247.3       0.33       20.6       0.59  1.14  2.11
+tt, -40 C                 6              -38.9    147          xsection1.xbiquad.xtn   250.2       0.37       30.4       0.59  1.19  2.26
+tt, 85 C                  5              -46.1    160          xsection1.xbiquad.xtn   252.5       0.35       29.6       0.57  1.17  2.28
+ss, 1.62 V, 85 C          2              -45.2    53           xsection2.xbiquad.xtn   249.5       0.77       32.2       0.58  1.24  2.59
+ff, 1.62 V, -40 C         11             -39.3    172          xsection1.xbiquad.xtn   253.3       0.30       28.4       0.59  1.12  2.01
+ff, 1.62 V, 85 C          10             -46.1    94           xsection1.xbiquad.xm1n  250.3       0.38       28.5       0.56  1.10  1.99
+ss, R and MIM low         15 (rejected)  -36.8    36           xsection2.xbiquad.xtp   268.4       1.03       33.8       0.63  1.32  2.93
+ff, R and MIM high        0 (rejected)   -46.2    133          xsection2.xbiquad.xm1n  223.5       0.84       26.8       0.54  1.06  1.81
+tt, TIA at 0.85 V         6              -43.4    114          xsection1.xbiquad.xtn   251.1       0.36       30.5       0.58  1.18  2.30
+tt, TIA at 0.95 V         6              -43.5    197          xsection1.xbiquad.xtn   250.3       0.34       30.6       0.58  1.17  2.29
+slow_cold, TIA at 0.85 V  2              -36.8    65           xsection3.xm1           252.5       0.80       30.8       0.60  1.25  2.54
+slow_cold, TIA at 0.95 V  2              -37.4    60           xsection2.xbiquad.xtn   251.3       0.76       30.9       0.60  1.25  2.53
+tt, constant iref, -40 C  9              -41.3    134          xsection1.xbiquad.xtn   251.3       0.36       33.7       0.57  1.20  2.38
+tt, constant iref, 85 C   1              -43.9    183          xsection1.xbiquad.xtn   248.1       0.31       24.0       0.59  1.14  2.14
 ========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
 
 Where the crossings fail
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 Every crossing of temperature, supply and TIA common mode trims into the window and meets the THD
-and headroom rows, ss at 1.62 V and 85 C now included (52 mV on the section_262 tail). Two cases
+and headroom rows, ss at 1.62 V and 85 C included (53 mV on the section_262 tail). Two cases
 miss, and each stands in ``signoff/pending``:
 
-- ss with resistors and MIM low is too fast for code 15 (267 MHz, 1.22 dB of ripple), and ff with
-  resistors and MIM high too slow for code 0 (223 MHz). Reaching both would take a cutoff ratio of
-  about 1.96 between codes 0 and 15, where the bank gives 1.63 with its step of 4.1% at code 0 and
-  a step of 4.5%, the most the window allows, would give about 1.70.
-- A constant iref at 85 C leaves 20.6 dB at 500 MHz, because Q falls with the lower gm·R there.
+- ss with resistors and MIM low is too fast for code 15 (268 MHz, 1.03 dB of ripple), and ff with
+  resistors and MIM high too slow for code 0 (224 MHz). Reaching both would take a cutoff ratio of
+  about 1.96 between codes 0 and 15, where the bank gives 1.63 at tt with its step of 3.9% at code 0,
+  and a step of 4.5%, the most the window allows, would give about 1.70.
+- A constant iref at 85 C leaves 23.95 dB at 500 MHz, because Q falls with the lower gm·R there.
 
 Production trim
 ---------------
@@ -128,44 +126,45 @@ vdd=1.8``.
 ==================  =======  ====  ======  ======  ======
 Process             Temp. C  Code  1.62 V  1.80 V  1.98 V
 ==================  =======  ====  ======  ======  ======
-tt                  -40      6     249.3   251.1   253.2
-tt                  27       6     250.1   251.3   252.6
-tt                  85       6     243.1   245.0   245.8
-ss, R and MIM high  -40      2     251.0   250.2   252.0
-ss, R and MIM high  27       2     253.3   251.5   252.3
-ss, R and MIM high  85       2     247.7   246.1   246.3
-ff, R and MIM low   -40      12    248.4   250.9   252.8
-ff, R and MIM low   27       12    247.4   249.6   251.1
-ff, R and MIM low   85       12    237.8   241.3   242.7
+tt                  -40      6     248.6   250.2   252.0
+tt                  27       6     249.9   250.7   251.8
+tt                  85       6     242.9   244.2   245.0
+ss, R and MIM high  -40      2     251.8   251.0   252.8
+ss, R and MIM high  27       2     254.7   252.9   253.6
+ss, R and MIM high  85       2     249.5   247.5   247.7
+ff, R and MIM low   -40      12    247.0   249.0   250.6
+ff, R and MIM low   27       12    246.0   247.7   248.8
+ff, R and MIM low   85       12    236.5   239.8   240.8
 ==================  =======  ====  ======  ======  ======
 
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 Code  tt -40 C  tt 27 C  tt 85 C  ss -40 C  ss 27 C  ss 85 C  ff -40 C  ff 27 C  ff 85 C
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
-0     308.6     310.5    304.1    271.4     273.4    267.9    355.9     357.3    348.5
-1     297.3     298.7    292.3    260.3     261.8    256.3    344.3     345.2    336.3
-2     287.0     288.1    281.7    250.2     251.5    246.1    333.5     334.0    325.2
-3     276.5     277.2    270.9    240.2     241.1    235.8    322.5     322.6    313.8
-4     268.0     268.5    262.0    232.0     232.9    227.5    313.4     313.2    304.4
-5     259.2     259.5    253.1    223.7     224.4    219.2    304.1     303.6    294.9
-6     251.1     251.3    245.0    216.2     216.8    211.7    295.3     294.7    286.1
-7     242.8     242.9    236.7    208.5     209.0    204.0    286.3     285.5    277.1
-8     236.0     236.1    229.8    202.2     202.7    197.8    279.0     278.0    269.1
-9     229.1     229.1    222.9    195.8     196.2    191.5    271.4     270.4    261.6
-10    222.7     222.6    216.6    189.9     190.3    185.7    264.4     263.3    254.7
-11    216.1     216.0    210.1    183.9     184.2    179.7    257.1     255.9    247.4
-12    210.4     210.3    204.4    178.6     179.0    174.6    250.9     249.6    241.3
-13    204.8     204.6    198.9    173.4     173.8    169.5    244.6     243.3    235.2
-14    199.4     199.3    193.7    168.5     168.8    164.7    238.7     237.5    229.5
-15    194.0     193.8    188.4    163.6     163.9    159.9    232.6     231.3    223.5
+0     308.7     311.1    304.0    272.8     275.6    270.0    354.7     356.5    346.9
+1     297.4     299.3    292.2    261.4     263.7    258.2    343.2     344.4    334.9
+2     286.9     288.5    281.5    251.0     252.9    247.5    332.5     333.3    323.9
+3     276.3     277.5    270.6    240.7     242.2    236.8    321.5     321.9    312.7
+4     267.5     268.4    261.7    232.1     233.4    228.1    312.3     312.4    303.3
+5     258.5     259.2    252.5    223.4     224.5    219.4    302.9     302.7    293.7
+6     250.2     250.7    244.2    215.5     216.4    211.4    294.1     293.7    284.8
+7     241.7     242.0    235.7    207.5     208.2    203.4    285.1     284.5    275.8
+8     234.7     234.9    228.7    200.9     201.5    196.8    277.6     276.8    268.2
+9     227.5     227.6    221.6    194.2     194.7    190.2    269.9     269.0    260.5
+10    220.9     220.9    215.0    188.1     188.5    184.1    262.7     261.7    253.4
+11    214.1     214.0    208.2    181.8     182.2    177.9    255.3     254.1    246.0
+12    208.3     208.2    202.5    176.6     176.9    172.7    249.0     247.7    239.8
+13    202.5     202.3    196.8    171.2     171.5    167.4    242.5     241.2    233.4
+14    197.1     196.8    191.4    166.3     166.6    162.6    236.5     235.2    227.5
+15    191.5     191.2    185.9    161.3     161.5    157.6    230.3     228.9    221.4
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 
-After one trim at 27 C and 1.8 V the cutoff stays between 237.8 and 253.3 MHz over -40 to 85 C and
-1.62 to 1.98 V at every process. Only ff at 85 C leaves the ±4% window, at 237.8 MHz with 1.62 V,
-because the cutoff at a fixed code falls with the resistors at 85 C (the open ``trim_drift`` row)
-and the 27 C trim landed 0.2% low there. The specification's cutoff row is therefore missed after
-the production trim, and stands in ``signoff/pending`` as ``cutoff-production-trim``. The slow process trims to code 2 and the fast one to code
-12, so each end of the range keeps spare codes.
+After one trim at 27 C and 1.8 V the cutoff stays between 236.5 and 254.7 MHz over -40 to 85 C and
+1.62 to 1.98 V at every process. Only ff at 85 C leaves the ±4% window, at 236.5 MHz with 1.62 V
+and 239.8 MHz with 1.8 V, because the cutoff at a fixed code falls with the resistors at 85 C (the
+open ``trim_drift`` row) and the 27 C trim landed 0.9% low there. The specification's cutoff row is
+therefore missed after the production trim, and stands in ``signoff/pending`` as
+``cutoff-production-trim``. The slow process trims to code 2 and the fast one to code 12, so each
+end of the range keeps spare codes.
 
 Rows in CI
 ----------
@@ -189,8 +188,8 @@ whole LSB or more away. In ``tests/bench/powerup.test`` an ideal bank whose swit
 its top plate powers up off and misses by 15 LSB at code 15, while the same bank with its switches
 to vss reads its code to 0.01 LSB.
 
-The real bank passes with less margin than one might expect (-0.19 LSB at tt, -0.17 at slow_cold
-and -0.23 at fast_hot in the CI run of commit 4e88fd7, each at code 0, where every unit is off).
+The real bank passes with less margin than one might expect (-0.26 LSB at tt, -0.23 at slow_cold
+and -0.32 at fast_hot in the CI run of commit 378e3c5, each at code 0, where every unit is off).
 The node of a switch that is off follows its top plate up during the ramp. In the first drawing of
 the bank it still sat at 0.82 V at tt one microsecond after the ramp and at 0.77 V after a
 millisecond, because only the off switch's own leakage pulls it down, while the operating point of

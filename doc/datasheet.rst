@@ -73,15 +73,16 @@ squares and two heads, about 9.4 kOhm at tt and 27 C), copies that current into 
 1 MOhm and 0.5 pF of output impedance, which leaves 10.0 uA in the pin at tt and 27 C. The chip's
 generator must follow the same law with the same kind of resistor, because the filter holds gm·R
 of every stage and not gm alone. A constant 10 uA holds the cutoff within the trim window but
-leaves 20.6 dB at 500 MHz at 85 C, against 24 dB (``make crossings``, doc/crossings.rst).
+leaves 23.95 dB at 500 MHz at 85 C, against 24 dB (``make crossings``, doc/crossings.rst).
 
 Trim interface
 --------------
 
-A higher code adds capacitance and lowers the cutoff. At 27 C and 1.8 V one step moves the cutoff
-by 3.9% at code 0 and 2.9% at code 15, and codes 0 to 15 span 309 to 194 MHz at tt, 272 to 164 MHz
-at ss with resistors and MIM high, and 356 to 231 MHz at ff with resistors and MIM low (``make
-production-trim``, `cutoff_code.png`_ for the CI corners). In production the tester measures the
+A higher code adds capacitance and lowers the cutoff, and every section's f0 moves by the same
+ratio, so the response keeps its shape over the codes. At 27 C and 1.8 V one step moves the cutoff
+by 3.9% at code 0 and 2.9% at code 15, and codes 0 to 15 span 311 to 191 MHz at tt, 276 to 162 MHz
+at ss with resistors and MIM high, and 357 to 229 MHz at ff with resistors and MIM low (``make
+production-trim`` on commit fc35646, `cutoff_code.png`_ for the CI corners). In production the tester measures the
 gain at 25 and 250 MHz at every code and
 ``trim/antsix_trim.tcl`` picks the code whose 250 MHz gain, relative to 25 MHz, is nearest -3 dB.
 The code is written to antsix_trim_reg, which takes ``data`` on the rising edge of ``clk`` while
@@ -141,7 +142,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit 307283f in a fresh clone. The
+``signoff/antsix_section_370.toml``, the clean CI run of commit 378e3c5 in a fresh clone. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
 (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
 trim run their own trim search at the corner. The margin is taken at the worst corner. The source
@@ -167,12 +168,12 @@ column says where a figure comes from:
      - Margin (worst)
      - Source
    * - -3 dB cutoff after trim (MHz)
+     - 250.7
      - 251.8
-     - 251.6
-     - 249.2
+     - 247.1
      - 240 to 260
-     - 8.2 MHz with a trim at the corner, missed after the production trim (237.8 MHz at ff,
-       85 C, 1.62 V)
+     - 7.1 MHz with a trim at the corner, missed after the production trim (236.5 MHz at ff,
+       85 C, 1.62 V, and 239.8 MHz at 1.8 V)
      - T
    * - Code picked by the trim
      - 6
@@ -182,18 +183,18 @@ column says where a figure comes from:
      - 
      - T
    * - Passband ripple, 1 to 150 MHz (dB)
-     - 0.37
-     - 0.68
-     - 0.37
+     - 0.35
+     - 0.78
+     - 0.41
      - at most 1
-     - 0.32 dB
+     - 0.22 dB
      - T
    * - Attenuation at 500 MHz (dB)
-     - 30.7
-     - 27.7
-     - 31.6
+     - 30.6
+     - 30.9
+     - 29.1
      - at least 24 (27 stretch)
-     - 3.7 dB (0.7 dB)
+     - 5.1 dB (2.1 dB)
      - T
    * - Seeds of 30 that trim into the window
      - 
@@ -202,26 +203,41 @@ column says where a figure comes from:
      - at least 0.966 (fast_hot: project)
      - one seed
      - T, 30 seeds
+   * - Attenuation at 500 MHz, worst of 30 seeds (dB)
+     - 
+     - 28.2
+     - 
+     - at least 24 (project)
+     - 4.2 dB
+     - T, 30 seeds
+   * - Attenuation at twice the cutoff, worse of codes 0 and 1, ss with resistors and MIM high over
+       1.62 to 1.98 V and -40 to 85 C (dB)
+     - 
+     - 28.2
+     - 
+     - at least 24 (project)
+     - 4.2 dB
+     - T
    * - THD, 400 mVpp differential 40 MHz tone at the input (dBc)
      - -43.4
-     - -37.6
-     - -46.0
+     - -37.2
+     - -46.3
      - at most -36 (-40 stretch)
-     - 1.6 dB (stretch missed by 2.4 dB)
+     - 1.2 dB (stretch missed by 2.8 dB)
      - T
    * - THD, worst of 30 seeds (dBc)
      - 
-     - -36.9
+     - -36.5
      - 
      - at most -36
-     - 0.9 dB
+     - 0.5 dB
      - T, 30 seeds
    * - Output noise, 1 to 250 MHz (mVrms)
      - 0.61
-     - 0.49
-     - 0.66
+     - 0.50
+     - 0.65
      - at most 0.8
-     - 0.14 mVrms
+     - 0.15 mVrms
      - T, .noise
    * - Supply current at 1.8 V (mA)
      - 3.06
@@ -238,25 +254,25 @@ column says where a figure comes from:
      - 0.90 dB at tt, 1.58 dB
      - T
    * - Untrimmed offset, sigma of 30 seeds (mV)
-     - 5.7
+     - 6.3
      - 
      - 
      - reported
      - 
      - T, 30 seeds
    * - Ring-down 10 ns after a held step (dB)
-     - 48.7
-     - 43.0
-     - 58.4
+     - 51.8
+     - 47.9
+     - 58.2
      - at least 40
-     - 3.0 dB
+     - 7.9 dB
      - T
    * - Ring-down, worst of 30 seeds (dB)
      - 
-     - 41.5
+     - 46.7
      - 
      - at least 40
-     - 1.5 dB
+     - 6.7 dB
      - T, 30 seeds
    * - Differential output after the supply ramp (mV)
      - 0.00
@@ -267,17 +283,17 @@ column says where a figure comes from:
      - T
    * - The same, worst of 30 seeds (mV)
      - 
-     - 11.3
+     - 14.1
      - 
      - at most 20
-     - 8.7 mV
+     - 5.9 mV
      - T, 30 seeds
    * - Model cutoff against the transistors, worst of codes 0, 3, 6, 10 and 15 (%)
-     - 0.79
-     - 0.14
-     - 1.63
+     - 0.84
+     - 0.43
+     - 1.21
      - at most 3
-     - 1.4 %
+     - 1.8 %
      - M and T
    * - Dynamic range, peak SNDR (dB)
      - 41.2
@@ -323,10 +339,10 @@ column says where a figure comes from:
      - F
    * - Cutoff drift at the 27 C code (%)
      - 0.0
-     - -0.16
-     - -2.79
+     - -0.46
+     - -2.82
      - ±2.5 (project)
-     - missed by 0.29 %
+     - missed by 0.32 %
      - T
    * - Code read by the banks after power-up
      - 6
@@ -336,11 +352,11 @@ column says where a figure comes from:
      - 
      - T and L
    * - Bank capacitance after power-up (LSB)
-     - -0.19
-     - -0.17
+     - -0.26
      - -0.23
+     - -0.32
      - ±0.5 (project)
-     - 0.27 LSB
+     - 0.18 LSB
      - T
    * - Least VDS - VDSAT over the full-scale tone (mV)
      - 156
@@ -350,11 +366,11 @@ column says where a figure comes from:
      - 12 mV
      - T
    * - Q370 extracted against schematic, code 6 (%)
-     - +1.7
      - +2.2
-     - +0.2
+     - +2.7
+     - +0.7
      - ±5 (project)
-     - 2.8 %
+     - 2.3 %
      - E
    * - Output common mode (V)
      - 0.86
@@ -366,19 +382,19 @@ column says where a figure comes from:
 
 Every row that trims runs its own trim search at its corner. A part on the tester is trimmed once,
 at 27 C and 1.8 V, and keeps that code at every other temperature and supply. At fast_hot the
-cutoff at the code trimmed at 27 C moves by -2.79%, which misses the project's ``trim_drift`` row,
+cutoff at the code trimmed at 27 C moves by -2.82%, which misses the project's ``trim_drift`` row,
 because the PTAT reference holds gm·R but not R·C and the cutoff follows the resistors' temperature
-coefficient. After the production trim the cutoff stays between 237.8 and 253.3 MHz over -40 to
-85 C and 1.62 to 1.98 V at every process, and only ff at 85 C and 1.62 V falls below 240 MHz
-(``make production-trim`` on commit 4e88fd7, `trim_drift.png`_), so the specification's cutoff row
-is missed there after the production trim. Both stand in ``signoff/pending``.
+coefficient. After the production trim the cutoff stays between 236.5 and 254.7 MHz over -40 to
+85 C and 1.62 to 1.98 V at every process, and only ff at 85 C falls below 240 MHz, to 236.5 MHz at
+1.62 V and 239.8 MHz at 1.8 V (``make production-trim`` on commit fc35646, `trim_drift.png`_), so
+the specification's cutoff row is missed there after the production trim. Both stand in ``signoff/pending``.
 
 The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
 driven to 400 mVpp at the output takes a larger input there than these rows cover.
 
 The tails' and sinks' currents per width against the bias diode's are printed by the function bench
-and miss the aim of 3% (0.86 to 1.03 and 1.02 to 1.11 over the corners). That aim is listed in
+and miss the aim of 3% (0.86 to 1.02 and 1.02 to 1.11 over the corners). That aim is listed in
 ``signoff/pending`` too.
 
 Power-down and internal reference
@@ -411,21 +427,21 @@ high).
    * - Current into an output held at 0 V or vdd, pd high (uA)
      - 0.007
      - 0.005
-     - 0.011
+     - 0.010
      - at most 1
      - 0.99 uA
    * - Wake-up from pd, bias from the iref pin (us)
+     - 0.31
      - 0.30
-     - 0.29
      - 0.31
      - at most 1
      - 0.69 us
    * - Wake-up from pd, bias from antsix_iref (us)
-     - 0.58
-     - 0.65
-     - 0.54
+     - 0.59
+     - 0.66
+     - 0.55
      - at most 1
-     - 0.35 us
+     - 0.34 us
    * - Output common mode 1 us after each wake of the mode changes, from settled (mV)
      - 0.22
      - 0.46
@@ -446,7 +462,7 @@ high).
      - 1.96 %
    * - The same, worst of 30 seeds (%)
      - 
-     - 0.001
+     - 0.0006
      - 
      - at most 2
      - 2.0 %
@@ -492,35 +508,35 @@ the trim search of these rows does:
      - Limit
      - Margin (worst)
    * - -3 dB cutoff after trim (MHz), code
-     - 252.0, 6
-     - 254.2, 3
-     - 253.4, 10
+     - 250.9, 6
+     - 254.1, 3
+     - 251.5, 10
      - 240 to 260
-     - 5.8 MHz
+     - 5.9 MHz
    * - Passband ripple, 1 to 150 MHz (dB)
+     - 0.35
+     - 0.84
      - 0.37
-     - 0.78
-     - 0.33
      - at most 1
-     - 0.22 dB
+     - 0.16 dB
    * - Attenuation at 500 MHz (dB)
-     - 30.7
-     - 30.0
-     - 29.9
+     - 30.5
+     - 32.3
+     - 27.8
      - at least 24
-     - 5.9 dB
+     - 3.8 dB
    * - THD, 400 mVpp differential 40 MHz tone at the input (dBc)
-     - -43.4
-     - -38.1
-     - -46.0
+     - -43.5
+     - -37.8
+     - -46.2
      - at most -36
-     - 2.1 dB
+     - 1.8 dB
    * - Output noise, 1 to 250 MHz (mVrms)
      - 0.61
-     - 0.53
-     - 0.65
+     - 0.54
+     - 0.63
      - at most 0.8
-     - 0.15 mVrms
+     - 0.17 mVrms
    * - Supply current at 1.8 V (mA)
      - 3.10
      - 
@@ -550,13 +566,13 @@ Other figures
      - 3.06 mA (5.50 mW)
      - T, startup bench
    * - Untrimmed output offset
-     - 5.7 mV sigma over 30 seeds at tt
+     - 6.3 mV sigma over 30 seeds at tt
      - T, function bench
    * - Output common mode
      - 0.72 V (slow_cold) to 1.02 V (fast_hot), 0.86 V at tt
      - T, function bench
    * - Area of section_370, drawn
-     - 18196 um² (see the layout below)
+     - 17416 um² (see the layout below)
      - layout, ``make layout``
    * - Area of the trim register's core
      - 2903 um², 33 cells and 6 flip-flops
@@ -568,15 +584,15 @@ Other figures
      - 0.28 fJ at tt (DR 41.2 dB)
      - T and M
 
-Both figures of merit take P = 5.50 mW, N = 6 and fc = 251.8 MHz at tt. The first takes DR as the
+Both figures of merit take P = 5.50 mW, N = 6 and fc = 250.7 MHz at tt. The first takes DR as the
 filter literature does: the power of the full-scale tone (400 mVpp differential at the input, 141 mVrms, with +0.10 dB of
 passband gain and THD of -43.4 dBc at tt) over the integrated output noise from 1 to 250 MHz
 (0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
 level at tt (41.2 dB, 13000), which counts the distortion and all of the model's output noise,
 folded by the 1 GS/s sampling into the ADC's band from 0 to 500 MHz. Each section's noise is white
 at its input, with the density that gives its own .noise from 1 to 500 MHz, so that DR is an
-estimate too. At code 6 the records hold 0.906 mVrms of noise against 0.874 mVrms from the chain's
-.noise from 1 to 500 MHz at tt (0.711 against 0.698 at slow_cold, 1.010 against 0.941 at
+estimate too. At code 6 the records hold 0.902 mVrms of noise against 0.870 mVrms from the chain's
+.noise from 1 to 500 MHz at tt (0.709 against 0.695 at slow_cold, 1.005 against 0.937 at
 fast_hot, model bench). Only section_370 is drawn, so no area is given for the whole macro. The supply current and
 figures of merit are those of the macro biased from the iref pin.
 

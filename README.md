@@ -83,7 +83,7 @@ so the branch carries no current once the loop runs.
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit 307283f in a fresh clone, with
+`signoff/antsix_section_370.toml`, the clean CI run of commit 378e3c5 in a fresh clone, with
 section_370 extracted from its layout by Magic (fingers merged, see below) and every other cell
 from its schematic, at the
 three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
@@ -94,62 +94,69 @@ power-down rows and the rows marked "with ref_int high", which are the project's
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 251.8 MHz | 251.6 MHz | 249.2 MHz | 240 to 260 MHz | met with a trim at the corner, missed after the production trim at ff, 85 C, 1.62 V (237.8 MHz, `make production-trim`) |
+| -3 dB cutoff after trim | 250.7 MHz | 251.8 MHz | 247.1 MHz | 240 to 260 MHz | met with a trim at the corner, missed after the production trim at ff, 85 C, 1.62 and 1.8 V (236.5 and 239.8 MHz, `make production-trim`) |
 | trim code picked | 6 | 2 | 11 | | |
-| passband ripple, 1 to 150 MHz | 0.37 dB | 0.68 dB | 0.37 dB | at most 1 dB | met |
-| attenuation at 500 MHz | 30.7 dB | 27.7 dB | 31.6 dB | at least 24 dB (27 stretch) | met |
+| passband ripple, 1 to 150 MHz | 0.35 dB | 0.78 dB | 0.41 dB | at most 1 dB | met |
+| attenuation at 500 MHz | 30.6 dB | 30.9 dB | 29.1 dB | at least 24 dB (27 stretch) | met |
+| attenuation at 500 MHz, worst of 30 seeds | | 28.2 dB | | at least 24 dB (project) | met |
+| attenuation at twice the cutoff, worse of codes 0 and 1, ss with resistors and MIM high at 1.62 and 1.98 V and -40, 27 and 85 C | | 28.2 dB | | at least 24 dB (project) | met |
 | mismatch seeds in the window (30) | | 30 of 30 | 30 of 30 | at least 0.966 (fast_hot: project) | met |
-| THD, 400 mVpp differential 40 MHz tone at the input | -43.4 dBc | -37.6 dBc | -46.0 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
-| THD, worst of 30 seeds | | -36.9 dBc | | at most -36 dBc | met |
-| output noise, 1 to 250 MHz (.noise) | 0.61 mVrms | 0.49 mVrms | 0.66 mVrms | at most 0.8 mVrms | met |
+| THD, 400 mVpp differential 40 MHz tone at the input | -43.4 dBc | -37.2 dBc | -46.3 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
+| THD, worst of 30 seeds | | -36.5 dBc | | at most -36 dBc | met |
+| output noise, 1 to 250 MHz (.noise) | 0.61 mVrms | 0.50 mVrms | 0.65 mVrms | at most 0.8 mVrms | met |
 | passband gain at 20 MHz | +0.10 dB | -0.38 dB | +0.42 dB | ±1 dB at tt, ±2 dB | met |
 | supply current at 1.8 V | 3.06 mA | | | at most 4 mA | met |
-| ring-down 10 ns after a held step | 48.7 dB | 43.0 dB | 58.4 dB | at least 40 dB | met |
-| ring-down, worst of 30 seeds | | 41.5 dB | | at least 40 dB | met |
+| ring-down 10 ns after a held step | 51.8 dB | 47.9 dB | 58.2 dB | at least 40 dB | met |
+| ring-down, worst of 30 seeds | | 46.7 dB | | at least 40 dB | met |
 | differential output after the supply ramp | 0.0 mV | 0.0 mV | 0.0 mV | at most 20 mV | met |
-| the same, worst of 30 seeds | | 11.3 mV | | at most 20 mV | met |
+| the same, worst of 30 seeds | | 14.1 mV | | at most 20 mV | met |
 | least VDS - VDSAT over the full-scale tone | 156 mV | 62 mV | 137 mV | at least 50 mV (project) | met |
-| cutoff drift at the 27 C code | 0.0% | -0.16% | -2.79% | ±2.5% (project) | missed at fast_hot |
-| bank capacitance after power-up | -0.19 LSB | -0.17 LSB | -0.23 LSB | ±0.5 LSB (project) | met |
-| Q370 extracted against schematic, code 6 | +1.7% | +2.2% | +0.2% | ±5% (project) | met |
+| cutoff drift at the 27 C code | 0.0% | -0.46% | -2.82% | ±2.5% (project) | missed at fast_hot |
+| bank capacitance after power-up | -0.26 LSB | -0.23 LSB | -0.32 LSB | ±0.5 LSB (project) | met |
+| Q370 extracted against schematic, code 6 | +2.2% | +2.7% | +0.7% | ±5% (project) | met |
 | code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
-| model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.79% | 0.14% | 1.63% | at most 3% | met |
+| model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.84% | 0.43% | 1.21% | at most 3% | met |
 | peak SNDR of the model over input level (noise fitted from .noise, 1 to 500 MHz) | 41.2 dB | 39.1 dB | 41.9 dB | reported (stretch) | |
 | logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
 | register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.62 ns, 0.100 ns | | | 0, at least 0, at least 0 | met |
-| offset, sigma of 30 seeds (untrimmed) | 5.7 mV | | | reported | |
+| offset, sigma of 30 seeds (untrimmed) | 6.3 mV | | | reported | |
 | output common mode | 0.86 V | 0.72 V | 1.02 V | reported | |
-| area of section_370 (drawn) | 18196 um² | | | reported | |
+| area of section_370 (drawn) | 17416 um² | | | reported | |
 | supply current in power-down, worse of both reference modes | 0.002 uA | 0.0001 uA | 0.38 uA | at most 10 uA (project) | met |
-| current into an output held at 0 V or vdd in power-down | 0.007 uA | 0.005 uA | 0.011 uA | at most 1 uA (project) | met |
-| wake-up from pd, bias from the iref pin | 0.30 us | 0.29 us | 0.31 us | at most 1 us (project) | met |
-| wake-up from pd, bias from antsix_iref | 0.58 us | 0.65 us | 0.54 us | at most 1 us (project) | met |
+| current into an output held at 0 V or vdd in power-down | 0.007 uA | 0.005 uA | 0.010 uA | at most 1 uA (project) | met |
+| wake-up from pd, bias from the iref pin | 0.31 us | 0.30 us | 0.31 us | at most 1 us (project) | met |
+| wake-up from pd, bias from antsix_iref | 0.59 us | 0.66 us | 0.55 us | at most 1 us (project) | met |
 | output common mode 1 us after each wake of the mode changes, from settled | 0.22 mV | 0.46 mV | 0.11 mV | at most 5 mV (project) | met |
 | largest tail current over settled in the mode changes | 1.12 | 1.07 | 1.14 | at most 1.2 (project) | met |
 | antsix_iref 10 us after the supply reaches 1.62 V, from settled, ramps of 1 and 100 us | 0.04% | 0.0001% | 0.02% | at most 2% (project) | met |
-| the same, worst of 30 seeds | | 0.001% | | at most 2% (project) | met |
+| the same, worst of 30 seeds | | 0.0006% | | at most 2% (project) | met |
 | antsix_iref current into the bias diode | 9.99 uA | 7.25 uA | 13.39 uA | reported (stretch) | |
 | the same, sigma/mean of 30 seeds | | 3.4% | | reported (stretch) | |
-| with ref_int high: -3 dB cutoff after trim (code) | 252.0 MHz (6) | 254.2 MHz (3) | 253.4 MHz (10) | 240 to 260 MHz (project) | met with a trim at the corner |
-| with ref_int high: passband ripple | 0.37 dB | 0.78 dB | 0.33 dB | at most 1 dB (project) | met |
-| with ref_int high: attenuation at 500 MHz | 30.7 dB | 30.0 dB | 29.9 dB | at least 24 dB (project) | met |
-| with ref_int high: THD, 400 mVpp tone at the input | -43.4 dBc | -38.1 dBc | -46.0 dBc | at most -36 dBc (project) | met |
-| with ref_int high: output noise, 1 to 250 MHz | 0.61 mVrms | 0.53 mVrms | 0.65 mVrms | at most 0.8 mVrms (project) | met |
+| with ref_int high: -3 dB cutoff after trim (code) | 250.9 MHz (6) | 254.1 MHz (3) | 251.5 MHz (10) | 240 to 260 MHz (project) | met with a trim at the corner |
+| with ref_int high: passband ripple | 0.35 dB | 0.84 dB | 0.37 dB | at most 1 dB (project) | met |
+| with ref_int high: attenuation at 500 MHz | 30.5 dB | 32.3 dB | 27.8 dB | at least 24 dB (project) | met |
+| with ref_int high: THD, 400 mVpp tone at the input | -43.5 dBc | -37.8 dBc | -46.2 dBc | at most -36 dBc (project) | met |
+| with ref_int high: output noise, 1 to 250 MHz | 0.61 mVrms | 0.54 mVrms | 0.63 mVrms | at most 0.8 mVrms (project) | met |
 | with ref_int high: supply current at 1.8 V | 3.10 mA | | | at most 4 mA (project) | met |
 
 Sections 262 and 370 run at 1.5 times the current of section 195, at two thirds of its impedance,
 which is what brought the noise from 0.79 to 0.66 mVrms at fast_hot. The function bench also prints
 each tail's and sink's current per width against the bias diode's. Over the three corners the tails
-carry 0.86 to 1.03 of it and the sinks 1.02 to 1.11, which misses the aim of 3% and is listed in
+carry 0.86 to 1.02 of it and the sinks 1.02 to 1.11, which misses the aim of 3% and is listed in
 [signoff/pending](signoff/pending) with the reason.
 
 A part on the tester is trimmed once, at 27 C and 1.8 V, and keeps that code at every other
-temperature and supply. The one run of `make production-trim` (commit 4e88fd7, with the pin as
-reference, [doc/crossings.rst](doc/crossings.rst)) keeps the cutoff within 240 to 260 MHz at every
-process, temperature and supply except ff with resistors and MIM low at 85 C and 1.62 V, where it
-reads 237.8 MHz. The specification's cutoff row is therefore missed after the production trim. It
-stands in [signoff/pending](signoff/pending) beside the project's `trim_drift` row, which has the
-same cause.
+temperature and supply. The run of `make production-trim` on commit fc35646, with the pin as
+reference ([doc/crossings.rst](doc/crossings.rst)), keeps the cutoff within 240 to 260 MHz at every
+process, temperature and supply except ff with resistors and MIM low at 85 C, where it reads
+236.5 MHz at 1.62 V and 239.8 MHz at 1.8 V. The specification's cutoff row is therefore missed
+after the production trim. It stands in [signoff/pending](signoff/pending) beside the project's
+`trim_drift` row, which has the same cause.
+
+One code step moves the f0 of every section by the same ratio, so the response keeps its shape over
+the codes and a slow part that trims to code 0 or 1 keeps its stop band. The attenuation at twice
+the cutoff at codes 0 and 1 is at least 28.2 dB at the slow process over its supply and temperature,
+and the 30 seeds at slow_cold, which trim to codes 1 to 3, keep at least 28.2 dB at 500 MHz.
 
 The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
@@ -161,8 +168,9 @@ high the cutoff leaves the window at -40 C and at ff, 85 C, so ref_int high is n
 is trimmed once in production. `make production-trim` runs with the pin as reference and does not
 measure this case. At slow_cold with ref_int high the trim picks code 3 instead of 2, and the least
 VDS - VDSAT over the full-scale tone is 44.8 mV, under the 50 mV that the headroom row holds with
-the pin (thd bench, not a row), while THD reads -38.1 dBc. The supply current with ref_int high counts antsix_iref (about 0.04 mA) and the bench's
-generator, which still delivers its 10 uA into the shunted pin.
+the pin (thd bench, not a row), while THD reads -37.8 dBc. The supply current with ref_int high
+counts antsix_iref (about 0.04 mA) and the bench's generator, which still delivers its 10 uA into
+the shunted pin.
 
 The noise row is integrated from .noise at the output with the TIA's 200 Ohm source resistors made
 noiseless, so it holds the noise of the macro alone, every device and resistor of the chain
@@ -236,15 +244,15 @@ $ cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 $ ngspice -b benches/antsix_example.sp
 ```
 
-The run takes 22.8 s of CPU time on the machine of the CI figures below, 1.3 yardsticks, and prints
+The run takes 19.1 s of CPU time on the machine of the CI figures below, 1.4 yardsticks, and prints
 the following at tt. For the schematic view, `cells/antsix.spice` is included in place of the cells and
 the three parameters are left out.
 
 | Figure | section_370 extracted | section_370 schematic |
 |---|---|---|
-| `cutoff_mhz` | 252.2 | 251.9 |
-| `atten500_db` | 30.7 | 30.3 |
-| `vout_mvpp` | 404.5 | 404.5 |
+| `cutoff_mhz` | 251.0 | 251.3 |
+| `atten500_db` | 30.5 | 30.2 |
+| `vout_mvpp` | 404.3 | 404.3 |
 | `thd_dbc` | -43.5 | -43.5 |
 
 The reference is a constant 10 uA, where the benches use the PTAT/R generator of
@@ -260,8 +268,8 @@ cells from their schematics.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-19.2 to -21.6 dB) |
-| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (19.9% to 20.3%): the chain's cutoff moves and the model, fitted on the block benches, does not |
+| `section262_cb_on_vc` | section_262's CB bank wired to vc instead of x | `stability` (-19.4 to -21.8 dB) |
+| `outbuf_on_vc` | the output buffer fed from section_370's vc nodes instead of x | `model_cutoff` (22.2% to 22.9%): the chain's cutoff moves and the model, fitted on the block benches, does not |
 | `trim_reg_reset_zero` | the trim register resets to code 0 | `logic_bench` (181 failed checks) |
 | `trim_reg_falling_edge` | the trim register's code register loads on the falling edge of `clk` | `logic_bench` (207 failed checks) |
 | `iref_startup_gate` | antsix_iref's start-up switch gated by onb instead of on, so the branch that pulls the pfet gates down is off while the reference runs | `ref_startup` (100% at tt and slow_cold): the loop stays at zero current after the supply ramps |
@@ -280,7 +288,7 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make` | netlists the biquad from its xschem schematic into `build/xschem` |
 | `make layout` | draws section_370 in Magic into `build/layout` (GDS and .mag, never committed), extracts it and writes the merged netlist that signoff simulates |
 | `make layout-png` | renders `doc/antsix_section_370.png` from that GDS |
-| `make sim` | builds the netlists and the layout, then runs function, startup, trim, thd, noise, stability, powerdown and reference at one corner (`CORNER=tt`), side by side on every core (`SIM_JOBS`) |
+| `make sim` | builds the netlists and the layout, then runs function, startup, stopband, trim, thd, noise, stability, powerdown and reference at one corner (`CORNER=tt`), side by side on every core (`SIM_JOBS`) |
 | `make blocks` | runs the block bench of each section at one corner: f0 and Q at codes 0, 6 and 15, and THD at 40 MHz |
 | `make crossings` | runs the shortest bench of each block at the crossings, outside CI |
 | `make production-trim` | trims once at 27 C and 1.8 V at each process and reports the cutoff over temperature and supply, outside CI |
@@ -291,23 +299,19 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
-run of commit 307283f in a fresh clone with shared/ beside it and an empty HOME, which the results
-above come from, took 29 min 50 s on an 8-core 2.0 GHz AMD EPYC and 180 minutes of CPU time (user
-177 min 15 s, sys 3 min 11 s). The clean run of b107811, which changes only a comment and the
-documents, gave the same figures in 26 min 22 s and 165 minutes of CPU time (user 162 min 7 s,
-sys 2 min 57 s). CPU time is also counted in yardsticks, the user time of `signoff sim
-signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit c39769b after
-`make`. On that machine, otherwise idle, the yardstick read 17.7 to 20.2 s over six runs just
-before and after the run of b107811 (19.2 s is used), 17.0 to 18.2 s after the run of 307283f,
-25.7 and 26.5 s an hour before that, and about 21 s on an 8-core 2.0 GHz Xeon. The run of b107811
-therefore took about 515 yardsticks. CI must stay within 30 minutes on 8 cores and 430
-yardsticks, so that a machine with 2 cores finishes well inside CI's 120 minutes, and these runs
-miss the CPU budget while keeping within the wall time. The run of e31ac06, before power-down, took
-11 min 15 s and 236 yardsticks. antsix_bias went from one transistor to about 70, and antsix_iref
-adds about 30, and every chain simulation carries them whether pd and ref_int are used or not: the
-thd bench at tt takes 37.6 s alone against 19 s before. The new rows add about a tenth. The
-overrun stands in `signoff/pending` (`ci-time`). Most of the time goes to the 30-seed runs, the
-benches at three corners and the planted faults.
+run of commit 378e3c5 in a fresh clone with shared/ beside it and an empty HOME, which the results
+above come from, took 15 min 20 s on an 8-core 2.0 GHz Intel Xeon and 90.1 minutes of CPU time
+(user 87 min 48 s, sys 2 min 21 s). CPU time is also counted in yardsticks, the user time of
+`signoff sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit
+c39769b after `make`. On that machine, otherwise idle, the yardstick read 12.8 to 15.3 s over six
+runs just before and after the CI run (median 13.6 s), so the run took about 400 yardsticks, and
+354 to 423 over that spread. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a
+machine with 2 cores finishes well inside CI's 120 minutes. The count depends on the machine: the
+clean run of b107811, with nearly the same benches, took 165 minutes of CPU time on an 8-core
+2.0 GHz AMD EPYC where the yardstick read about 19.2 s, about 515 yardsticks. Most of the time goes
+to the 30-seed runs, the benches at three corners and the planted faults, and antsix_bias (about 70
+transistors) and antsix_iref (about 30) are in every chain simulation whether pd and ref_int are
+used or not.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
