@@ -160,7 +160,8 @@ bench covers the same ground at every corner: it simulates each section with its
      - Judged by the rows after trim at every corner and seed (R25). M2's output conductance was
        not reduced in this round, so the spread stands; the Q of every section at codes 0, 6 and 15
        is tabled in doc/biquad.rst.
-     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; model bench and ``blocks`` bench.
+     - ``ripple``, ``attenuation``, ``trim_yield`` and ``attenuation_seeds`` rows; model bench and
+       ``blocks`` bench.
    * - R19
      - Only trim_yield and the offset run mismatch, so a latch or a clipped tail in one seed would
        go unseen.
@@ -209,7 +210,8 @@ bench covers the same ground at every corner: it simulates each section with its
        Q window is out of reach.
      - major
      - The Q budget is judged by the rows after trim at every corner and seed.
-     - ``ripple``, ``attenuation`` and ``trim_yield`` rows; model bench and ``blocks`` bench.
+     - ``ripple``, ``attenuation``, ``trim_yield`` and ``attenuation_seeds`` rows; model bench and
+       ``blocks`` bench.
    * - R26
      - The schematic carried no wiring on the tail nodes, while the extraction gives each about 47 fF
        to vss and 18 fF to vbn, and adding them alone moved Q370 by +5.0% at fast_hot. Sections 195
