@@ -57,9 +57,8 @@ proc antsix::crossings::Fail {message} {
 
 # reading the runs
 
-# The rows with ref_int high run the same benches again, and the crossings judge the pin alone.
 proc antsix::crossings::bench_log {out bench} {
-    set logs [lsearch -all -inline -not [glob -nocomplain [file join $out spec $bench * command.log]] *_ref_int_1*]
+    set logs [glob -nocomplain [file join $out spec $bench * command.log]]
     if {[llength $logs] != 1} {
         Fail "$out holds [llength $logs] logs of bench $bench, expected one"
     }
@@ -147,8 +146,9 @@ proc antsix::crossings::table {rows} {
 proc antsix::crossings::simulate {out benches corner at} {
     variable config
     variable netlist
+    # ref_int is held low, so the rows with ref_int high share the runs from the pin.
     set command [list signoff sim $config {*}$benches --corner $corner --samples 0 \
-        -j [llength $benches] --out $out]
+        -j [llength $benches] --out $out --at ref_int=0]
     if {$netlist eq "schematic"} {
         lappend command --schematic
     }

@@ -122,19 +122,6 @@ test crossings-2.6 {a run folder holds exactly one log of the bench} -body {
 } -result [list "[file join $scratch run] holds 0 logs of bench trim, expected one" \
     "[file join $scratch run] holds 2 logs of bench trim, expected one" "trim_code = 6\n"]
 
-test crossings-2.7 {the run with ref_int high is left out} -body {
-    set out [file join $scratch internal]
-    foreach {corner code} {tt_ref_int_1_temp_85.0 7 tt_temp_85.0 6} {
-        file mkdir [file join $out spec trim $corner]
-        set channel [open [file join $out spec trim $corner command.log] w]
-        puts $channel "trim_code = $code"
-        close $channel
-    }
-    set both [antsix::crossings::bench_log $out trim]
-    file delete -force [file join $out spec trim tt_temp_85.0]
-    list $both [failure {antsix::crossings::bench_log $out trim}]
-} -result [list "trim_code = 6\n" "[file join $scratch internal] holds 0 logs of bench trim, expected one"]
-
 test crossings-2.7 {code of a part the trim procedure rejects} -body {
     list [antsix::crossings::code_cell "trim_code = 4" 4] \
         [antsix::crossings::code_cell "trim: best code 0 is 0.754 dB from -3 dB, outside the 0.48 dB cutoff window; the part cannot be trimmed\ntrim_code = 0" 0]
