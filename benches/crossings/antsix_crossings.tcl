@@ -146,9 +146,8 @@ proc antsix::crossings::table {rows} {
 proc antsix::crossings::simulate {out benches corner at} {
     variable config
     variable netlist
-    # ref_int is held low, so the rows with ref_int high share the runs from the pin.
     set command [list signoff sim $config {*}$benches --corner $corner --samples 0 \
-        -j [llength $benches] --out $out --at ref_int=0]
+        -j [llength $benches] --out $out]
     if {$netlist eq "schematic"} {
         lappend command --schematic
     }
@@ -187,7 +186,8 @@ proc antsix::crossings::crossings {out} {
     set errors {}
     foreach {label corner at tia law} $crossings {
         if {[catch {
-            set logs [simulate [file join $out runs [slug $label]] $benches $corner $at]
+            # ref_int held low, so the rows with ref_int high share the runs from the pin
+            set logs [simulate [file join $out runs [slug $label]] $benches $corner [list {*}$at ref_int=0]]
             foreach text $logs {
                 check_conditions $text $tia $law
             }
