@@ -100,8 +100,8 @@ slow_cold, at the -90 degree point of its x against its own input, and the 12 si
 Gauss-Newton to an f0 ratio of 1.39 from code 0 to code 6 and 1.42 from code 6 to code 15 in every
 section, with Q equal at codes 0, 6 and 15. The followers and the output buffer do not scale with
 the code, so the chain's cutoff moves by less than the sections' f0. At 27 C and 1.8 V it steps by
-3.9% at code 0 and 2.9% at code 15 at tt (``make production-trim``). The drawn section_370 uses the
-same sizes, because antsix_loads holds its wiring.
+3.9% at code 0 and 2.9% at code 15 at tt (``make production-trim`` on commit d091e42). The drawn
+section_370 uses the same sizes, because antsix_loads holds its wiring.
 
 .. list-table:: Bank sizes (square MIM sides in um)
    :header-rows: 1

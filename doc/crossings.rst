@@ -10,8 +10,8 @@ where the faults of the first cut came from. Two make targets cover this outside
 They run section_370 from its extraction, as CI does, and every other block from its schematic.
 ``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic with the estimated wiring of
 ``antsix_loads`` instead (``signoff sim --schematic``). The tables come from one run of ``make
-crossings`` on commit 378e3c5 and one of ``make production-trim`` on the circuit of commit fc35646,
-which is the same, with the merged extraction of section_370 that CI simulates.
+crossings`` on commit 66604f0 and one of ``make production-trim`` on commit d091e42, which run the
+same circuit with the merged extraction of section_370 that CI simulates.
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
 ``signoff/antsix.toml``, so the locked corners and rows come in unchanged through that include
@@ -31,8 +31,8 @@ ripple and attenuation after a trim search at the crossing's own conditions), ``
 400 mVpp 40 MHz tone, and the least VDS - VDSAT over the tone with the device that has it), and
 ``blocks`` (f0 and Q of each section at codes 0, 6 and 15). Temperature and supply crossings of a
 locked corner use ``--at``. Process against the opposite passives, the TIA common mode and the
-constant reference need corners of their own. The rows with ref_int high run the trim and thd
-benches a second time at each crossing, and the table leaves those runs out.
+constant reference need corners of their own. The crossings hold ref_int low (``--at ref_int=0``),
+so the rows with ref_int high share the runs from the pin.
 
 .. list-table::
    :header-rows: 1

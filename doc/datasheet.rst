@@ -82,9 +82,8 @@ A higher code adds capacitance and lowers the cutoff, and every section's f0 mov
 ratio, so the response keeps its shape over the codes. At 27 C and 1.8 V one step moves the cutoff
 by 3.9% at code 0 and 2.9% at code 15, and codes 0 to 15 span 311 to 191 MHz at tt, 276 to 162 MHz
 at ss with resistors and MIM high, and 357 to 229 MHz at ff with resistors and MIM low (``make
-production-trim`` on commit fc35646, `cutoff_code.png`_ for the CI corners). In production the tester measures the
-gain at 25 and 250 MHz at every code and
-``trim/antsix_trim.tcl`` picks the code whose 250 MHz gain, relative to 25 MHz, is nearest -3 dB.
+production-trim`` on commit d091e42, `cutoff_code.png`_ for the CI corners). In production the
+tester measures the gain at 25 and 250 MHz at every code and ``trim/antsix_trim.tcl`` picks the code whose 250 MHz gain, relative to 25 MHz, is nearest -3 dB.
 The code is written to antsix_trim_reg, which takes ``data`` on the rising edge of ``clk`` while
 ``load`` is high and returns to code 6 when ``rst_n`` is low.
 
@@ -380,14 +379,15 @@ column says where a figure comes from:
      - 
      - T
 
-Every row that trims runs its own trim search at its corner. A part on the tester is trimmed once,
-at 27 C and 1.8 V, and keeps that code at every other temperature and supply. At fast_hot the
+A part on the tester is trimmed once, at 27 C and 1.8 V, and keeps that code at every other
+temperature and supply. At fast_hot the
 cutoff at the code trimmed at 27 C moves by -2.82%, which misses the project's ``trim_drift`` row,
 because the PTAT reference holds gm·R but not R·C and the cutoff follows the resistors' temperature
 coefficient. After the production trim the cutoff stays between 236.5 and 254.7 MHz over -40 to
 85 C and 1.62 to 1.98 V at every process, and only ff at 85 C falls below 240 MHz, to 236.5 MHz at
-1.62 V and 239.8 MHz at 1.8 V (``make production-trim`` on commit fc35646, `trim_drift.png`_), so
-the specification's cutoff row is missed there after the production trim. Both stand in ``signoff/pending``.
+1.62 V and 239.8 MHz at 1.8 V (``make production-trim`` on commit d091e42, `trim_drift.png`_), so
+the specification's cutoff row is missed there after the production trim. Both stand in
+``signoff/pending``.
 
 The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
@@ -585,8 +585,8 @@ Other figures
      - T and M
 
 Both figures of merit take P = 5.50 mW, N = 6 and fc = 250.7 MHz at tt. The first takes DR as the
-filter literature does: the power of the full-scale tone (400 mVpp differential at the input, 141 mVrms, with +0.10 dB of
-passband gain and THD of -43.4 dBc at tt) over the integrated output noise from 1 to 250 MHz
+filter literature does: the power of the full-scale tone (400 mVpp differential at the input,
+141 mVrms, with +0.10 dB of passband gain and THD of -43.4 dBc at tt) over the integrated output noise from 1 to 250 MHz
 (0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
 level at tt (41.2 dB, 13000), which counts the distortion and all of the model's output noise,
 folded by the 1 GS/s sampling into the ADC's band from 0 to 500 MHz. Each section's noise is white

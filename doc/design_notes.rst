@@ -703,8 +703,8 @@ f0 and Q at code 6 held, Q held equal at codes 0, 6 and 15, and one f0 ratio for
 
 The figures are at slow_cold with section_370 from its schematic (scratch decks), where the old
 banks gave a step of 4.7%, a ratio of 1.73 and 24.6 dB. With the kept sizes and section_370 drawn
-and extracted again, the ``stopband`` bench reads at least 28.2 dB (code 0, -40 C, 1.98 V) over
-1.62 and 1.98 V and -40, 27 and 85 C, the 30 seeds at slow_cold trim to codes 1 to 3 with at least
-28.2 dB at 500 MHz, and the corners still trim to codes 6, 2 and 11 (CI run of commit 378e3c5). At fast_hot the attenuation after trim fell from 31.6 to 29.1 dB. The old section_370
-was the steepest of the three, which had placed its pole further above the cutoff at fast_hot's
-high codes.
+and extracted again, the ``stopband`` bench reads at least 28.2 dB (code 0, -40 C, 1.98 V) over 1.62
+and 1.98 V and -40, 27 and 85 C, the 30 seeds at slow_cold trim to codes 1 to 3 with at least 28.2
+dB at 500 MHz, and the corners still trim to codes 6, 2 and 11 (CI run of commit 378e3c5). At
+fast_hot the attenuation after trim fell from 31.6 to 29.1 dB. The old section_370 was the steepest
+of the three, which had placed its pole further above the cutoff at fast_hot's high codes.

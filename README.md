@@ -146,17 +146,18 @@ carry 0.86 to 1.02 of it and the sinks 1.02 to 1.11, which misses the aim of 3% 
 [signoff/pending](signoff/pending) with the reason.
 
 A part on the tester is trimmed once, at 27 C and 1.8 V, and keeps that code at every other
-temperature and supply. The run of `make production-trim` on commit fc35646, with the pin as
-reference ([doc/crossings.rst](doc/crossings.rst)), keeps the cutoff within 240 to 260 MHz at every
-process, temperature and supply except ff with resistors and MIM low at 85 C, where it reads
-236.5 MHz at 1.62 V and 239.8 MHz at 1.8 V. The specification's cutoff row is therefore missed
+temperature and supply. The run of `make production-trim` on commit d091e42, with the pin as
+reference and section_370 extracted ([doc/crossings.rst](doc/crossings.rst)), keeps the cutoff
+within 240 to 260 MHz at every process, temperature and supply except ff with resistors and MIM low
+at 85 C, where it reads 236.5 MHz at 1.62 V and 239.8 MHz at 1.8 V. The specification's cutoff row is therefore missed
 after the production trim. It stands in [signoff/pending](signoff/pending) beside the project's
 `trim_drift` row, which has the same cause.
 
 One code step moves the f0 of every section by the same ratio, so the response keeps its shape over
 the codes and a slow part that trims to code 0 or 1 keeps its stop band. The attenuation at twice
 the cutoff at codes 0 and 1 is at least 28.2 dB at the slow process over its supply and temperature,
-and the 30 seeds at slow_cold, which trim to codes 1 to 3, keep at least 28.2 dB at 500 MHz.
+and the 30 seeds at slow_cold, which trim to codes 1 to 3, keep at least 28.2 dB at 500 MHz (the CI
+run above, section_370 extracted).
 
 The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
