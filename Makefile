@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
-BENCHES := function startup stopband trim thd noise stability powerdown reference
+BENCHES := function startup stopband trim thd thd_tia thd_low noise stability powerdown reference
 CROSSINGS_OUT ?= build/crossings
 PRODUCTION_OUT ?= build/production
 CROSSINGS_NETLIST ?= extracted

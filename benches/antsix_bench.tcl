@@ -63,6 +63,16 @@ namespace eval antsix::bench {
 
     # The slow process trims to the lowest codes, so the stop band is judged there.
     variable stopbandCodes {0 1}
+
+    # The TIA's common mode over the ports table's input range, for a part trimmed at one of them
+    variable tiaLevels {0.85 0.90 0.95}
+
+    # A slow part trims to the lowest codes, where the tone is judged without a trim.
+    variable thdLowCodes {0 1 2}
+
+    # the specification's band of integrated output noise
+    variable noiseStartHz 1e6
+    variable noiseStopHz 250e6
 }
 
 source [file join $antsix::bench::root trim antsix_trim.tcl]
@@ -329,28 +339,39 @@ proc antsix::bench::read_csv {path} {
 
 # trim search
 
-# The lines in reset rebuild the circuit for each code; a search at other
-# conditions than the corner's sets them there. The lines in record run after
-# each code's sweep, with the code in $code. The sweep has 20 points a decade from
-# 2.5 MHz, so 25 and 250 MHz fall on it, and the phase at 1 GHz is unwrapped from there.
-proc antsix::bench::search_lines {{reset reset} {record {}}} {
+# The lines in setup run once before the codes; a search at other conditions than
+# the corner's sets them there. Each code is set by altering the trim drive's four
+# sources to 0 or the supply, which keeps the circuit built: a reset for each code
+# would parse the whole deck again and take twice the time of the code's sweep.
+# The lines in record run after each code's sweep, with the code in $code. The sweep
+# has 20 points a decade from 2.5 MHz, so 25 and 250 MHz fall on it, and the phase
+# at 1 GHz is unwrapped from there.
+proc antsix::bench::search_lines {{setup {}} {record {}}} {
     variable codes
     set lines [list .control "set num_threads=1" \
         {echo "code,gain25_db,gain250_db" > table.csv} \
         {echo "code,phase1g_deg" > phase.csv} \
-        "foreach code $codes" \
-        "alterparam code=\$code" \
-        {*}$reset \
-        "ac dec 20 2.5e6 2.5e9" \
-        "let gain = db(v(outp)-v(outn))" \
-        "let phase = 180/pi*cph(v(outp)-v(outn))" \
-        "meas ac g25 find gain at=25e6" \
-        "meas ac g250 find gain at=250e6" \
-        "meas ac p1g find phase at=1e9" \
-        {echo "$code,$&g25,$&g250" >> table.csv} \
-        {echo "$code,$&p1g" >> phase.csv} \
-        {*}$record \
-        end .endc]
+        {*}$setup \
+        "let supply_level = @vdd\[dc\]" \
+        {set trim_high = "$&supply_level"}]
+    foreach code $codes {
+        lappend lines "set code = $code"
+        foreach bit {0 1 2 3} {
+            set level [expr {($code >> $bit) & 1 ? {$trim_high} : 0}]
+            lappend lines "alter @v.xtrim.vbit$bit\[dc\] = $level"
+        }
+        lappend lines \
+            "ac dec 20 2.5e6 2.5e9" \
+            "let gain = db(v(outp)-v(outn))" \
+            "let phase = 180/pi*cph(v(outp)-v(outn))" \
+            "meas ac g25 find gain at=25e6" \
+            "meas ac g250 find gain at=250e6" \
+            "meas ac p1g find phase at=1e9" \
+            {echo "$code,$&g25,$&g250" >> table.csv} \
+            {echo "$code,$&p1g" >> phase.csv} \
+            {*}$record
+    }
+    lappend lines .endc
     return $lines
 }
 
@@ -388,8 +409,8 @@ proc antsix::bench::rhp_codes {text} {
 }
 
 # Returns code, whether the procedure accepted it, and the codes with a right-half-plane pair.
-proc antsix::bench::search {{reset reset} {record {}}} {
-    set text [simulate search [list {*}[circuit "antsix trim search" 6 [source_ac]] {*}[search_lines $reset $record]]]
+proc antsix::bench::search {{setup {}} {record {}}} {
+    set text [simulate search [list {*}[circuit "antsix trim search" 6 [source_ac]] {*}[search_lines $setup $record]]]
     set directory [setting DIR]
     set table [read_csv [file join $directory table.csv]]
     set rhp [rhp_codes [read_csv [file join $directory phase.csv]]]
@@ -594,21 +615,39 @@ proc antsix::bench::headroom {text} {
     return [list [expr {1000.0*$least}] $worst]
 }
 
+# A .noise sweep whose integral runs over exactly start to stop. A decade sweep stops
+# at its last point under the stop frequency (239.9 MHz for 1 to 250 MHz at 50 points a
+# decade), so the sweep is linear in 1 MHz steps and ends on the stop frequency.
+proc antsix::bench::noise_sweep {start stop} {
+    return "lin [expr {int(round(($stop - $start)/1e6)) + 1}] $start $stop"
+}
+
+# The specification integrates from 1 to 250 MHz; noise_span checks the file for that.
 # The density is in the plot before the integrated noise, so the data file
 # is written from there.
 proc antsix::bench::noise_lines {{data ""}} {
-    set lines {
-        .control
-        "set num_threads=1"
-        "noise v(outp,outn) vsp dec 50 1e6 250e6"
-        "let noise_mvrms = 1000*onoise_total"
-        "print noise_mvrms"
-    }
+    variable noiseStartHz
+    variable noiseStopHz
+    set lines [list .control "set num_threads=1" \
+        "noise v(outp,outn) vsp [noise_sweep $noiseStartHz $noiseStopHz]" \
+        "let noise_mvrms = 1000*onoise_total" \
+        "print noise_mvrms"]
     if {$data ne ""} {
         lappend lines "setplot previous" "wrdata $data onoise_spectrum"
     }
     lappend lines .endc
     return $lines
+}
+
+# The density file's rows must run from 1 MHz to exactly 250 MHz.
+proc antsix::bench::noise_span {rows} {
+    variable noiseStartHz
+    variable noiseStopHz
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {abs($first - $noiseStartHz) > 1.0 || abs($last - $noiseStopHz) > 1.0} {
+        Fail "noise density runs from $first to $last Hz, not from $noiseStartHz to $noiseStopHz Hz"
+    }
 }
 
 # Held differential step; the error is taken against the settled value that
@@ -640,8 +679,10 @@ proc antsix::bench::decay_lines {{data ""}} {
 }
 
 # Differential tone at 40 MHz, amplitude in volts on each side
-proc antsix::bench::source_tone {amplitude} {
-    set level [tia_cm]
+proc antsix::bench::source_tone {amplitude {level ""}} {
+    if {$level eq ""} {
+        set level [tia_cm]
+    }
     return [list \
         "vsp sp 0 dc $level sin($level $amplitude 40meg)" \
         "vsn sn 0 dc $level sin($level -$amplitude 40meg)" \
@@ -821,6 +862,19 @@ proc antsix::bench::untrimmed {bench} {
             set text [simulate stopband [list {*}[circuit "antsix stop band at codes $stopbandCodes" [lindex $stopbandCodes 0] [source_ac]] {*}[stopband_lines $stopbandCodes]]]
             return [stopband_figures $text $stopbandCodes]
         }
+        thd_low {
+            variable thdLowCodes
+            set result [dict create]
+            set thds {}
+            foreach code $thdLowCodes {
+                set text [simulate thd_c$code [list {*}[circuit "antsix thd at code $code" $code [source_tone 0.1]] {*}[thd_lines]]]
+                set thd [dict get [figures $text {thd_dbc}] thd_dbc]
+                dict set result thd_code${code}_dbc $thd
+                lappend thds $thd
+            }
+            dict set result thd_dbc [worst_thd $thds]
+            return $result
+        }
         function {
             set stimulus [list \
                 "vsp sp 0 dc $level sin($level 25m 20meg)" \
@@ -868,7 +922,7 @@ proc antsix::bench::untrimmed {bench} {
 proc antsix::bench::run {bench} {
     cd [setting DIR]
     puts [conditions]
-    if {$bench in {function startup stopband}} {
+    if {$bench in {function startup stopband thd_low}} {
         dict for {name value} [untrimmed $bench] {
             puts "$name = $value"
         }
@@ -879,7 +933,7 @@ proc antsix::bench::run {bench} {
     if {$bench eq "trim"} {
         set record [list "wrdata magnitude_c\$code gain"]
     }
-    lassign [search reset $record] code accepted rhp
+    lassign [search {} $record] code accepted rhp
     puts "trim_code = $code"
 
     switch -- $bench {
@@ -898,8 +952,22 @@ proc antsix::bench::run {bench} {
             puts "least VDS - VDSAT over the tone: $device"
             dict set result headroom_mv $least
         }
+        thd_tia {
+            variable tiaLevels
+            set result [dict create]
+            set thds {}
+            foreach level $tiaLevels {
+                set name thd_[string map {. v} [format %.2f $level]]
+                set text [simulate $name [list {*}[circuit "antsix thd at code $code, TIA common mode $level V" $code [source_tone 0.1 $level]] {*}[thd_lines]]]
+                set thd [dict get [figures $text {thd_dbc}] thd_dbc]
+                dict set result ${name}_dbc $thd
+                lappend thds $thd
+            }
+            dict set result thd_dbc [worst_thd $thds]
+        }
         noise {
             set text [simulate noise [list {*}[circuit "antsix noise at code $code" $code [source_ac 0]] {*}[noise_lines noise_density]]]
+            noise_span [read_columns noise_density 2]
             set result [figures $text {noise_mvrms}]
         }
         stability {
@@ -914,7 +982,7 @@ proc antsix::bench::run {bench} {
             set result [dict create decay_db [worst_decay $decays]]
         }
         default {
-            Fail "unknown bench \"$bench\"; expected function, startup, stopband, trim, thd, noise or stability"
+            Fail "unknown bench \"$bench\"; expected function, startup, stopband, thd_low, trim, thd, thd_tia, noise or stability"
         }
     }
     dict for {name value} $result {
@@ -934,6 +1002,13 @@ proc antsix::bench::in_window {result accepted rhp} {
     return 1
 }
 
+proc antsix::bench::worst_thd {thds} {
+    if {![llength $thds]} {
+        Fail "no THD was measured"
+    }
+    return [lindex [lsort -real -decreasing $thds] 0]
+}
+
 proc antsix::bench::worst_decay {decays} {
     if {![llength $decays]} {
         Fail "no decay was measured"
@@ -944,7 +1019,7 @@ proc antsix::bench::worst_decay {decays} {
 # script mode
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh [file tail [info script]] function|startup|stopband|trim|thd|noise|stability"
+        puts stderr "usage: tclsh [file tail [info script]] function|startup|stopband|thd_low|trim|thd|thd_tia|noise|stability"
         exit 1
     }
     if {[catch {antsix::bench::run [lindex $argv 0]} message]} {

@@ -83,7 +83,7 @@ proc antsix::drift::trim {} {
     variable trimTemp
     variable trimVdd
     lassign [antsix::bench::search [move $trimTemp $trimVdd]] code accepted rhp text
-    check_moves $text [lrepeat [llength $antsix::bench::codes] [list $trimTemp $trimVdd]]
+    check_moves $text [list [list $trimTemp $trimVdd]]
     if {!$accepted} {
         puts "trim at $trimTemp C and $trimVdd V is outside the procedure's window, code $code kept"
     }

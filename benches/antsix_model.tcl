@@ -117,7 +117,7 @@ proc antsix::model::block_control {section} {
     }
     lappend lines \
         "print in1 out1 out3" \
-        "noise $noiseNode vsp dec 50 $noiseMinHz $noiseMaxHz" \
+        "noise $noiseNode vsp [antsix::bench::noise_sweep $noiseMinHz $noiseMaxHz]" \
         "let noise_vrms = onoise_total" \
         "print noise_vrms" \
         .endc
@@ -143,7 +143,7 @@ proc antsix::model::chain_lines {} {
         "let level_262 = (v(xdut.s1p)+v(xdut.s1n))/2" \
         "let level_370 = (v(xdut.s2p)+v(xdut.s2n))/2" \
         "print level_262 level_370" \
-        "noise v(outp,outn) vsp dec 50 $noiseMinHz $noiseMaxHz" \
+        "noise v(outp,outn) vsp [antsix::bench::noise_sweep $noiseMinHz $noiseMaxHz]" \
         "let chain_noise_mvrms = 1000*onoise_total" \
         "print chain_noise_mvrms" \
         .endc]

@@ -432,5 +432,87 @@ test bench-8.4 {a code missing, twice, unknown or garbled} -body {
         [failure {antsix::bench::stopband_figures "stopband code 1 = \nstopband code 0 = 29.4" {0 1}}]
 } -result {{no stop band was printed for code 1} {stop band of code 1 printed, expected each of 0 1 once} {stop band of code 2 printed, expected each of 0 1 once} {stop band of code 1 is "nan"} {stop band of code 1 is ""}}
 
+# trim search: each code reaches the pins through the fixture's trim drive
+
+# A stand-in whose differential gain is 1 + the code the pins carry, read at the
+# levels of the pins against 1.8 V, behind the 200 ohm sources and a 250 MHz pole.
+proc codedGain {} {
+    set capacitance [expr {1.0/(2*acos(-1)*250e6*200)}]
+    set weight "(v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3))/1.8"
+    return [list \
+        ".param vdd=1.8" \
+        ".include [file join $::root benches antsix_fixture.spice]" \
+        "vdd vdd 0 {vdd}" \
+        "xtrim trim0 trim1 trim2 trim3 0 antsix_trim_drive code=6" \
+        "cinp inp 0 $capacitance" \
+        "cinn inn 0 $capacitance" \
+        "boutp outp 0 v = v(inp)*(1 + $weight)" \
+        "boutn outn 0 v = v(inn)*(1 + $weight)"]
+}
+
+# Runs a search deck in the scratch folder, where it writes its tables; returns the gain table
+proc searchTable {title setup} {
+    set here [pwd]
+    cd $::scratch
+    file delete -force table.csv phase.csv
+    set status [catch {simulate $title [list {*}[antsix::bench::source_ac] {*}[codedGain]] \
+        [antsix::bench::search_lines $setup]} message]
+    cd $here
+    if {$status} {
+        error $message
+    }
+    lrange [split [string trim [antsix::bench::read_csv [file join $::scratch table.csv]]] \n] 1 end
+}
+
+# the pole gives 10*log10(1 + 0.1^2) = 0.0432 dB of loss at 25 MHz
+test bench-9.1 {every code of the search reaches the pins, in order} -body {
+    set rows [searchTable "coded gain" {}]
+    set checks {}
+    foreach row $rows code $antsix::bench::codes {
+        lassign [split $row ,] read gain
+        lappend checks [expr {$read eq $code}] [within $gain [expr {20*log10(1 + $code) - 0.0432}] 0.005]
+    }
+    list [llength $rows] [lsort -unique $checks]
+} -result {16 {1 ok}}
+
+test bench-9.2 {the setup's supply, after an analysis of its own, sets the drive's high level} -body {
+    set rows [searchTable "coded gain at 1.62 V" {"alterparam vdd=1.62" reset op}]
+    lassign [split [lindex $rows 15] ,] read gain
+    # code 15 at 1.62 V: 1 + 15*0.9 = 14.5
+    list $read [within $gain [expr {20*log10(14.5) - 0.0432}] 0.005]
+} -result {15 ok}
+
+# noise: the integral from 1 to 250 MHz
+
+test bench-10.1 {first-order noise integrated to exactly 250 MHz} -body {
+    set here [pwd]
+    cd $scratch
+    set text [simulate "rc noise" [list {*}[antsix::bench::source_ac] {*}[firstOrder [expr {1.0/(2*acos(-1)*250e6*200)}]]] \
+        [antsix::bench::noise_lines noise_density]]
+    cd $here
+    set rows [antsix::bench::read_columns [file join $scratch noise_density] 2]
+    # 4kT*400 ohm through a 250 MHz pole, 1 to 250 MHz: 4kT*400*fc*(atan(1) - atan(0.004)),
+    # sqrt(6.6304e-18*250e6*0.781398) = 0.035990 mVrms; to 239.9 MHz it would be 0.035511
+    list [antsix::bench::noise_span $rows] \
+        [within [dict get [antsix::bench::figures $text noise_mvrms] noise_mvrms] 0.035990 0.00004]
+} -result {{} ok}
+
+test bench-10.2 {a density that stops short of 250 MHz or starts late fails} -body {
+    list [failure {antsix::bench::noise_span {{1e6 5e-8} {2.39883e8 6e-8}}}] \
+        [failure {antsix::bench::noise_span {{2e6 5e-8} {2.5e8 6e-8}}}]
+} -result {{noise density runs from 1e6 to 2.39883e8 Hz, not from 1e6 to 250e6 Hz} {noise density runs from 2e6 to 2.5e8 Hz, not from 1e6 to 250e6 Hz}}
+
+# THD over codes or common modes: the worst is the highest
+
+test bench-11.1 {the highest THD, whatever the order} -body {
+    list [antsix::bench::worst_thd {-37.5 -36.8 -37.2}] \
+        [antsix::bench::worst_thd {-36.8 -37.2 -37.5}] \
+        [antsix::bench::worst_thd {-3.8e+01 -3.5e+01}]
+} -result {-36.8 -36.8 -3.5e+01}
+
+test bench-11.2 {no THD measured fails} -body {
+    failure {antsix::bench::worst_thd {}}
+} -result {no THD was measured}
+
 file delete -force $scratch
 cleanupTests

@@ -88,7 +88,9 @@ test plots-1.4 {step file of the stability bench settles at the step} -body {
 
 test plots-1.5 {one magnitude file for each code of the search} -body {
     file delete {*}[glob -nocomplain -directory $scratch magnitude_c*]
-    set lines [list {*}[antsix::bench::source_ac] {*}$rc ".param code=0" \
+    set lines [list {*}[antsix::bench::source_ac] {*}$rc ".param vdd=1.8" \
+        ".include [file join $root benches antsix_fixture.spice]" "vdd vdd 0 {vdd}" \
+        "xtrim trim0 trim1 trim2 trim3 0 antsix_trim_drive code=6" \
         {*}[antsix::bench::search_lines {} [list "wrdata magnitude_c\$code gain"]]]
     simulate "search" $lines
     set cutoffs [lmap code $antsix::bench::codes {
