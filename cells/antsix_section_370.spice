@@ -6,7 +6,10 @@
 * the biquad's default scale k=1.5, the drawn one
 xbiquad inp inn outp outn vcp vcn ep en sp sn vbn vdd vss antsix_biquad
 
-* CA and CB banks, one f0 ratio per code step in every section
-xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=9.82 lf=9.82 wu=4.37 lu=4.37
-xbank_b outp outn t0 t1 t2 t3 vss antsix_capbank wf=8.81 lf=8.81 wu=3.19 lu=3.19
+* CA and CB banks: f0 moves with the code less than in sections 195 and 262, so the pole stays
+* under twice the cutoff at codes 0 and 1. CA takes the larger share of switched capacitance, so
+* Q falls toward code 0, for less peaking near 250 MHz at the slow process's codes, and rises
+* toward code 15.
+xbank_a vcp vcn t0 t1 t2 t3 vss antsix_capbank wf=9.15 lf=9.15 wu=4.83 lu=4.83
+xbank_b outp outn t0 t1 t2 t3 vss antsix_capbank wf=9.93 lf=9.93 wu=2.82 lu=2.82
 .ends antsix_section_370
