@@ -6,7 +6,7 @@
 * the biquad's default scale k=1.5, the drawn one
 xbiquad inp inn outp outn vcp vcn ep en sp sn vbn vdd vss antsix_biquad
 
-* CA and CB banks: f0 moves with the code less than in sections 195 and 262, so the pole stays
+* CA and CB banks: f0 moves with the code no faster than in section 262, so the pole stays
 * under twice the cutoff at codes 0 and 1. CA takes the larger share of switched capacitance, so
 * Q falls toward code 0, for less peaking near 250 MHz at the slow process's codes, and rises
 * toward code 15.
