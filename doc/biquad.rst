@@ -88,19 +88,26 @@ the reference. They sit at a lower VDS than the diode, so each k = 1 tail carrie
 Each bank (``antsix_capbank``) has a fixed cap_mim_m3_1 and 15 unit capacitors in binary groups,
 each group switched to vss by an nfet. A node's whole capacitance is its bank, the off units in
 series with their switches, and the devices, resistors, wiring and well junctions on the node. At the
-lowest codes the parasitics are a large part of it, and each node has its own share. The banks are
-sized so that one code step moves every section's f0 by the same ratio and leaves its Q where it
-is. In the first-order analysis this holds when all six nodes carry the same ratio of fixed to
-switched capacitance, parasitics included, so a stays constant and w0 follows the node capacitance.
+lowest codes the parasitics are a large part of it, and each node has its own share. In the
+first-order analysis a section's f0 follows the capacitance of its nodes, and its Q stays where it
+is while CA and CB carry the same ratio of fixed to switched capacitance, parasitics included, so
+that a = CB/CA does not move with the code.
 
-The sizes keep each section's f0 and Q at code 6 from the earlier fit, which was made on the whole
+The sizes hold the ratio of CA to CB at code 6 of the earlier fits, which were made on the whole
 chain at tt and code 6 against the landed design's response with the Q of the 262.5 and 370 MHz
-poles taken 10% lower. For the rest, each section's f0 and Q were read in place in the chain at
-slow_cold, at the -90 degree point of its x against its own input, and the 12 sizes were fitted by
-Gauss-Newton to an f0 ratio of 1.39 from code 0 to code 6 and 1.42 from code 6 to code 15 in every
-section, with Q equal at codes 0, 6 and 15. The followers and the output buffer do not scale with
-the code, so the chain's cutoff moves by less than the sections' f0. At 27 C and 1.8 V it steps by
-3.9% at code 0 and 2.9% at code 15 at tt (``make production-trim`` on commit d091e42). The drawn
+poles taken 10% lower, with 3% more capacitance on every node, and set how each section moves with
+the code. Section 195 carries the largest share of switched capacitance, which widens the trim
+range, and section_370's f0 moves no faster than section 262's, so its pole stays under twice the
+chain's cutoff at codes 0 and 1. Section_370's CA carries a larger share of switched capacitance
+than its CB, so a rises toward code 0 and Q370 falls there. That lowers the peaking near 250 MHz at
+the codes the slow process trims to, and raises Q370 toward code 15. Read in place with the
+``blocks`` bench, f0 rises from code 6 to code 0 by 1.43, 1.39 and 1.39 in sections 195, 262 and
+370 at tt, and by 1.46, 1.42 and 1.42 at slow_cold. The sizes were
+chosen by running the whole chain (noise, THD, stop band, trims and crossings) over the three
+sections' shares, section_370's split between CA and CB and the overall scale (design notes, "Noise,
+THD and the one-time trim after the bank resize"). The followers and the output buffer do not scale
+with the code, so the chain's cutoff moves by less than the sections' f0. At 27 C and 1.8 V it steps
+by 4.2% at code 0 and 3.6% at code 15 at tt (``make production-trim`` on commit fb5a505). The drawn
 section_370 uses the same sizes, because antsix_loads holds its wiring.
 
 .. list-table:: Bank sizes (square MIM sides in um)
@@ -112,20 +119,20 @@ section_370 uses the same sizes, because antsix_loads holds its wiring.
      - CB fixed
      - CB unit
    * - 195 (k = 1)
-     - 11.39
-     - 3.99
-     - 18.48
-     - 5.31
+     - 10.85
+     - 4.43
+     - 17.90
+     - 5.89
    * - 262 (k = 1.5)
-     - 10.77
-     - 4.69
-     - 11.32
-     - 4.46
+     - 10.56
+     - 5.02
+     - 11.14
+     - 4.77
    * - 370 (k = 1.5, drawn)
-     - 9.82
-     - 4.37
-     - 8.81
-     - 3.19
+     - 9.15
+     - 4.83
+     - 9.93
+     - 2.82
 
 Q over codes and corners
 ------------------------
@@ -143,26 +150,28 @@ schematic.
      - slow_cold
      - fast_hot
    * - 195
-     - 0.59, 0.58, 0.57
+     - 0.59, 0.57, 0.57
      - 0.61, 0.60, 0.60
-     - 0.57, 0.56, 0.56
+     - 0.57, 0.56, 0.55
    * - 262
-     - 1.18, 1.18, 1.16
-     - 1.26, 1.25, 1.23
-     - 1.09, 1.10, 1.09
+     - 1.16, 1.17, 1.15
+     - 1.25, 1.24, 1.21
+     - 1.08, 1.09, 1.09
    * - 370
-     - 2.38, 2.29, 2.33
-     - 2.71, 2.53, 2.53
-     - 2.00, 1.97, 2.04
+     - 1.88, 2.30, 3.19
+     - 2.06, 2.55, 3.58
+     - 1.65, 1.98, 2.63
 
-Q370 at code 6 spreads by +10% and -14% around tt, because about half of its damping term is
+Q370 at code 6 spreads by +11% and -14% around tt, because about half of its damping term is
 parasitic and follows the process. The ±6% window of the plan is out of reach by construction, so
 the Q budget is judged by the rows after trim (cutoff, ripple and attenuation at every corner, and
 trim_yield and attenuation_seeds over 30 seeds at slow_cold) and by the attenuation at twice the
 cutoff at codes 0 and 1 over the slow process's supply and temperature (stopband_low_codes). Over
-the codes Q moves by at most 4% at tt and fast_hot. At slow_cold this bench reads Q370 7% higher at
-code 0 than at code 6, where the in-place reading of the fit moved by 2%. The reading here is biased
-by the phase of the input network, so the values are not the Q of the pole set.
+the codes Q195 and Q262 move by at most 3%. Q370 is 17 to 19% lower at code 0 than at code 6 and 33
+to 40% higher at code 15, as its banks are split. The ring-down row takes code 15 at every corner,
+where the higher Q370 leaves the least margin (42.9 dB at slow_cold in the CI run of commit
+fb5a505). This bench's reading is biased by the phase of the input network, so the values are not
+the Q of the pole set.
 
 Equations against simulation
 ----------------------------

@@ -10,7 +10,7 @@ where the faults of the first cut came from. Two make targets cover this outside
 They run section_370 from its extraction, as CI does, and every other block from its schematic.
 ``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic with the estimated wiring of
 ``antsix_loads`` instead (``signoff sim --schematic``). The tables come from one run of ``make
-crossings`` on commit 66604f0 and one of ``make production-trim`` on commit d091e42, which run the
+crossings`` on commit dcea61f and one of ``make production-trim`` on commit fb5a505, which run the
 same circuit with the merged extraction of section_370 that CI simulates.
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
@@ -74,36 +74,37 @@ tone, and Q195, Q262 and Q370 are the sections' Q at code 6. A code marked rejec
 one where the trim procedure finds none within 0.48 dB of -3 dB, so a tester would reject the part,
 and the bench measures that code anyway.
 
-========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
-Crossing                  Code           THD dBc  Headroom mV  Least headroom          Cutoff MHz  Ripple dB  Atten. dB  Q195  Q262  Q370
-========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
-tt, -40 C                 6              -38.9    147          xsection1.xbiquad.xtn   250.2       0.37       30.4       0.59  1.19  2.26
-tt, 85 C                  5              -46.1    160          xsection1.xbiquad.xtn   252.5       0.35       29.6       0.57  1.17  2.28
-ss, 1.62 V, 85 C          2              -45.2    53           xsection2.xbiquad.xtn   249.5       0.77       32.2       0.58  1.24  2.59
-ff, 1.62 V, -40 C         11             -39.3    172          xsection1.xbiquad.xtn   253.3       0.30       28.4       0.59  1.12  2.01
-ff, 1.62 V, 85 C          10             -46.1    94           xsection1.xbiquad.xm1n  250.3       0.38       28.5       0.56  1.10  1.99
-ss, R and MIM low         15 (rejected)  -36.8    36           xsection2.xbiquad.xtp   268.4       1.03       33.8       0.63  1.32  2.93
-ff, R and MIM high        0 (rejected)   -46.2    133          xsection2.xbiquad.xm1n  223.5       0.84       26.8       0.54  1.06  1.81
-tt, TIA at 0.85 V         6              -43.4    114          xsection1.xbiquad.xtn   251.1       0.36       30.5       0.58  1.18  2.30
-tt, TIA at 0.95 V         6              -43.5    197          xsection1.xbiquad.xtn   250.3       0.34       30.6       0.58  1.17  2.29
-slow_cold, TIA at 0.85 V  2              -36.8    65           xsection3.xm1           252.5       0.80       30.8       0.60  1.25  2.54
-slow_cold, TIA at 0.95 V  2              -37.4    60           xsection2.xbiquad.xtn   251.3       0.76       30.9       0.60  1.25  2.53
-tt, constant iref, -40 C  9              -41.3    134          xsection1.xbiquad.xtn   251.3       0.36       33.7       0.57  1.20  2.38
-tt, constant iref, 85 C   1              -43.9    183          xsection1.xbiquad.xtn   248.1       0.31       24.0       0.59  1.14  2.14
-========================  =============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
+========================  ============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
+Crossing                  Code          THD dBc  Headroom mV  Least headroom          Cutoff MHz  Ripple dB  Atten. dB  Q195  Q262  Q370
+========================  ============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
+tt, -40 C                 5             -39.0    147          xsection1.xbiquad.xtn   254.3       0.39       29.5       0.59  1.18  2.27
+tt, 85 C                  5             -46.0    160          xsection1.xbiquad.xtn   248.3       0.35       31.2       0.57  1.16  2.29
+ss, 1.62 V, 85 C          1             -45.7    52           xsection2.xbiquad.xtn   257.1       0.92       29.7       0.58  1.23  2.61
+ff, 1.62 V, -40 C         10            -39.3    172          xsection1.xbiquad.xtn   252.8       0.34       28.6       0.58  1.12  2.01
+ff, 1.62 V, 85 C          9             -46.0    93           xsection1.xbiquad.xm1n  249.9       0.42       28.4       0.56  1.09  2.00
+ss, R and MIM low         15            -36.3    37           xsection2.xbiquad.xtp   260.4       0.82       36.5       0.63  1.31  2.92
+ff, R and MIM high        0 (rejected)  -46.3    133          xsection2.xbiquad.xm1n  223.7       0.75       27.5       0.54  1.06  1.83
+tt, TIA at 0.85 V         5             -43.5    114          xsection1.xbiquad.xtn   255.3       0.38       29.6       0.57  1.17  2.31
+tt, TIA at 0.95 V         5             -43.6    197          xsection1.xbiquad.xtn   254.5       0.36       29.7       0.57  1.17  2.30
+slow_cold, TIA at 0.85 V  2             -36.8    65           xsection3.xm1           249.3       0.86       31.7       0.60  1.25  2.56
+slow_cold, TIA at 0.95 V  2             -37.4    60           xsection2.xbiquad.xtn   248.3       0.82       31.9       0.60  1.24  2.55
+tt, constant iref, -40 C  8             -41.3    134          xsection1.xbiquad.xtn   253.9       0.34       33.5       0.57  1.20  2.40
+tt, constant iref, 85 C   1             -44.0    183          xsection1.xbiquad.xtn   248.5       0.34       24.9       0.59  1.14  2.15
+========================  ============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
 
 Where the crossings fail
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every crossing of temperature, supply and TIA common mode trims into the window and meets the THD
-and headroom rows, ss at 1.62 V and 85 C included (53 mV on the section_262 tail). Two cases
-miss, and each stands in ``signoff/pending``:
+Every crossing of temperature, supply, TIA common mode and reference law trims into the window and
+meets the THD and headroom rows, ss at 1.62 V and 85 C included (52 mV on the section_262 tail).
+There the part trims to code 1 (257 MHz), with 0.92 dB of ripple. A constant iref at 85 C keeps
+24.9 dB at 500 MHz. One case misses, and stands in ``signoff/pending``:
 
-- ss with resistors and MIM low is too fast for code 15 (268 MHz, 1.03 dB of ripple), and ff with
-  resistors and MIM high too slow for code 0 (224 MHz). Reaching both would take a cutoff ratio of
-  about 1.96 between codes 0 and 15, where the bank gives 1.63 at tt with its step of 3.9% at code 0,
-  and a step of 4.5%, the most the window allows, would give about 1.70.
-- A constant iref at 85 C leaves 23.95 dB at 500 MHz, because Q falls with the lower gm·R there.
+- ss with resistors and MIM low is too fast for code 15 (260.4 MHz, 0.82 dB of ripple, and 37 mV
+  of headroom against the 50 mV of the headroom row), and ff with resistors and MIM high too slow
+  for code 0 (223.7 MHz). Reaching both
+  would take a cutoff ratio of about 1.96 between codes 0 and 15, where the bank gives 1.71 at tt
+  with its step of 4.2% at code 0.
 
 Production trim
 ---------------
@@ -126,45 +127,43 @@ vdd=1.8``.
 ==================  =======  ====  ======  ======  ======
 Process             Temp. C  Code  1.62 V  1.80 V  1.98 V
 ==================  =======  ====  ======  ======  ======
-tt                  -40      6     248.6   250.2   252.0
-tt                  27       6     249.9   250.7   251.8
-tt                  85       6     242.9   244.2   245.0
-ss, R and MIM high  -40      2     251.8   251.0   252.8
-ss, R and MIM high  27       2     254.7   252.9   253.6
-ss, R and MIM high  85       2     249.5   247.5   247.7
-ff, R and MIM low   -40      12    247.0   249.0   250.6
-ff, R and MIM low   27       12    246.0   247.7   248.8
-ff, R and MIM low   85       12    236.5   239.8   240.8
+tt                  -40      5     252.8   254.3   256.3
+tt                  27       5     254.1   254.9   256.0
+tt                  85       5     247.1   248.3   249.1
+ss, R and MIM high  -40      2     248.7   248.4   250.2
+ss, R and MIM high  27       2     251.0   249.8   250.6
+ss, R and MIM high  85       2     245.7   244.3   244.7
+ff, R and MIM low   -40      10    252.8   254.7   256.4
+ff, R and MIM low   27       10    252.0   253.7   254.8
+ff, R and MIM low   85       10    242.2   245.5   246.5
 ==================  =======  ====  ======  ======  ======
 
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 Code  tt -40 C  tt 27 C  tt 85 C  ss -40 C  ss 27 C  ss 85 C  ff -40 C  ff 27 C  ff 85 C
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
-0     308.7     311.1    304.0    272.8     275.6    270.0    354.7     356.5    346.9
-1     297.4     299.3    292.2    261.4     263.7    258.2    343.2     344.4    334.9
-2     286.9     288.5    281.5    251.0     252.9    247.5    332.5     333.3    323.9
-3     276.3     277.5    270.6    240.7     242.2    236.8    321.5     321.9    312.7
-4     267.5     268.4    261.7    232.1     233.4    228.1    312.3     312.4    303.3
-5     258.5     259.2    252.5    223.4     224.5    219.4    302.9     302.7    293.7
-6     250.2     250.7    244.2    215.5     216.4    211.4    294.1     293.7    284.8
-7     241.7     242.0    235.7    207.5     208.2    203.4    285.1     284.5    275.8
-8     234.7     234.9    228.7    200.9     201.5    196.8    277.6     276.8    268.2
-9     227.5     227.6    221.6    194.2     194.7    190.2    269.9     269.0    260.5
-10    220.9     220.9    215.0    188.1     188.5    184.1    262.7     261.7    253.4
-11    214.1     214.0    208.2    181.8     182.2    177.9    255.3     254.1    246.0
-12    208.3     208.2    202.5    176.6     176.9    172.7    249.0     247.7    239.8
-13    202.5     202.3    196.8    171.2     171.5    167.4    242.5     241.2    233.4
-14    197.1     196.8    191.4    166.3     166.6    162.6    236.5     235.2    227.5
-15    191.5     191.2    185.9    161.3     161.5    157.6    230.3     228.9    221.4
+0     307.6     309.4    302.1    271.1     273.1    267.4    354.2     355.4    345.8
+1     295.6     297.0    289.9    259.3     260.9    255.3    341.9     342.7    333.1
+2     284.5     285.7    278.6    248.4     249.8    244.3    330.4     330.8    321.4
+3     273.4     274.2    267.3    237.6     238.8    233.4    318.7     318.7    309.5
+4     263.9     264.6    257.8    228.5     229.6    224.4    308.7     308.6    299.4
+5     254.3     254.9    248.3    219.5     220.4    215.3    298.5     298.2    289.2
+6     245.4     245.8    239.4    211.1     212.0    207.1    289.0     288.5    279.6
+7     236.3     236.6    230.3    202.6     203.3    198.6    279.1     278.4    269.8
+8     228.8     229.0    222.9    195.7     196.4    191.8    271.0     270.1    261.6
+9     221.1     221.2    215.2    188.6     189.3    184.8    262.6     261.6    253.3
+10    214.0     214.0    208.2    182.1     182.7    178.4    254.7     253.7    245.5
+11    206.4     206.4    200.7    175.2     175.8    171.6    246.5     245.3    237.3
+12    200.2     200.1    194.6    169.6     170.1    166.1    239.6     238.3    230.4
+13    193.8     193.7    188.3    163.8     164.3    160.3    232.5     231.2    223.4
+14    187.9     187.7    182.4    158.5     158.9    155.1    225.8     224.5    216.9
+15    181.5     181.2    176.1    152.7     153.0    149.3    218.8     217.3    209.9
 ====  ========  =======  =======  ========  =======  =======  ========  =======  =======
 
-After one trim at 27 C and 1.8 V the cutoff stays between 236.5 and 254.7 MHz over -40 to 85 C and
-1.62 to 1.98 V at every process. Only ff at 85 C leaves the ±4% window, at 236.5 MHz with 1.62 V
-and 239.8 MHz with 1.8 V, because the cutoff at a fixed code falls with the resistors at 85 C (the
-open ``trim_drift`` row) and the 27 C trim landed 0.9% low there. The specification's cutoff row is
-therefore missed after the production trim, and stands in ``signoff/pending`` as
-``cutoff-production-trim``. The slow process trims to code 2 and the fast one to code 12, so each
-end of the range keeps spare codes.
+After one trim at 27 C and 1.8 V the cutoff stays between 242.2 and 256.4 MHz over -40 to 85 C and
+1.62 to 1.98 V at every process, inside the ±4% window. The lowest is ff at 85 C and 1.62 V, because
+the cutoff at a fixed code falls with the resistors at 85 C (the open ``trim_drift`` row); the
+``cutoff_one_time_trim`` row holds that case at fast_hot in CI. The slow process trims to code 2 and
+the fast one to code 10, so each end of the range keeps spare codes.
 
 Rows in CI
 ----------
@@ -188,8 +187,10 @@ whole LSB or more away. In ``tests/bench/powerup.test`` an ideal bank whose swit
 its top plate powers up off and misses by 15 LSB at code 15, while the same bank with its switches
 to vss reads its code to 0.01 LSB.
 
-The real bank passes with less margin than one might expect (-0.26 LSB at tt, -0.23 at slow_cold
-and -0.32 at fast_hot in the CI run of commit 378e3c5, each at code 0, where every unit is off).
+The real bank passes with less margin than one might expect (-0.32 LSB at tt, -0.28 at slow_cold
+and -0.40 at fast_hot in the CI run of commit fb5a505, each at code 0, where every unit is off).
+Section_370's CB unit is now the smallest of the six banks (2.82 um square), so the same few fF
+of missing junction charge are a larger share of its LSB.
 The node of a switch that is off follows its top plate up during the ramp. In the first drawing of
 the bank it still sat at 0.82 V at tt one microsecond after the ramp and at 0.77 V after a
 millisecond, because only the off switch's own leakage pulls it down, while the operating point of

@@ -72,17 +72,18 @@ It makes 0.1 V·(T/300.15 K) across a res_high_po resistor 2.85 um wide and 81.6
 squares and two heads, about 9.4 kOhm at tt and 27 C), copies that current into the pin, and has
 1 MOhm and 0.5 pF of output impedance, which leaves 10.0 uA in the pin at tt and 27 C. The chip's
 generator must follow the same law with the same kind of resistor, because the filter holds gm·R
-of every stage and not gm alone. A constant 10 uA holds the cutoff within the trim window but
-leaves 23.95 dB at 500 MHz at 85 C, against 24 dB (``make crossings``, doc/crossings.rst).
+of every stage and not gm alone. A constant 10 uA holds the cutoff within the trim window and leaves
+24.9 dB at 500 MHz at 85 C, 0.9 dB over the 24 dB row (``make crossings``, doc/crossings.rst).
 
 Trim interface
 --------------
 
-A higher code adds capacitance and lowers the cutoff, and every section's f0 moves by the same
-ratio, so the response keeps its shape over the codes. At 27 C and 1.8 V one step moves the cutoff
-by 3.9% at code 0 and 2.9% at code 15, and codes 0 to 15 span 311 to 191 MHz at tt, 276 to 162 MHz
-at ss with resistors and MIM high, and 357 to 229 MHz at ff with resistors and MIM low (``make
-production-trim`` on commit d091e42, `cutoff_code.png`_ for the CI corners). In production the
+A higher code adds capacitance and lowers the cutoff. Every section's f0 moves by nearly the same
+ratio, and Q370 falls toward code 0 and rises toward code 15 (doc/biquad.rst). At 27 C and 1.8 V
+one step moves the cutoff by 4.2% at code 0 and 3.6% at code 15, and codes 0 to 15 span 309 to 181
+MHz at tt, 273 to 153 MHz at ss with resistors and MIM high, and 355 to 217 MHz at ff with
+resistors and MIM low (``make production-trim`` on commit fb5a505, `cutoff_code.png`_ for the CI
+corners). In production the
 tester measures the gain at 25 and 250 MHz at every code and ``trim/antsix_trim.tcl`` picks the code whose 250 MHz gain, relative to 25 MHz, is nearest -3 dB.
 The code is written to antsix_trim_reg, which takes ``data`` on the rising edge of ``clk`` while
 ``load`` is high and returns to code 6 when ``rst_n`` is low.
@@ -141,7 +142,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit 378e3c5 in a fresh clone. The
+``signoff/antsix_section_370.toml``, the clean CI run of commit fb5a505 in a fresh clone. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
 (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
 trim run their own trim search at the corner. The margin is taken at the worst corner. The source
@@ -167,33 +168,39 @@ column says where a figure comes from:
      - Margin (worst)
      - Source
    * - -3 dB cutoff after trim (MHz)
-     - 250.7
-     - 251.8
-     - 247.1
+     - 254.9
+     - 248.7
+     - 246.5
      - 240 to 260
-     - 7.1 MHz with a trim at the corner, missed after the production trim (236.5 MHz at ff,
-       85 C, 1.62 V, and 239.8 MHz at 1.8 V)
+     - 5.1 MHz
+     - T
+   * - Cutoff at the code trimmed once at 27 C and 1.8 V, ff at 85 C, 1.62, 1.8 and 1.98 V (MHz)
+     - 
+     - 
+     - 242.2, 245.5, 246.5
+     - 240 to 260 (project)
+     - 2.2 MHz
      - T
    * - Code picked by the trim
-     - 6
+     - 5
      - 2
-     - 11
+     - 10
      - 
      - 
      - T
    * - Passband ripple, 1 to 150 MHz (dB)
-     - 0.35
-     - 0.78
-     - 0.41
+     - 0.37
+     - 0.84
+     - 0.46
      - at most 1
-     - 0.22 dB
+     - 0.16 dB
      - T
    * - Attenuation at 500 MHz (dB)
-     - 30.6
-     - 30.9
-     - 29.1
+     - 29.7
+     - 31.8
+     - 29.3
      - at least 24 (27 stretch)
-     - 5.1 dB (2.1 dB)
+     - 5.3 dB (2.3 dB)
      - T
    * - Seeds of 30 that trim into the window
      - 
@@ -204,39 +211,53 @@ column says where a figure comes from:
      - T, 30 seeds
    * - Attenuation at 500 MHz, worst of 30 seeds (dB)
      - 
-     - 28.2
+     - 28.8
      - 
      - at least 24 (project)
-     - 4.2 dB
+     - 4.8 dB
      - T, 30 seeds
    * - Attenuation at twice the cutoff, worse of codes 0 and 1, ss with resistors and MIM high over
        1.62 to 1.98 V and -40 to 85 C (dB)
      - 
-     - 28.2
+     - 28.4
      - 
      - at least 24 (project)
-     - 4.2 dB
+     - 4.4 dB
      - T
    * - THD, 400 mVpp differential 40 MHz tone at the input (dBc)
-     - -43.4
+     - -43.5
      - -37.2
      - -46.3
      - at most -36 (-40 stretch)
      - 1.2 dB (stretch missed by 2.8 dB)
      - T
-   * - THD, worst of 30 seeds (dBc)
+   * - THD, worst of 30 seeds trimmed at 0.90 V, TIA common mode at 0.85, 0.90 and 0.95 V (dBc)
      - 
-     - -36.5
+     - -36.2
      - 
      - at most -36
-     - 0.5 dB
+     - 0.2 dB (at 0.85 V)
      - T, 30 seeds
+   * - THD, worst of codes 0, 1 and 2 without a trim, TIA common mode at 0.85 V (dBc)
+     - 
+     - -36.8
+     - 
+     - at most -36 (project)
+     - 0.8 dB (code 2)
+     - T
    * - Output noise, 1 to 250 MHz (mVrms)
-     - 0.61
-     - 0.50
-     - 0.65
+     - 0.62
+     - 0.52
+     - 0.67
      - at most 0.8
-     - 0.15 mVrms
+     - 0.13 mVrms
+     - T, .noise
+   * - Output noise, ss with resistors and MIM high at 1.62 and 1.98 V and 27 and 85 C (mVrms)
+     - 
+     - 0.780
+     - 
+     - at most 0.8 (project)
+     - 0.020 mVrms (85 C, 1.62 V)
      - T, .noise
    * - Supply current at 1.8 V (mA)
      - 3.06
@@ -253,25 +274,25 @@ column says where a figure comes from:
      - 0.90 dB at tt, 1.58 dB
      - T
    * - Untrimmed offset, sigma of 30 seeds (mV)
-     - 6.3
+     - 5.8
      - 
      - 
      - reported
      - 
      - T, 30 seeds
-   * - Ring-down 10 ns after a held step (dB)
-     - 51.8
-     - 47.9
-     - 58.2
+   * - Ring-down 10 ns after a held step, worst of codes 0, 15 and the trimmed one (dB)
+     - 46.2
+     - 42.9
+     - 53.2
      - at least 40
-     - 7.9 dB
+     - 2.9 dB (code 15)
      - T
    * - Ring-down, worst of 30 seeds (dB)
      - 
-     - 46.7
+     - 41.8
      - 
      - at least 40
-     - 6.7 dB
+     - 1.8 dB
      - T, 30 seeds
    * - Differential output after the supply ramp (mV)
      - 0.00
@@ -282,22 +303,22 @@ column says where a figure comes from:
      - T
    * - The same, worst of 30 seeds (mV)
      - 
-     - 14.1
+     - 14.8
      - 
      - at most 20
-     - 5.9 mV
+     - 5.2 mV
      - T, 30 seeds
    * - Model cutoff against the transistors, worst of codes 0, 3, 6, 10 and 15 (%)
-     - 0.84
-     - 0.43
-     - 1.21
+     - 0.38
+     - 0.61
+     - 0.79
      - at most 3
-     - 1.8 %
+     - 2.2 %
      - M and T
    * - Dynamic range, peak SNDR (dB)
-     - 41.2
+     - 41.1
      - 39.1
-     - 41.9
+     - 41.8
      - reported (stretch)
      - 
      - M, noise from .noise to 500 MHz
@@ -338,10 +359,10 @@ column says where a figure comes from:
      - F
    * - Cutoff drift at the 27 C code (%)
      - 0.0
-     - -0.46
-     - -2.82
+     - -0.45
+     - -2.81
      - ±2.5 (project)
-     - missed by 0.32 %
+     - missed by 0.31 %
      - T
    * - Code read by the banks after power-up
      - 6
@@ -351,11 +372,11 @@ column says where a figure comes from:
      - 
      - T and L
    * - Bank capacitance after power-up (LSB)
-     - -0.26
-     - -0.23
      - -0.32
+     - -0.28
+     - -0.40
      - ±0.5 (project)
-     - 0.18 LSB
+     - 0.10 LSB
      - T
    * - Least VDS - VDSAT over the full-scale tone (mV)
      - 156
@@ -365,11 +386,11 @@ column says where a figure comes from:
      - 12 mV
      - T
    * - Q370 extracted against schematic, code 6 (%)
-     - +2.2
-     - +2.7
-     - +0.7
+     - +3.2
+     - +3.7
+     - +1.7
      - ±5 (project)
-     - 2.3 %
+     - 1.3 %
      - E
    * - Output common mode (V)
      - 0.86
@@ -380,18 +401,22 @@ column says where a figure comes from:
      - T
 
 A part on the tester is trimmed once, at 27 C and 1.8 V, and keeps that code at every other
-temperature and supply. At fast_hot the
-cutoff at the code trimmed at 27 C moves by -2.82%, which misses the project's ``trim_drift`` row,
-because the PTAT reference holds gm·R but not R·C and the cutoff follows the resistors' temperature
-coefficient. After the production trim the cutoff stays between 236.5 and 254.7 MHz over -40 to
-85 C and 1.62 to 1.98 V at every process, and only ff at 85 C falls below 240 MHz, to 236.5 MHz at
-1.62 V and 239.8 MHz at 1.8 V (``make production-trim`` on commit d091e42, `trim_drift.png`_), so
-the specification's cutoff row is missed there after the production trim. Both stand in
-``signoff/pending``.
+temperature and supply. At fast_hot the cutoff at the code trimmed at 27 C moves by -2.81%, which
+misses the project's ``trim_drift`` row, because the PTAT reference holds gm·R but not R·C and the
+cutoff follows the resistors' temperature coefficient; it stands in ``signoff/pending``. After the
+production trim the cutoff stays between 242.2 and 256.4 MHz over -40 to 85 C and 1.62 to 1.98 V
+at every process (``make production-trim`` on commit fb5a505, `trim_drift.png`_), the lowest at ff,
+85 C and 1.62 V, which the ``cutoff_one_time_trim`` row holds in CI.
 
 The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
-driven to 400 mVpp at the output takes a larger input there than these rows cover.
+driven to 400 mVpp at the output takes a larger input there than these rows cover. At the slow
+process THD worsens by about 0.4 dB with each code step up: codes 0, 1 and 2 at 0.85 V read -37.7,
+-37.3 and -36.8 dBc, 0.4 to 0.5 dB worse than before the banks were sized for one f0 ratio per code
+step, which stands in ``signoff/pending``.
+
+The noise rows integrate .noise from 1 to exactly 250 MHz, in 1 MHz steps. The slow process is
+noisiest when hot: 0.780 mVrms at 85 C and 1.62 V, where the part trims to code 1 (257 MHz).
 
 The tails' and sinks' currents per width against the bias diode's are printed by the function bench
 and miss the aim of 3% (0.86 to 1.02 and 1.02 to 1.11 over the corners). That aim is listed in
@@ -431,20 +456,20 @@ high).
      - at most 1
      - 0.99 uA
    * - Wake-up from pd, bias from the iref pin (us)
-     - 0.31
      - 0.30
+     - 0.28
      - 0.31
      - at most 1
      - 0.69 us
    * - Wake-up from pd, bias from antsix_iref (us)
-     - 0.59
-     - 0.66
-     - 0.55
+     - 0.58
+     - 0.64
+     - 0.54
      - at most 1
-     - 0.34 us
+     - 0.36 us
    * - Output common mode 1 us after each wake of the mode changes, from settled (mV)
      - 0.22
-     - 0.46
+     - 0.44
      - 0.11
      - at most 5
      - 4.5 mV
@@ -462,7 +487,7 @@ high).
      - 1.96 %
    * - The same, worst of 30 seeds (%)
      - 
-     - 0.0006
+     - 0.0009
      - 
      - at most 2
      - 2.0 %
@@ -508,35 +533,35 @@ the trim search of these rows does:
      - Limit
      - Margin (worst)
    * - -3 dB cutoff after trim (MHz), code
-     - 250.9, 6
-     - 254.1, 3
-     - 251.5, 10
+     - 255.1, 5
+     - 249.6, 3
+     - 251.3, 9
      - 240 to 260
-     - 5.9 MHz
+     - 4.9 MHz
    * - Passband ripple, 1 to 150 MHz (dB)
-     - 0.35
-     - 0.84
      - 0.37
+     - 0.89
+     - 0.40
      - at most 1
-     - 0.16 dB
+     - 0.11 dB
    * - Attenuation at 500 MHz (dB)
-     - 30.5
-     - 32.3
-     - 27.8
+     - 29.7
+     - 33.4
+     - 27.7
      - at least 24
-     - 3.8 dB
+     - 3.7 dB
    * - THD, 400 mVpp differential 40 MHz tone at the input (dBc)
-     - -43.5
-     - -37.8
+     - -43.6
+     - -37.7
      - -46.2
      - at most -36
-     - 1.8 dB
+     - 1.7 dB
    * - Output noise, 1 to 250 MHz (mVrms)
-     - 0.61
-     - 0.54
-     - 0.63
+     - 0.62
+     - 0.56
+     - 0.66
      - at most 0.8
-     - 0.17 mVrms
+     - 0.14 mVrms
    * - Supply current at 1.8 V (mA)
      - 3.10
      - 
@@ -566,35 +591,35 @@ Other figures
      - 3.06 mA (5.50 mW)
      - T, startup bench
    * - Untrimmed output offset
-     - 6.3 mV sigma over 30 seeds at tt
+     - 5.8 mV sigma over 30 seeds at tt
      - T, function bench
    * - Output common mode
      - 0.72 V (slow_cold) to 1.02 V (fast_hot), 0.86 V at tt
      - T, function bench
    * - Area of section_370, drawn
-     - 17416 um² (see the layout below)
+     - 17845 um² (see the layout below)
      - layout, ``make layout``
    * - Area of the trim register's core
      - 2903 um², 33 cells and 6 flip-flops
      - F
    * - Figure of merit P/(N·fc·DR), full scale over noise
-     - 0.068 fJ at tt (DR 47.3 dB)
+     - 0.068 fJ at tt (DR 47.2 dB)
      - T
    * - Figure of merit P/(N·fc·DR), model's peak SNDR
-     - 0.28 fJ at tt (DR 41.2 dB)
+     - 0.28 fJ at tt (DR 41.1 dB)
      - T and M
 
-Both figures of merit take P = 5.50 mW, N = 6 and fc = 250.7 MHz at tt. The first takes DR as the
-filter literature does: the power of the full-scale tone (400 mVpp differential at the input,
-141 mVrms, with +0.10 dB of passband gain and THD of -43.4 dBc at tt) over the integrated output noise from 1 to 250 MHz
-(0.61 mVrms, .noise). The second takes DR as the power ratio of the model's peak SNDR over input
-level at tt (41.2 dB, 13000), which counts the distortion and all of the model's output noise,
-folded by the 1 GS/s sampling into the ADC's band from 0 to 500 MHz. Each section's noise is white
-at its input, with the density that gives its own .noise from 1 to 500 MHz, so that DR is an
-estimate too. At code 6 the records hold 0.902 mVrms of noise against 0.870 mVrms from the chain's
-.noise from 1 to 500 MHz at tt (0.709 against 0.695 at slow_cold, 1.005 against 0.937 at
-fast_hot, model bench). Only section_370 is drawn, so no area is given for the whole macro. The supply current and
-figures of merit are those of the macro biased from the iref pin.
+Both figures of merit take P = 5.50 mW, N = 6 and fc = 254.9 MHz at tt. The first takes DR as the
+filter literature does: the power of the full-scale tone (400 mVpp differential at the input, 141
+mVrms, with +0.10 dB of passband gain and THD of -43.5 dBc at tt) over the integrated output noise
+from 1 to 250 MHz (0.62 mVrms, .noise). The second takes DR as the power ratio of the model's peak
+SNDR over input level at tt (41.1 dB, 12900), which counts the distortion and all of the model's
+output noise, folded by the 1 GS/s sampling into the ADC's band from 0 to 500 MHz. Each section's
+noise is white at its input, with the density that gives its own .noise from 1 to 500 MHz, so that
+DR is an estimate too. At code 6 the records hold 0.905 mVrms of noise against 0.875 mVrms from the
+chain's .noise from 1 to 500 MHz at tt (0.708 against 0.696 at slow_cold, 1.014 against 0.951 at
+fast_hot, model bench). Only section_370 is drawn, so no area is given for the whole macro. The
+supply current and figures of merit are those of the macro biased from the iref pin.
 
 
 Plots

@@ -708,3 +708,114 @@ and 1.98 V and -40, 27 and 85 C, the 30 seeds at slow_cold trim to codes 1 to 3 
 dB at 500 MHz, and the corners still trim to codes 6, 2 and 11 (CI run of commit 378e3c5). At
 fast_hot the attenuation after trim fell from 31.6 to 29.1 dB. The old section_370 was the steepest
 of the three, which had placed its pole further above the cutoff at fast_hot's high codes.
+
+Noise, THD and the one-time trim after the bank resize
+------------------------------------------------------
+
+The banks of the previous note cost three cases that had held. With section_370 extracted and the
+benches of this note, the banks of commit fc35646 against those before it (``signoff sim`` on
+scratch copies of the project, one for each set of sizes):
+
+- Output noise at ss, 85 C and 1.62 V after trim, 1 to 250 MHz: 0.802 against 0.776 mVrms (both
+  trim to code 2). The slow process's low codes had more peaking (ripple at slow_cold 0.78 against
+  0.69 dB), and most of the rise followed section_370's banks, which the resize had given more
+  fixed capacitance.
+- THD of the 400 mVpp tone at slow_cold with the TIA's common mode at 0.85 V, codes 0, 1 and 2
+  without a trim: -37.54, -37.19 and -36.82 against -38.13, -37.68 and -37.22 dBc. THD worsens by
+  about 0.35 dB with each code step up, as the capacitance of every node grows, and the resize had
+  given the low codes more capacitance in every section.
+- Cutoff at ff, 85 C and 1.8 V at the code trimmed once at 27 C and 1.8 V: 239.8 against 241.8 MHz,
+  because code 12 fell at 247.7 MHz at 27 C (0.9% under 250 MHz).
+
+The benches had not shown them. The noise bench swept ``dec 50 1e6 250e6``, which ends at 239.9 MHz,
+its last point under the stop frequency, so ``onoise_total`` left out the band where the density is
+highest; the noise row was judged only at the three corners; the 30 seeds ran THD at 0.90 V only;
+and no row kept a trimmed part's cutoff at ff and 85 C. The noise sweep is now linear in 1 MHz
+steps from 1 to exactly 250 MHz (the model bench's, 1 to 500 MHz, likewise), and four rows hold
+the cases: ``noise_slow`` (slow process at 1.62 and 1.98 V, 27 and 85 C), ``thd_low_codes`` (codes
+0 to 2 at 0.85 V, where THD is worse than at 0.95 V by 0.5 dB), ``thd_seeds`` (each seed trimmed
+at 0.90 V, the tone at 0.85, 0.90 and 0.95 V, ``thd_tia`` bench) and ``cutoff_one_time_trim``
+(fast_hot at 1.62, 1.8 and 1.98 V, ``drift`` bench).
+
+Each set of sizes below holds every node's capacitance at code 6 and changes how it moves with the
+code. The ratios are f0 from code 6 to code 0, first-order targets scaled from the fc35646 fit (1.39
+in place); the figures are the same scratch runs. "Constant iref" is ``make crossings``' tt case at
+85 C with 10 uA into the pin, whose attenuation at 500 MHz is a listed miss (23.95 dB), and "R and
+MIM" gives the cutoffs at code 15 of ss with resistors and MIM low and at code 0 of ff with them
+high, another listed miss (268.4 and 223.5 MHz).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Banks
+     - Noise, ss 85 C 1.62 V
+     - THD, code 2, 0.85 V
+     - Twice the cutoff, codes 0 and 1
+     - ff 85 C, 1.8 and 1.62 V
+     - Constant iref
+     - R and MIM
+   * - fc35646: f0 ratio 1.39 from code 6 to code 0 in every section
+     - 0.802 mVrms
+     - -36.82 dBc
+     - 28.2 dB
+     - 239.8, 236.5 MHz
+     - 23.95 dB
+     - 268.4, 223.5 MHz
+   * - 1: section_370 at 1.47
+     - 0.774
+     - -36.91
+     - 25.5
+     - 244.6, 241.2
+     - 20.85 (code 0)
+     - 275.7, 217.4
+   * - 2: section_370's CA steeper than its CB by 1.06, so Q370 falls toward code 0
+     - 0.780
+     - -36.86
+     - 27.3
+     - 243.4, 240.1
+     - 21.9 (code 0)
+     - 276.1, 218.6
+   * - 3: 1.45 in sections 195 and 262, 1.52 in section_370
+     - 0.786
+     - -37.04
+     - 25.3
+     - 244.7, 241.4
+     - 22.21
+     - 266.4, 224.3
+   * - kept: 1.50, 1.45 and 1.38, CA of section_370 steeper by 1.17, 3% more capacitance at code 6
+     - 0.780
+     - -36.83
+     - 28.4
+     - 245.5, 242.2
+     - 24.88
+     - 260.4, 223.7
+
+Attempts 1 to 3 restore the noise, and the one-time trim at ff, but each takes 2 to 3 dB from the
+constant-iref case, a listed miss, so they were left out. A part there trims to code 0 or 1, where
+the response shape is the slow process's: less peaking near 250 MHz lowers the noise, and also the
+attenuation at twice the cutoff. Lowering section 262's Q toward code 0 instead gave 0.767 mVrms
+and 21.65 dB, for the same reason.
+
+The kept sizes came from 42 random points and 38 chosen ones over five parameters (the three
+sections' ratios, the share of section_370's switched capacitance on CA, and one scale of all
+capacitance at code 6), each run through the same benches. In place (``blocks`` bench at slow_cold)
+f0 rises from code 6 to code 0 by 1.46, 1.42 and 1.42 in sections 195, 262 and 370: section 195
+widens the trim range at both ends, section_370's pole moves no faster than section 262's and stays
+below twice the cutoff at codes 0 and 1, and Q370 falls toward code 0. The constant-iref case and the
+one-time trim at ff, 85 C, 1.62 V now hold, and trim_drift reads -2.81% at fast_hot. The noise at ss,
+85 C and 1.62 V is back near its earlier figure mostly because the part now trims to code 1 (257
+MHz); held at code 2 (246 MHz) it reads 0.798 mVrms, where the fc35646 banks read 0.802 mVrms at
+code 2 (250 MHz).
+
+What the kept sizes cost: Q370 rises toward code 15, so the ring-down at code 15 falls, at slow_cold
+from 47.9 to 42.9 dB and at tt from 51.8 to 46.2 dB (CI run of commit fb5a505), and at ss, 85 C and
+1.62 V from 51.3 to 41.2 dB (scratch run). Every stability row still holds. The passband ripple at
+slow_cold rose from 0.78 to 0.84 dB, and at ss, 85 C and 1.62 V the trimmed code 1 reads 0.92 dB. A
+share of 1.14 instead of 1.17 keeps 1 dB more of ring-down, but the slow part at 85 C then trims to
+code 2 and reads 0.801 mVrms.
+
+THD at the low codes is not restored. Of the 18 sets of sizes whose THD was run, the best at code 2
+and 0.85 V was -37.04 dBc (attempt 3, and 1.48, 1.48 and 1.39 with CA of section_370 steeper by
+1.14), against
+-37.22 dBc before the resize, whose stop band at twice the cutoff was 22.5 dB. The THD rows hold, and
+the case stands in ``signoff/pending``.

@@ -451,3 +451,9 @@ bench covers the same ground at every corner: it simulates each section with its
      - major
      - Banks resized for one f0 ratio per code step in every section.
      - ``stopband_low_codes`` and ``attenuation_seeds`` rows.
+   * - R56
+     - R55's banks raised noise at ss, 85 C, 1.62 V to 0.802 mVrms, cost 0.4 dB of slow THD, and
+       left ff's one-time trim at 239.8 MHz.
+     - major
+     - Noise integrated to 250 MHz; banks refitted; THD open.
+     - ``noise_slow``, ``thd_low_codes``, ``thd_seeds``, ``cutoff_one_time_trim``.

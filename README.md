@@ -43,8 +43,8 @@ generator. It makes 0.1 V·(T/300.15 K) across a res_high_po resistor 2.85 um wi
 (28.6 squares and two heads, about 9.4 kOhm at tt and 27 C), copies that current into the pin, and
 has 1 MOhm and 0.5 pF of output impedance. It delivers 10.0 uA into the pin at tt and 27 C. Because
 the resistor is the same kind as the filter's, gm·R of every stage holds over process and
-temperature. A reference of another law moves f0 and Q: a constant 10 uA leaves the attenuation at
-500 MHz short of 24 dB at 85 C (`make crossings`, doc/crossings.rst).
+temperature. A reference of another law moves f0 and Q: a constant 10 uA leaves 24.9 dB at 500 MHz
+at 85 C, 0.9 dB over the 24 dB row (`make crossings`, doc/crossings.rst).
 
 ## Power-down and the internal reference
 
@@ -83,7 +83,7 @@ so the branch carries no current once the loop runs.
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit 378e3c5 in a fresh clone, with
+`signoff/antsix_section_370.toml`, the clean CI run of commit fb5a505 in a fresh clone, with
 section_370 extracted from its layout by Magic (fingers merged, see below) and every other cell
 from its schematic, at the
 three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
@@ -94,74 +94,85 @@ power-down rows and the rows marked "with ref_int high", which are the project's
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
-| -3 dB cutoff after trim | 250.7 MHz | 251.8 MHz | 247.1 MHz | 240 to 260 MHz | met with a trim at the corner, missed after the production trim at ff, 85 C, 1.62 and 1.8 V (236.5 and 239.8 MHz, `make production-trim`) |
-| trim code picked | 6 | 2 | 11 | | |
-| passband ripple, 1 to 150 MHz | 0.35 dB | 0.78 dB | 0.41 dB | at most 1 dB | met |
-| attenuation at 500 MHz | 30.6 dB | 30.9 dB | 29.1 dB | at least 24 dB (27 stretch) | met |
-| attenuation at 500 MHz, worst of 30 seeds | | 28.2 dB | | at least 24 dB (project) | met |
-| attenuation at twice the cutoff, worse of codes 0 and 1, ss with resistors and MIM high at 1.62 and 1.98 V and -40, 27 and 85 C | | 28.2 dB | | at least 24 dB (project) | met |
+| -3 dB cutoff after trim | 254.9 MHz | 248.7 MHz | 246.5 MHz | 240 to 260 MHz | met with a trim at the corner, and after the production trim (below) |
+| trim code picked | 5 | 2 | 10 | | |
+| passband ripple, 1 to 150 MHz | 0.37 dB | 0.84 dB | 0.46 dB | at most 1 dB | met |
+| attenuation at 500 MHz | 29.7 dB | 31.8 dB | 29.3 dB | at least 24 dB (27 stretch) | met |
+| attenuation at 500 MHz, worst of 30 seeds | | 28.8 dB | | at least 24 dB (project) | met |
+| attenuation at twice the cutoff, worse of codes 0 and 1, ss with resistors and MIM high at 1.62 and 1.98 V and -40, 27 and 85 C | | 28.4 dB | | at least 24 dB (project) | met |
+| cutoff at the code trimmed once at 27 C and 1.8 V, ff with resistors and MIM low at 85 C and 1.62, 1.8 and 1.98 V | | | 242.2, 245.5 and 246.5 MHz | 240 to 260 MHz (project) | met |
 | mismatch seeds in the window (30) | | 30 of 30 | 30 of 30 | at least 0.966 (fast_hot: project) | met |
-| THD, 400 mVpp differential 40 MHz tone at the input | -43.4 dBc | -37.2 dBc | -46.3 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
-| THD, worst of 30 seeds | | -36.5 dBc | | at most -36 dBc | met |
-| output noise, 1 to 250 MHz (.noise) | 0.61 mVrms | 0.50 mVrms | 0.65 mVrms | at most 0.8 mVrms | met |
+| THD, 400 mVpp differential 40 MHz tone at the input | -43.5 dBc | -37.2 dBc | -46.3 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
+| THD, worst of 30 seeds trimmed at 0.90 V, TIA common mode at 0.85, 0.90 and 0.95 V | | -36.2 dBc (at 0.85 V) | | at most -36 dBc | met |
+| THD, worst of codes 0, 1 and 2 without a trim, TIA common mode at 0.85 V | | -36.8 dBc (code 2) | | at most -36 dBc (project) | met; 0.4 dB worse than before the banks were sized for one f0 ratio per code step, open |
+| output noise, 1 to 250 MHz (.noise) | 0.62 mVrms | 0.52 mVrms | 0.67 mVrms | at most 0.8 mVrms | met |
+| output noise, ss with resistors and MIM high at 1.62 and 1.98 V and 27 and 85 C | | 0.780 mVrms (85 C, 1.62 V) | | at most 0.8 mVrms (project) | met |
 | passband gain at 20 MHz | +0.10 dB | -0.38 dB | +0.42 dB | ±1 dB at tt, ±2 dB | met |
 | supply current at 1.8 V | 3.06 mA | | | at most 4 mA | met |
-| ring-down 10 ns after a held step | 51.8 dB | 47.9 dB | 58.2 dB | at least 40 dB | met |
-| ring-down, worst of 30 seeds | | 46.7 dB | | at least 40 dB | met |
+| ring-down 10 ns after a held step | 46.2 dB | 42.9 dB | 53.2 dB | at least 40 dB | met (code 15 the worst) |
+| ring-down, worst of 30 seeds | | 41.8 dB | | at least 40 dB | met |
 | differential output after the supply ramp | 0.0 mV | 0.0 mV | 0.0 mV | at most 20 mV | met |
-| the same, worst of 30 seeds | | 14.1 mV | | at most 20 mV | met |
+| the same, worst of 30 seeds | | 14.8 mV | | at most 20 mV | met |
 | least VDS - VDSAT over the full-scale tone | 156 mV | 62 mV | 137 mV | at least 50 mV (project) | met |
-| cutoff drift at the 27 C code | 0.0% | -0.46% | -2.82% | ±2.5% (project) | missed at fast_hot |
-| bank capacitance after power-up | -0.26 LSB | -0.23 LSB | -0.32 LSB | ±0.5 LSB (project) | met |
-| Q370 extracted against schematic, code 6 | +2.2% | +2.7% | +0.7% | ±5% (project) | met |
+| cutoff drift at the 27 C code | 0.0% | -0.45% | -2.81% | ±2.5% (project) | missed at fast_hot |
+| bank capacitance after power-up | -0.32 LSB | -0.28 LSB | -0.40 LSB | ±0.5 LSB (project) | met |
+| Q370 extracted against schematic, code 6 | +3.2% | +3.7% | +1.7% | ±5% (project) | met |
 | code read by the banks after the ramp and reset (register in Icarus) | 6 | 6 | 6 | 6 (project) | met |
-| model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.84% | 0.43% | 1.21% | at most 3% | met |
-| peak SNDR of the model over input level (noise fitted from .noise, 1 to 500 MHz) | 41.2 dB | 39.1 dB | 41.9 dB | reported (stretch) | |
+| model against the chain on the -3 dB point, codes 0, 3, 6, 10 and 15 | 0.38% | 0.61% | 0.79% | at most 3% | met |
+| peak SNDR of the model over input level (noise fitted from .noise, 1 to 500 MHz) | 41.1 dB | 39.1 dB | 41.8 dB | reported (stretch) | |
 | logic bench failures and unknown outputs after reset | 0 and 0 | | | 0 | met |
 | register flow: violations, setup slack (slow), hold slack (fast) | 0, 12.62 ns, 0.100 ns | | | 0, at least 0, at least 0 | met |
-| offset, sigma of 30 seeds (untrimmed) | 6.3 mV | | | reported | |
+| offset, sigma of 30 seeds (untrimmed) | 5.8 mV | | | reported | |
 | output common mode | 0.86 V | 0.72 V | 1.02 V | reported | |
-| area of section_370 (drawn) | 17416 um² | | | reported | |
+| area of section_370 (drawn) | 17845 um² | | | reported | |
 | supply current in power-down, worse of both reference modes | 0.002 uA | 0.0001 uA | 0.38 uA | at most 10 uA (project) | met |
 | current into an output held at 0 V or vdd in power-down | 0.007 uA | 0.005 uA | 0.010 uA | at most 1 uA (project) | met |
-| wake-up from pd, bias from the iref pin | 0.31 us | 0.30 us | 0.31 us | at most 1 us (project) | met |
-| wake-up from pd, bias from antsix_iref | 0.59 us | 0.66 us | 0.55 us | at most 1 us (project) | met |
-| output common mode 1 us after each wake of the mode changes, from settled | 0.22 mV | 0.46 mV | 0.11 mV | at most 5 mV (project) | met |
+| wake-up from pd, bias from the iref pin | 0.30 us | 0.28 us | 0.31 us | at most 1 us (project) | met |
+| wake-up from pd, bias from antsix_iref | 0.58 us | 0.64 us | 0.54 us | at most 1 us (project) | met |
+| output common mode 1 us after each wake of the mode changes, from settled | 0.22 mV | 0.44 mV | 0.11 mV | at most 5 mV (project) | met |
 | largest tail current over settled in the mode changes | 1.12 | 1.07 | 1.14 | at most 1.2 (project) | met |
 | antsix_iref 10 us after the supply reaches 1.62 V, from settled, ramps of 1 and 100 us | 0.04% | 0.0001% | 0.02% | at most 2% (project) | met |
-| the same, worst of 30 seeds | | 0.0006% | | at most 2% (project) | met |
+| the same, worst of 30 seeds | | 0.0009% | | at most 2% (project) | met |
 | antsix_iref current into the bias diode | 9.99 uA | 7.25 uA | 13.39 uA | reported (stretch) | |
 | the same, sigma/mean of 30 seeds | | 3.4% | | reported (stretch) | |
-| with ref_int high: -3 dB cutoff after trim (code) | 250.9 MHz (6) | 254.1 MHz (3) | 251.5 MHz (10) | 240 to 260 MHz (project) | met with a trim at the corner |
-| with ref_int high: passband ripple | 0.35 dB | 0.84 dB | 0.37 dB | at most 1 dB (project) | met |
-| with ref_int high: attenuation at 500 MHz | 30.5 dB | 32.3 dB | 27.8 dB | at least 24 dB (project) | met |
-| with ref_int high: THD, 400 mVpp tone at the input | -43.5 dBc | -37.8 dBc | -46.2 dBc | at most -36 dBc (project) | met |
-| with ref_int high: output noise, 1 to 250 MHz | 0.61 mVrms | 0.54 mVrms | 0.63 mVrms | at most 0.8 mVrms (project) | met |
+| with ref_int high: -3 dB cutoff after trim (code) | 255.1 MHz (5) | 249.6 MHz (3) | 251.3 MHz (9) | 240 to 260 MHz (project) | met with a trim at the corner |
+| with ref_int high: passband ripple | 0.37 dB | 0.89 dB | 0.40 dB | at most 1 dB (project) | met |
+| with ref_int high: attenuation at 500 MHz | 29.7 dB | 33.4 dB | 27.7 dB | at least 24 dB (project) | met |
+| with ref_int high: THD, 400 mVpp tone at the input | -43.6 dBc | -37.7 dBc | -46.2 dBc | at most -36 dBc (project) | met |
+| with ref_int high: output noise, 1 to 250 MHz | 0.62 mVrms | 0.56 mVrms | 0.66 mVrms | at most 0.8 mVrms (project) | met |
 | with ref_int high: supply current at 1.8 V | 3.10 mA | | | at most 4 mA (project) | met |
 
 Sections 262 and 370 run at 1.5 times the current of section 195, at two thirds of its impedance,
-which is what brought the noise from 0.79 to 0.66 mVrms at fast_hot. The function bench also prints
+which is what brought the noise from 0.79 to 0.66 mVrms at fast_hot (integrated then to 239.9 MHz). The function bench also prints
 each tail's and sink's current per width against the bias diode's. Over the three corners the tails
 carry 0.86 to 1.02 of it and the sinks 1.02 to 1.11, which misses the aim of 3% and is listed in
 [signoff/pending](signoff/pending) with the reason.
 
 A part on the tester is trimmed once, at 27 C and 1.8 V, and keeps that code at every other
-temperature and supply. The run of `make production-trim` on commit d091e42, with the pin as
+temperature and supply. The run of `make production-trim` on commit fb5a505, with the pin as
 reference and section_370 extracted ([doc/crossings.rst](doc/crossings.rst)), keeps the cutoff
-within 240 to 260 MHz at every process, temperature and supply except ff with resistors and MIM low
-at 85 C, where it reads 236.5 MHz at 1.62 V and 239.8 MHz at 1.8 V. The specification's cutoff row is therefore missed
-after the production trim. It stands in [signoff/pending](signoff/pending) beside the project's
-`trim_drift` row, which has the same cause.
+within 240 to 260 MHz at every process, temperature and supply, from 242.2 MHz (ff with resistors
+and MIM low, 85 C, 1.62 V) to 256.4 MHz (ff, -40 C, 1.98 V). The `cutoff_one_time_trim` row holds
+the ff case in CI. The cutoff at a fixed code still drifts by -2.81% from 27 C to fast_hot, which
+misses the project's `trim_drift` row; it stands in [signoff/pending](signoff/pending).
 
-One code step moves the f0 of every section by the same ratio, so the response keeps its shape over
-the codes and a slow part that trims to code 0 or 1 keeps its stop band. The attenuation at twice
-the cutoff at codes 0 and 1 is at least 28.2 dB at the slow process over its supply and temperature,
-and the 30 seeds at slow_cold, which trim to codes 1 to 3, keep at least 28.2 dB at 500 MHz (the CI
-run above, section_370 extracted).
+Each section's f0 moves with the code by nearly the same ratio, section 195's a little faster and
+section_370's no faster than section 262's, so a slow part that trims to code 0 or 1 keeps its stop
+band. The attenuation at twice the cutoff at codes 0 and 1 is at least 28.4 dB at the slow process
+over its supply and temperature, and the 30 seeds at slow_cold, which trim to codes 1 to 3, keep at
+least 28.8 dB at 500 MHz (the CI run above, section_370 extracted). Section_370's CA carries more of
+its bank's switched capacitance than its CB, so Q370 falls toward code 0, which lowers the peaking
+near 250 MHz at the slow process's codes, and rises toward code 15, where the ring-down rows have
+their least margin ([doc/biquad.rst](doc/biquad.rst)).
 
 The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
-driven to 400 mVpp at the output takes a larger input there than these rows cover.
+driven to 400 mVpp at the output takes a larger input there than these rows cover. The 30 seeds at
+slow_cold are trimmed with the TIA's common mode at 0.90 V and take the tone at 0.85, 0.90 and 0.95
+V (worst -36.2, -36.5 and -36.7 dBc). At the slow process THD worsens by about 0.4 dB with each
+code step up: codes 0, 1 and 2 at 0.85 V without a trim read -37.7, -37.3 and -36.8 dBc, 0.4 to 0.5
+dB worse than before the banks were sized for one f0 ratio per code step, which stands open in
+[signoff/pending](signoff/pending).
 
 The rows with ref_int high, like the others, run their own trim search at each corner, so they hold
 for a part trimmed at its own temperature and supply. After one trim at 27 C and 1.8 V with ref_int
@@ -169,13 +180,16 @@ high the cutoff leaves the window at -40 C and at ff, 85 C, so ref_int high is n
 is trimmed once in production. `make production-trim` runs with the pin as reference and does not
 measure this case. At slow_cold with ref_int high the trim picks code 3 instead of 2, and the least
 VDS - VDSAT over the full-scale tone is 44.8 mV, under the 50 mV that the headroom row holds with
-the pin (thd bench, not a row), while THD reads -37.8 dBc. The supply current with ref_int high
+the pin (thd bench, not a row), while THD reads -37.7 dBc. The supply current with ref_int high
 counts antsix_iref (about 0.04 mA) and the bench's generator, which still delivers its 10 uA into
 the shunted pin.
 
-The noise row is integrated from .noise at the output with the TIA's 200 Ohm source resistors made
-noiseless, so it holds the noise of the macro alone, every device and resistor of the chain
-included. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin
+The noise rows are integrated from .noise at the output with the TIA's 200 Ohm source resistors
+made noiseless, so they hold the noise of the macro alone, every device and resistor of the chain
+included. The sweep is linear in 1 MHz steps and ends on 250 MHz, since a decade sweep stops at its
+last point under the stop frequency (239.9 MHz) and leaves out the band where the density is
+highest. The slow process is noisiest when hot: 0.780 mVrms at 85 C and 1.62 V, where the part
+trims to code 1 (257 MHz); at code 2 it would read 0.798 mVrms (scratch run). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin
 and source, and the plots. Every open item, with its figure and cause, is listed in
 [signoff/pending](signoff/pending).
 
@@ -251,13 +265,14 @@ the three parameters are left out.
 
 | Figure | section_370 extracted | section_370 schematic |
 |---|---|---|
-| `cutoff_mhz` | 251.0 | 251.3 |
-| `atten500_db` | 30.5 | 30.2 |
-| `vout_mvpp` | 404.3 | 404.3 |
-| `thd_dbc` | -43.5 | -43.5 |
+| `cutoff_mhz` | 246.2 | 245.6 |
+| `atten500_db` | 32.2 | 31.9 |
+| `vout_mvpp` | 404.4 | 404.4 |
+| `thd_dbc` | -43.3 | -43.3 |
 
 The reference is a constant 10 uA, where the benches use the PTAT/R generator of
-`benches/antsix_fixture.spice`, so the cutoff differs from the results by 0.4 MHz. The test suites
+`benches/antsix_fixture.spice`, so the cutoff differs by 0.4 MHz from that of code 6 at tt, 27 C and 1.8 V
+in `make production-trim` (245.8 MHz, commit fb5a505). The test suites
 run the deck in a folder that holds only the `.spiceinit`.
 
 ## Planted faults
@@ -289,7 +304,7 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make` | netlists the biquad from its xschem schematic into `build/xschem` |
 | `make layout` | draws section_370 in Magic into `build/layout` (GDS and .mag, never committed), extracts it and writes the merged netlist that signoff simulates |
 | `make layout-png` | renders `doc/antsix_section_370.png` from that GDS |
-| `make sim` | builds the netlists and the layout, then runs function, startup, stopband, trim, thd, noise, stability, powerdown and reference at one corner (`CORNER=tt`), side by side on every core (`SIM_JOBS`) |
+| `make sim` | builds the netlists and the layout, then runs function, startup, stopband, trim, thd, thd_tia, thd_low, noise, stability, powerdown and reference at one corner (`CORNER=tt`), side by side on every core (`SIM_JOBS`) |
 | `make blocks` | runs the block bench of each section at one corner: f0 and Q at codes 0, 6 and 15, and THD at 40 MHz |
 | `make crossings` | runs the shortest bench of each block at the crossings, outside CI |
 | `make production-trim` | trims once at 27 C and 1.8 V at each process and reports the cutoff over temperature and supply, outside CI |
