@@ -576,6 +576,9 @@ proc antsix::bench::watched370 {text} {
     return $devices
 }
 
+# Four periods of the tone from 50 to 150 ns. The tone starts at 0 and the chain rings down by
+# 40 dB in 10 ns (stability rows). Opening the window at 150 ns instead moved THD by at most
+# 0.005 dB (higher from 50 ns at slow_cold, 0.001 dB lower at fast_hot) and the headroom by 0.04 mV.
 proc antsix::bench::thd_lines {{devices {}}} {
     set saves {}
     set margins {}
@@ -590,7 +593,7 @@ proc antsix::bench::thd_lines {{devices {}}} {
     }
     return [list .control "set num_threads=1" \
         "save v(outp) v(outn)" {*}$saves \
-        "tran 50p 250n 150n 50p" \
+        "tran 50p 150n 50n 50p" \
         {*}$margins \
         "let vout = v(outp)-v(outn)" \
         {*}[spectrum_lines vout 40e6] \
