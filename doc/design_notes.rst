@@ -819,3 +819,16 @@ and 0.85 V was -37.04 dBc (attempt 3, and 1.48, 1.48 and 1.39 with CA of section
 1.14), against
 -37.22 dBc before the resize, whose stop band at twice the cutoff was 22.5 dB. The THD rows hold, and
 the case stands in ``signoff/pending``.
+
+CI over its CPU budget
+----------------------
+
+With the THD of the 30 seeds taken at three common modes, the clean CI run of commit 921140b took
+108.9 minutes of CPU time on the 8-core 2.0 GHz Intel Xeon, where the yardstick read 13.75 to 15.40
+s in five runs and 21.49 s in one (median 14.35 s): about 455 yardsticks against the 430 that CI may
+take. The ``thd_tia`` bench, three tones for each seed, took 26.7 of those minutes. The THD window
+keeps its four periods of the tone (100 ns) but opens 50 ns after the tone starts instead of 150 ns,
+which takes about 35% from each THD transient. On that run's decks, run again with both windows, THD
+moved by at most 0.005 dB (up at slow_cold, 0.001 dB down at fast_hot) and the least VDS - VDSAT by
+0.04 mV; the largest non-harmonic bin rose from -92 to -86 dBc at slow_cold, 50 dB under the THD
+limit.
