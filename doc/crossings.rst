@@ -10,7 +10,7 @@ where the faults of the first cut came from. Two make targets cover this outside
 They run section_370 from its extraction, as CI does, and every other block from its schematic.
 ``CROSSINGS_NETLIST=schematic`` runs section_370 from its schematic with the estimated wiring of
 ``antsix_loads`` instead (``signoff sim --schematic``). The tables come from one run of ``make
-crossings`` on commit dcea61f and one of ``make production-trim`` on commit fb5a505, which run the
+crossings`` on commit db4ab43 and one of ``make production-trim`` on commit fb5a505, which run the
 same circuit with the merged extraction of section_370 that CI simulates.
 
 Both targets read ``benches/crossings/antsix_crossings.toml``. It includes
@@ -79,7 +79,7 @@ Crossing                  Code          THD dBc  Headroom mV  Least headroom    
 ========================  ============  =======  ===========  ======================  ==========  =========  =========  ====  ====  ====
 tt, -40 C                 5             -39.0    147          xsection1.xbiquad.xtn   254.3       0.39       29.5       0.59  1.18  2.27
 tt, 85 C                  5             -46.0    160          xsection1.xbiquad.xtn   248.3       0.35       31.2       0.57  1.16  2.29
-ss, 1.62 V, 85 C          1             -45.7    52           xsection2.xbiquad.xtn   257.1       0.92       29.7       0.58  1.23  2.61
+ss, 1.62 V, 85 C          1             -45.8    52           xsection2.xbiquad.xtp   257.1       0.92       29.7       0.58  1.23  2.61
 ff, 1.62 V, -40 C         10            -39.3    172          xsection1.xbiquad.xtn   252.8       0.34       28.6       0.58  1.12  2.01
 ff, 1.62 V, 85 C          9             -46.0    93           xsection1.xbiquad.xm1n  249.9       0.42       28.4       0.56  1.09  2.00
 ss, R and MIM low         15            -36.3    37           xsection2.xbiquad.xtp   260.4       0.82       36.5       0.63  1.31  2.92

@@ -142,7 +142,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit fb5a505 in a fresh clone. The
+``signoff/antsix_section_370.toml``, the clean CI run of commit db4ab43 in a fresh clone. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
 (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
 trim run their own trim search at the corner. The margin is taken at the worst corner. The source

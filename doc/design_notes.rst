@@ -831,4 +831,5 @@ keeps its four periods of the tone (100 ns) but opens 50 ns after the tone start
 which takes about 35% from each THD transient. On that run's decks, run again with both windows, THD
 moved by at most 0.005 dB (up at slow_cold, 0.001 dB down at fast_hot) and the least VDS - VDSAT by
 0.04 mV; the largest non-harmonic bin rose from -92 to -86 dBc at slow_cold, 50 dB under the THD
-limit.
+limit. The clean CI run of commit db4ab43 then took 87.5 minutes of CPU time, about 340 yardsticks
+(README).

@@ -83,7 +83,7 @@ so the branch carries no current once the loop runs.
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit fb5a505 in a fresh clone, with
+`signoff/antsix_section_370.toml`, the clean CI run of commit db4ab43 in a fresh clone, with
 section_370 extracted from its layout by Magic (fingers merged, see below) and every other cell
 from its schematic, at the
 three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
@@ -259,7 +259,7 @@ $ cp $PDK_ROOT/sky130A/libs.tech/combined/spinit .spiceinit
 $ ngspice -b benches/antsix_example.sp
 ```
 
-The run takes 19.1 s of CPU time on the machine of the CI figures below, 1.4 yardsticks, and prints
+The run takes 19.4 s of CPU time on the machine of the CI figures below, 1.3 yardsticks, and prints
 the following at tt. For the schematic view, `cells/antsix.spice` is included in place of the cells and
 the three parameters are left out.
 
@@ -315,17 +315,18 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
-run of commit 378e3c5 in a fresh clone with shared/ beside it and an empty HOME, which the results
-above come from, took 15 min 20 s on an 8-core 2.0 GHz Intel Xeon and 90.1 minutes of CPU time
-(user 87 min 48 s, sys 2 min 21 s). CPU time is also counted in yardsticks, the user time of
+run of commit db4ab43 in a fresh clone with shared/ beside it and an empty HOME, which the results
+above come from, took 15 min 23 s on an 8-core 2.0 GHz Intel Xeon and 87.5 minutes of CPU time
+(user 84 min 30 s, sys 3 min 0 s). CPU time is also counted in yardsticks, the user time of
 `signoff sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit
-c39769b after `make`. On that machine, otherwise idle, the yardstick read 12.8 to 15.3 s over six
-runs just before and after the CI run (median 13.6 s), so the run took about 400 yardsticks, and
-354 to 423 over that spread. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a
+c39769b after `make`. On that machine, otherwise idle, the yardstick read 13.99 to 17.74 s over six
+runs just before and after the CI run (median 15.46 s), so the run took about 340 yardsticks, and
+296 to 375 over that spread. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a
 machine with 2 cores finishes well inside CI's 120 minutes. The count depends on the machine: the
 clean run of b107811, with nearly the same benches, took 165 minutes of CPU time on an 8-core
 2.0 GHz AMD EPYC where the yardstick read about 19.2 s, about 515 yardsticks. Most of the time goes
-to the 30-seed runs, the benches at three corners and the planted faults, and antsix_bias (about 70
+to the 30-seed runs (the THD of each seed at three common modes and its ring-down at three codes
+the most), the benches at three corners and the planted faults, and antsix_bias (about 70
 transistors) and antsix_iref (about 30) are in every chain simulation whether pd and ref_int are
 used or not.
 
