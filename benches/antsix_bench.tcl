@@ -867,16 +867,11 @@ proc antsix::bench::untrimmed {bench} {
         }
         thd_low {
             variable thdLowCodes
-            set result [dict create]
-            set thds {}
+            set runs {}
             foreach code $thdLowCodes {
-                set text [simulate thd_c$code [list {*}[circuit "antsix thd at code $code" $code [source_tone 0.1]] {*}[thd_lines]]]
-                set thd [dict get [figures $text {thd_dbc}] thd_dbc]
-                dict set result thd_code${code}_dbc $thd
-                lappend thds $thd
+                lappend runs thd_code$code $code [tia_cm]
             }
-            dict set result thd_dbc [worst_thd $thds]
-            return $result
+            return [tone_runs $runs]
         }
         function {
             set stimulus [list \
@@ -957,16 +952,11 @@ proc antsix::bench::run {bench} {
         }
         thd_tia {
             variable tiaLevels
-            set result [dict create]
-            set thds {}
+            set runs {}
             foreach level $tiaLevels {
-                set name thd_[string map {. v} [format %.2f $level]]
-                set text [simulate $name [list {*}[circuit "antsix thd at code $code, TIA common mode $level V" $code [source_tone 0.1 $level]] {*}[thd_lines]]]
-                set thd [dict get [figures $text {thd_dbc}] thd_dbc]
-                dict set result ${name}_dbc $thd
-                lappend thds $thd
+                lappend runs thd_[string map {. v} [format %.2f $level]] $code $level
             }
-            dict set result thd_dbc [worst_thd $thds]
+            set result [tone_runs $runs]
         }
         noise {
             set text [simulate noise [list {*}[circuit "antsix noise at code $code" $code [source_ac 0]] {*}[noise_lines noise_density]]]
@@ -1003,6 +993,22 @@ proc antsix::bench::in_window {result accepted rhp} {
         return 0
     }
     return 1
+}
+
+# The full-scale tone at each name, code and TIA common mode: each run's THD as
+# name_dbc, and the worst of them as thd_dbc
+proc antsix::bench::tone_runs {runs} {
+    set result [dict create]
+    set thds {}
+    foreach {name code level} $runs {
+        set title "antsix thd at code $code, TIA common mode $level V"
+        set text [simulate $name [list {*}[circuit $title $code [source_tone 0.1 $level]] {*}[thd_lines]]]
+        set thd [dict get [figures $text {thd_dbc}] thd_dbc]
+        dict set result ${name}_dbc $thd
+        lappend thds $thd
+    }
+    dict set result thd_dbc [worst_thd $thds]
+    return $result
 }
 
 proc antsix::bench::worst_thd {thds} {
