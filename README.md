@@ -189,7 +189,8 @@ made noiseless, so they hold the noise of the macro alone, every device and resi
 included. The sweep is linear in 1 MHz steps and ends on 250 MHz, since a decade sweep stops at its
 last point under the stop frequency (239.9 MHz) and leaves out the band where the density is
 highest. The slow process is noisiest when hot: 0.780 mVrms at 85 C and 1.62 V, where the part
-trims to code 1 (257 MHz); at code 2 it would read 0.798 mVrms (scratch run). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin
+trims to code 1 (257 MHz); held at code 2 it reads 0.798 mVrms (a scratch `signoff sim` run with
+the code forced, section_370 extracted). The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives every row with its margin
 and source, and the plots. Every open item, with its figure and cause, is listed in
 [signoff/pending](signoff/pending).
 
@@ -272,7 +273,7 @@ the three parameters are left out.
 
 The reference is a constant 10 uA, where the benches use the PTAT/R generator of
 `benches/antsix_fixture.spice`, so the cutoff differs by 0.4 MHz from that of code 6 at tt, 27 C and 1.8 V
-in `make production-trim` (245.8 MHz, commit fb5a505). The test suites
+in `make production-trim` (245.8 MHz, commit fb5a505, section_370 extracted). The test suites
 run the deck in a folder that holds only the `.spiceinit`.
 
 ## Planted faults
