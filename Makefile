@@ -3,6 +3,8 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CORNER ?= tt
 BENCHES := function startup stopband trim thd thd_tia thd_low noise stability powerdown reference
+THD_SEEDS_OUT ?= build/thd-seeds
+THD_SEEDS ?= 130
 CROSSINGS_OUT ?= build/crossings
 PRODUCTION_OUT ?= build/production
 CROSSINGS_NETLIST ?= extracted
@@ -11,7 +13,7 @@ PLOT_RUNS ?= build/signoff/antsix
 PLOT_CORNERS := tt slow_cold fast_hot
 THD_LEVELS_OUT ?= build/thd-levels
 
-.PHONY: all netlists sim blocks crossings production-trim model-params thd-levels plots test unit signoff clean
+.PHONY: all netlists sim blocks crossings production-trim thd-seeds model-params thd-levels plots test unit signoff clean
 
 all: netlists
 
@@ -43,6 +45,12 @@ crossings: netlists layout
 
 production-trim: netlists layout
 	tclsh benches/crossings/antsix_crossings.tcl production $(PRODUCTION_OUT) $(CROSSINGS_NETLIST)
+
+# outside CI: the thd_tia bench over more mismatch seeds at slow_cold than CI runs, each seed trimmed
+# at the corner and once at 27 C and 1.8 V. signoff wants an --out that holds only its own files.
+thd-seeds: netlists layout
+	rm -rf $(THD_SEEDS_OUT)
+	signoff sim signoff/antsix.toml thd_tia --corner slow_cold --samples $(THD_SEEDS) -j $(SIM_JOBS) --out $(THD_SEEDS_OUT)
 
 # outside CI: THD against input level on transistors, one signoff process for each corner
 # signoff wants an --out that holds only its own files, so each corner's folder is emptied first.

@@ -950,14 +950,6 @@ proc antsix::bench::run {bench} {
             puts "least VDS - VDSAT over the tone: $device"
             dict set result headroom_mv $least
         }
-        thd_tia {
-            variable tiaLevels
-            set runs {}
-            foreach level $tiaLevels {
-                lappend runs thd_[string map {. v} [format %.2f $level]] $code $level
-            }
-            set result [tone_runs $runs]
-        }
         noise {
             set text [simulate noise [list {*}[circuit "antsix noise at code $code" $code [source_ac 0]] {*}[noise_lines noise_density]]]
             noise_span [read_columns noise_density 2]
@@ -975,7 +967,7 @@ proc antsix::bench::run {bench} {
             set result [dict create decay_db [worst_decay $decays]]
         }
         default {
-            Fail "unknown bench \"$bench\"; expected function, startup, stopband, thd_low, trim, thd, thd_tia, noise or stability"
+            Fail "unknown bench \"$bench\"; expected function, startup, stopband, thd_low, trim, thd, noise or stability"
         }
     }
     dict for {name value} $result {
@@ -996,8 +988,8 @@ proc antsix::bench::in_window {result accepted rhp} {
 }
 
 # The full-scale tone at each name, code and TIA common mode: each run's THD as
-# name_dbc, and the worst of them as thd_dbc
-proc antsix::bench::tone_runs {runs} {
+# name_dbc, and the worst of them under the name worst
+proc antsix::bench::tone_runs {runs {worst thd_dbc}} {
     set result [dict create]
     set thds {}
     foreach {name code level} $runs {
@@ -1007,7 +999,7 @@ proc antsix::bench::tone_runs {runs} {
         dict set result ${name}_dbc $thd
         lappend thds $thd
     }
-    dict set result thd_dbc [worst_thd $thds]
+    dict set result $worst [worst_thd $thds]
     return $result
 }
 
@@ -1028,7 +1020,7 @@ proc antsix::bench::worst_decay {decays} {
 # script mode
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh [file tail [info script]] function|startup|stopband|thd_low|trim|thd|thd_tia|noise|stability"
+        puts stderr "usage: tclsh [file tail [info script]] function|startup|stopband|thd_low|trim|thd|noise|stability"
         exit 1
     }
     if {[catch {antsix::bench::run [lindex $argv 0]} message]} {

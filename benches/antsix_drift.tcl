@@ -1,4 +1,5 @@
-# antsix one-time trim: search at 27 C and 1.8 V, then the cutoff of that code elsewhere
+# antsix one-time trim: search at 27 C and 1.8 V, then the cutoff of that code elsewhere,
+# and the full-scale tone of a part trimmed at the corner and of the same part trimmed once
 
 source [file join [file dirname [file normalize [info script]]] antsix_bench.tcl]
 
@@ -107,6 +108,28 @@ proc antsix::drift::measure {name code points} {
     return [antsix::bench::figures $text $names]
 }
 
+# The full-scale tone with the TIA's common mode over its range, at the code of a trim at the
+# corner (thd_dbc, the worst of the levels) and at the code of the one-time trim (once_thd_dbc).
+# A part whose two trims pick one code has one set of tones, printed under both names.
+proc antsix::drift::tones {cornerCode onceCode} {
+    set result [dict create]
+    foreach {prefix code} [list "" $cornerCode once_ $onceCode] {
+        if {$prefix eq "once_" && $code == $cornerCode} {
+            puts "both trims pick code $code, so its tones stand for the one-time trim"
+            dict for {name value} $result {
+                dict set result once_$name $value
+            }
+            break
+        }
+        set runs {}
+        foreach level $antsix::bench::tiaLevels {
+            lappend runs ${prefix}thd_[string map {. v} [format %.2f $level]] $code $level
+        }
+        set result [dict merge $result [antsix::bench::tone_runs $runs ${prefix}thd_dbc]]
+    }
+    return $result
+}
+
 proc antsix::drift::run {bench} {
     variable trimTemp
     variable trimVdd
@@ -139,8 +162,13 @@ proc antsix::drift::run {bench} {
             }
             set result [measure production $code $points]
         }
+        thd_tia {
+            lassign [antsix::bench::search] cornerCode
+            puts "corner_trim_code = $cornerCode"
+            set result [tones $cornerCode $code]
+        }
         default {
-            Fail "unknown bench \"$bench\"; expected drift or production"
+            Fail "unknown bench \"$bench\"; expected drift, production or thd_tia"
         }
     }
     dict for {name value} $result {
@@ -150,7 +178,7 @@ proc antsix::drift::run {bench} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh [file tail [info script]] drift|production"
+        puts stderr "usage: tclsh [file tail [info script]] drift|production|thd_tia"
         exit 1
     }
     if {[catch {antsix::drift::run [lindex $argv 0]} message]} {

@@ -133,5 +133,41 @@ test drift-3.3 {figure names} -body {
     list [antsix::drift::name f3db -40 1.62] [antsix::drift::name f3db 27 1.8] [antsix::drift::name f3db_code06 85 1.98]
 } -result {f3db_m40c_1v62 f3db_27c_1v80 f3db_code06_85c_1v98}
 
+# THD at the two trims' codes; the tones themselves are stood in for by a record of the runs
+
+proc toneStandIn {script} {
+    set ::toneCalls {}
+    rename ::antsix::bench::tone_runs ::antsix::bench::tone_runs_kept
+    proc ::antsix::bench::tone_runs {runs {worst thd_dbc}} {
+        lappend ::toneCalls $runs
+        set result [dict create]
+        set thds {}
+        foreach {name code level} $runs {
+            set thd [expr {-40.0 + 0.5*$code - $level}]
+            dict set result ${name}_dbc $thd
+            lappend thds $thd
+        }
+        dict set result $worst [antsix::bench::worst_thd $thds]
+        return $result
+    }
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        rename ::antsix::bench::tone_runs {}
+        rename ::antsix::bench::tone_runs_kept ::antsix::bench::tone_runs
+    }
+}
+
+test drift-4.1 {one code for both trims runs its tones once and prints them under both names} -body {
+    set result [toneStandIn {antsix::drift::tones 2 2}]
+    list $::toneCalls [dict get $result thd_dbc] [dict get $result once_thd_dbc] \
+        [dict get $result once_thd_0v85_dbc] [dict size $result]
+} -result {{{thd_0v85 2 0.85 thd_0v90 2 0.90 thd_0v95 2 0.95}} -39.85 -39.85 -39.85 8}
+
+test drift-4.2 {a one-time trim one code up runs the tones again at its own code} -body {
+    set result [toneStandIn {antsix::drift::tones 0 1}]
+    list $::toneCalls [dict get $result thd_dbc] [dict get $result once_thd_dbc] [dict get $result once_thd_0v95_dbc]
+} -result {{{thd_0v85 0 0.85 thd_0v90 0 0.90 thd_0v95 0 0.95} {once_thd_0v85 1 0.85 once_thd_0v90 1 0.90 once_thd_0v95 1 0.95}} -40.85 -40.35 -40.45}
+
 file delete -force $scratch
 cleanupTests

@@ -309,6 +309,7 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make blocks` | runs the block bench of each section at one corner: f0 and Q at codes 0, 6 and 15, and THD at 40 MHz |
 | `make crossings` | runs the shortest bench of each block at the crossings, outside CI |
 | `make production-trim` | trims once at 27 C and 1.8 V at each process and reports the cutoff over temperature and supply, outside CI |
+| `make thd-seeds` | runs the thd_tia bench over 130 mismatch seeds at slow_cold (`THD_SEEDS`), each trimmed at the corner and once at 27 C and 1.8 V, outside CI |
 | `make model-params` | runs the model bench at tt and writes `model/antsix_filter_tt.params` for the logic bench |
 | `make thd-levels` | runs THD against input level on the transistors at the three corners, outside CI |
 | `make plots` | draws the datasheet's plots in `doc/plots/` from a signoff run (`PLOT_RUNS`), the THD levels and the production trim |
