@@ -145,7 +145,8 @@ Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
 ``signoff/antsix_section_370.toml``, the clean CI run of commit db4ab43 in a fresh clone. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
 (ff, 1.98 V, 85 C, resistors and MIM low). Rows after
-trim run their own trim search at the corner. The margin is taken at the worst corner. The source
+trim run their own trim search at the corner, and the rows of the one-time trim also trim once at
+27 C and 1.8 V. The margin is taken at the worst corner. The source
 column says where a figure comes from:
 
 - T: the transistors in ngspice, section_370 extracted from its layout by Magic with its parallel
@@ -229,14 +230,24 @@ column says where a figure comes from:
      - -37.2
      - -46.3
      - at most -36 (-40 stretch)
-     - 1.2 dB (stretch missed by 2.8 dB)
+     - 1.2 dB with a trim at the corner (stretch missed by 2.8 dB); missed after the one-time trim
+       at 27 C and 1.8 V with the TIA at 0.85 V: -35.92 dBc at slow_cold, seed 116 of 130
+       (``make thd-seeds``), open
      - T
-   * - THD, worst of 30 seeds trimmed at 0.90 V, TIA common mode at 0.85, 0.90 and 0.95 V (dBc)
+   * - THD, worst of 30 seeds trimmed at the corner at 0.90 V, TIA common mode at 0.85, 0.90 and
+       0.95 V (dBc)
      - 
      - -36.2
      - 
      - at most -36
      - 0.2 dB (at 0.85 V)
+     - T, 30 seeds
+   * - THD, worst of the same 30 seeds at the code trimmed once at 27 C and 1.8 V (dBc)
+     - 
+     - -36.2
+     - 
+     - at most -36
+     - 0.2 dB over these 30 seeds (at 0.85 V); missed over 130 (row above)
      - T, 30 seeds
    * - THD, worst of codes 0, 1 and 2 without a trim, TIA common mode at 0.85 V (dBc)
      - 
@@ -412,8 +423,12 @@ The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
 driven to 400 mVpp at the output takes a larger input there than these rows cover. At the slow
 process THD worsens by about 0.4 dB with each code step up: codes 0, 1 and 2 at 0.85 V read -37.7,
--37.3 and -36.8 dBc, 0.4 to 0.5 dB worse than before the banks were sized for one f0 ratio per code
-step, which stands in ``signoff/pending``.
+-37.3 and -36.8 dBc. A part trimmed once at 27 C and 1.8 V may hold at -40 C and 1.62 V a code one
+above the one that a trim there would pick: five of the 30 seeds of CI do, none under -36 dBc
+(``thd_one_time_trim`` row), and 21 of 130 seeds at slow_cold (``make thd-seeds`` on commit
+89dcd90, section_370 extracted), of which seed 116, trimmed once to code 1 where the corner's trim
+picks code 0, reads -35.92 dBc with the TIA's common mode at 0.85 V (-36.23 at 0.90 V, -36.39 at
+0.95 V). The THD row is missed there and stands in ``signoff/pending``.
 
 The noise rows integrate .noise from 1 to exactly 250 MHz, in 1 MHz steps. The slow process is
 noisiest when hot: 0.780 mVrms at 85 C and 1.62 V, where the part trims to code 1 (257 MHz).

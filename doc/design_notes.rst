@@ -817,9 +817,83 @@ code 2 and reads 0.801 mVrms.
 THD at the low codes is not restored. Of the 18 sets of sizes whose THD was run, the best at code 2
 and 0.85 V was -37.04 dBc (attempt 3, and 1.48, 1.48 and 1.39 with CA of section_370 steeper by
 1.14), against
--37.22 dBc before the resize, whose stop band at twice the cutoff was 22.5 dB. The THD rows hold, and
-the case stands in ``signoff/pending``.
+-37.22 dBc before the resize, whose stop band at twice the cutoff was 22.5 dB. The next note holds
+what that costs a part trimmed once.
 
+THD after the one-time trim
+---------------------------
+
+The ``thd_seeds`` row trims each seed at its corner, but a part on the tester is trimmed once, at
+27 C and 1.8 V, and keeps that code. At the slow process THD worsens by about 0.4 dB with each code
+step up (previous note), and a seed near the edge between two codes holds at -40 C and 1.62 V a
+code one above the one that a trim there would pick. No row held that case. The ``thd_tia`` bench
+now trims each seed both ways and runs the tone at 0.85, 0.90 and 0.95 V at both codes, and the
+``thd_one_time_trim`` row judges the code of the one-time trim. ``make thd-seeds`` on commit
+89dcd90 runs it over 130 seeds at slow_cold (section_370 extracted):
+
+- Seeds 1 to 30, which are CI's: five hold a code one up, and the worst is seed 3 at -36.19 dBc,
+  whose two trims agree. The row holds.
+- Seeds 1 to 130: 21 hold a code one up and 4 a code one down. Seed 116, trimmed once to code 1
+  where the corner's trim picks code 0, reads -35.92, -36.23 and -36.39 dBc at 0.85, 0.90 and
+  0.95 V (-36.31 dBc at code 0 and 0.85 V); seed 129, the same codes, reads -36.02 dBc. The worst
+  with the corner's trim is -36.11 dBc (seed 45).
+
+A fourth attempt, after the three on the low codes' THD in the previous note, looked at the stages
+between the sections. Scratch copies of the project with section_370 extracted, THD at slow_cold and
+0.85 V without a trim (``thd_low`` bench), then the trim bench at the three corners; the design in
+use reads -37.67, -37.26 and -36.82 dBc at codes 0, 1 and 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - THD, codes 0, 1 and 2
+     - What it cost
+   * - follower sinks 80 to 100 um (62.5 uA)
+     - -37.24, -36.83, -36.41 dBc
+     - worse at every code
+   * - follower sinks 80 to 70 um
+     - -38.02, -37.59, -37.15
+     - slower followers: slow_cold trims to code 0 (253.5 MHz), 26.2 dB at 500 MHz at slow_cold and
+       26.4 dB at fast_hot (31.8 and 29.3 before)
+   * - follower sinks 80 to 60 um
+     - -38.49, -38.03, -37.56
+     - slow_cold at code 0 reaches only 230.3 MHz
+   * - followers 360 to 450 um wide
+     - -38.00, -37.58, -37.15
+     - slow_cold at code 0 reaches only 235.3 MHz
+   * - output buffer at 0.5 mA
+     - -37.69, -37.27, -36.83
+     - no gain
+   * - section 195's follower at k = 2.5 instead of 1.5
+     - -37.93, -37.53, -37.11
+     - its gates load section 195's x: slow_cold trims to code 0, 23.9 dB at 500 MHz at fast_hot
+   * - the same, section 195's fixed CA and CB refitted at slow_cold (9.78 and 16.35 um)
+     - -37.88, -37.48, -37.06
+     - ``signoff run``: the cutoff after the one-time trim at ff, 85 C and 1.62 V reads 239.96 MHz
+       (row missed) and trim_drift -2.93%; 30 seeds -36.40 dBc at worst; 27.0 dB at 500 MHz at
+       fast_hot
+   * - the same, and section 262's follower at k = 2.5, its banks refitted at slow_cold
+     - -37.89, -37.51, -37.11
+     - ripple at slow_cold 0.99 dB, 24.7 dB at 500 MHz at fast_hot
+   * - section 195's follower at k = 2.5, its fixed CA and CB refitted for the least error at
+       slow_cold and fast_hot (9.77 and 16.13 um)
+     - -37.84, -37.44, -37.02
+     - ``signoff run``: every row that held holds (30 seeds -36.35 dBc at worst), but at slow_cold
+       the ripple reads 0.95 dB (0.995 dB with ref_int high) and one of 30 seeds leaves the trim
+       window, at fast_hot the part trims to code 9 and keeps 26.9 dB at 500 MHz, under the 27 dB
+       stretch (29.3 dB before), and trim_drift reads -2.90%
+
+Every change that lowers THD at the slow process's low codes either slows the followers, which
+takes the trim range at the slow end, or loads section 195's x node by a share that changes with
+process, so that no one set of bank sizes holds f0 and Q at both ends: the fit at slow_cold leaves
+Q195 2% low at fast_hot, and the compromise leaves it 1% high at slow_cold and 1% low at fast_hot.
+The best of them gains 0.2 dB and gives up held margins (the window of one seed, the stretch
+attenuation at fast_hot, and the ripple margin at slow_cold from 0.16 to 0.05 dB), so none was
+kept. The case stands in ``signoff/pending`` with the figure of seed 116.
+
+CI over its CPU budget
+----------------------
 CI over its CPU budget
 ----------------------
 

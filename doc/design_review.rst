@@ -455,5 +455,11 @@ bench covers the same ground at every corner: it simulates each section with its
      - R55's banks raised noise at ss, 85 C, 1.62 V to 0.802 mVrms, cost 0.4 dB of slow THD, and
        left ff's one-time trim at 239.8 MHz.
      - major
-     - Noise integrated to 250 MHz; banks refitted; THD open.
+     - Noise integrated to 250 MHz; banks refitted.
      - ``noise_slow``, ``thd_low_codes``, ``thd_seeds``, ``cutoff_one_time_trim``.
+   * - R57
+     - Seed 116 of 130 at slow_cold, trimmed once at 27 C, holds a code one up: -35.92 dBc at
+       0.85 V.
+     - minor
+     - Seeds trimmed both ways; follower changes cost held margins; open.
+     - ``thd_one_time_trim``, ``make thd-seeds``.

@@ -88,7 +88,7 @@ section_370 extracted from its layout by Magic (fingers merged, see below) and e
 from its schematic, at the
 three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
 MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Each row that trims runs its own
-trim search at its corner. The rows with 30 seeds run mismatch at slow_cold (the offset at tt, and
+trim search at its corner, and the rows of the one-time trim also trim once at 27 C and 1.8 V. The rows with 30 seeds run mismatch at slow_cold (the offset at tt, and
 the second trim yield at fast_hot). Every row runs with pd and ref_int low through 1 kOhm, except the
 power-down rows and the rows marked "with ref_int high", which are the project's own.
 
@@ -102,9 +102,10 @@ power-down rows and the rows marked "with ref_int high", which are the project's
 | attenuation at twice the cutoff, worse of codes 0 and 1, ss with resistors and MIM high at 1.62 and 1.98 V and -40, 27 and 85 C | | 28.4 dB | | at least 24 dB (project) | met |
 | cutoff at the code trimmed once at 27 C and 1.8 V, ff with resistors and MIM low at 85 C and 1.62, 1.8 and 1.98 V | | | 242.2, 245.5 and 246.5 MHz | 240 to 260 MHz (project) | met |
 | mismatch seeds in the window (30) | | 30 of 30 | 30 of 30 | at least 0.966 (fast_hot: project) | met |
-| THD, 400 mVpp differential 40 MHz tone at the input | -43.5 dBc | -37.2 dBc | -46.3 dBc | at most -36 dBc (-40 stretch) | met (stretch missed at slow_cold) |
-| THD, worst of 30 seeds trimmed at 0.90 V, TIA common mode at 0.85, 0.90 and 0.95 V | | -36.2 dBc (at 0.85 V) | | at most -36 dBc | met |
-| THD, worst of codes 0, 1 and 2 without a trim, TIA common mode at 0.85 V | | -36.8 dBc (code 2) | | at most -36 dBc (project) | met; 0.4 dB worse than before the banks were sized for one f0 ratio per code step, open |
+| THD, 400 mVpp differential 40 MHz tone at the input | -43.5 dBc | -37.2 dBc | -46.3 dBc | at most -36 dBc (-40 stretch) | met with a trim at the corner; missed after the one-time trim at 27 C and 1.8 V with the TIA at 0.85 V: -35.92 dBc at slow_cold, seed 116 of 130 (`make thd-seeds`), open; stretch missed at slow_cold |
+| THD, worst of 30 seeds trimmed at the corner at 0.90 V, TIA common mode at 0.85, 0.90 and 0.95 V | | -36.2 dBc (at 0.85 V) | | at most -36 dBc | met |
+| THD, worst of the same 30 seeds at the code trimmed once at 27 C and 1.8 V | | -36.2 dBc (at 0.85 V) | | at most -36 dBc | met over these 30 seeds; missed over 130 (row above) |
+| THD, worst of codes 0, 1 and 2 without a trim, TIA common mode at 0.85 V | | -36.8 dBc (code 2) | | at most -36 dBc (project) | met |
 | output noise, 1 to 250 MHz (.noise) | 0.62 mVrms | 0.52 mVrms | 0.67 mVrms | at most 0.8 mVrms | met |
 | output noise, ss with resistors and MIM high at 1.62 and 1.98 V and 27 and 85 C | | 0.780 mVrms (85 C, 1.62 V) | | at most 0.8 mVrms (project) | met |
 | passband gain at 20 MHz | +0.10 dB | -0.38 dB | +0.42 dB | ±1 dB at tt, ±2 dB | met |
@@ -168,11 +169,16 @@ their least margin ([doc/biquad.rst](doc/biquad.rst)).
 The THD rows take a 400 mVpp differential tone at the input, from the TIA's 200 Ohm source. The
 output carries that tone times the gain at 40 MHz, which is under 0 dB at slow_cold, so an ADC
 driven to 400 mVpp at the output takes a larger input there than these rows cover. The 30 seeds at
-slow_cold are trimmed with the TIA's common mode at 0.90 V and take the tone at 0.85, 0.90 and 0.95
-V (worst -36.2, -36.5 and -36.7 dBc). At the slow process THD worsens by about 0.4 dB with each
-code step up: codes 0, 1 and 2 at 0.85 V without a trim read -37.7, -37.3 and -36.8 dBc, 0.4 to 0.5
-dB worse than before the banks were sized for one f0 ratio per code step, which stands open in
-[signoff/pending](signoff/pending).
+slow_cold are trimmed at the corner with the TIA's common mode at 0.90 V and take the tone at 0.85,
+0.90 and 0.95 V (worst -36.2, -36.5 and -36.7 dBc). At the slow process THD worsens by about 0.4 dB
+with each code step up: codes 0, 1 and 2 at 0.85 V without a trim read -37.7, -37.3 and -36.8 dBc.
+A part trimmed once at 27 C and 1.8 V (Trim procedure, below) may hold at -40 C and 1.62 V a code
+one above the one that a trim there would pick. Of the 30 seeds of CI, five do, and none falls under
+-36 dBc (worst -36.2 dBc, thd_one_time_trim row). Of 130 seeds at slow_cold (`make thd-seeds` on
+commit 89dcd90, section_370 extracted), 21 do, and seed 116, trimmed once to code 1 where the
+corner's trim picks code 0, reads -35.92 dBc at 0.85 V, -36.23 dBc at 0.90 V and -36.39 dBc at
+0.95 V. The THD row is therefore missed after the one-time trim with the TIA at 0.85 V, and stands
+open in [signoff/pending](signoff/pending).
 
 The rows with ref_int high, like the others, run their own trim search at each corner, so they hold
 for a part trimmed at its own temperature and supply. After one trim at 27 C and 1.8 V with ref_int
