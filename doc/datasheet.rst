@@ -142,12 +142,11 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit db4ab43 in a fresh clone. The
-corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot
-(ff, 1.98 V, 85 C, resistors and MIM low). Rows after
-trim run their own trim search at the corner, and the rows of the one-time trim also trim once at
-27 C and 1.8 V. The margin is taken at the worst corner. The source
-column says where a figure comes from:
+``signoff/antsix_section_370.toml``, the clean CI run of commit 5d6f415 in a fresh clone, except
+where a line names another run. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
+resistors and MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows after trim run
+their own trim search at the corner, and the rows of the one-time trim also trim once at 27 C and
+1.8 V. The margin is taken at the worst corner. The source column says where a figure comes from:
 
 - T: the transistors in ngspice, section_370 extracted from its layout by Magic with its parallel
   fingers merged, and every other cell from its schematic with estimated wire and well loads

@@ -83,13 +83,13 @@ so the branch carries no current once the loop runs.
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit db4ab43 in a fresh clone, with
-section_370 extracted from its layout by Magic (fingers merged, see below) and every other cell
-from its schematic, at the
-three corners of the specification: tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and
-MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Each row that trims runs its own
-trim search at its corner, and the rows of the one-time trim also trim once at 27 C and 1.8 V. The rows with 30 seeds run mismatch at slow_cold (the offset at tt, and
-the second trim yield at fast_hot). Every row runs with pd and ref_int low through 1 kOhm, except the
+`signoff/antsix_section_370.toml`, the clean CI run of commit 5d6f415 in a fresh clone, except where
+a line names another run, with section_370 extracted from its layout by Magic (fingers merged, see
+below) and every other cell from its schematic, at the three corners of the specification: tt
+(1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot (ff, 1.98 V,
+85 C, resistors and MIM low). Each row that trims runs its own trim search at its corner, and the
+rows of the one-time trim also trim once at 27 C and 1.8 V. The rows with 30 seeds run mismatch at
+slow_cold (the offset at tt, and the second trim yield at fast_hot). Every row runs with pd and ref_int low through 1 kOhm, except the
 power-down rows and the rows marked "with ref_int high", which are the project's own.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
@@ -323,20 +323,22 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
-run of commit db4ab43 in a fresh clone with shared/ beside it and an empty HOME, which the results
-above come from, took 15 min 23 s on an 8-core 2.0 GHz Intel Xeon and 87.5 minutes of CPU time
-(user 84 min 30 s, sys 3 min 0 s). CPU time is also counted in yardsticks, the user time of
+run of commit 5d6f415 in a fresh clone with shared/ beside it and an empty HOME, which the results
+above come from, took 9 min 53 s on an 8-core AMD EPYC and 51.2 minutes of CPU time (user 48 min
+39 s, sys 2 min 31 s). CPU time is also counted in yardsticks, the user time of
 `signoff sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit
-c39769b after `make`. On that machine, otherwise idle, the yardstick read 13.99 to 17.74 s over six
-runs just before and after the CI run (median 15.46 s), so the run took about 340 yardsticks, and
-296 to 375 over that spread. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a
+c39769b after `make`. On that machine, otherwise idle, the yardstick read 9.59 to 13.00 s over six
+runs just before and after the CI run (median 11.80 s), so the run took about 260 yardsticks, and
+236 to 320 over that spread. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a
 machine with 2 cores finishes well inside CI's 120 minutes. The count depends on the machine: the
-clean run of b107811, with nearly the same benches, took 165 minutes of CPU time on an 8-core
-2.0 GHz AMD EPYC where the yardstick read about 19.2 s, about 515 yardsticks. Most of the time goes
-to the 30-seed runs (the THD of each seed at three common modes and its ring-down at three codes
-the most), the benches at three corners and the planted faults, and antsix_bias (about 70
-transistors) and antsix_iref (about 30) are in every chain simulation whether pd and ref_int are
-used or not.
+clean run of db4ab43, with the same benches less the THD at the one-time trim's code, took 87.5
+minutes of CPU time on an 8-core 2.0 GHz Intel Xeon where the yardstick's median was 15.46 s, about
+340 yardsticks, and the clean run of b107811, with nearly the same benches, took 165 minutes on an
+8-core 2.0 GHz AMD EPYC where the yardstick read about 19.2 s, about 515 yardsticks. Most of the
+time goes to the 30-seed runs (the THD of each seed at three common modes, at the codes of both
+trims where they differ, and its ring-down at three codes the most), the benches at three corners
+and the planted faults, and antsix_bias (about 70 transistors) and antsix_iref (about 30) are in
+every chain simulation whether pd and ref_int are used or not.
 
 The test suites print one closing line, `N passed, N failed`. A case that fails and is listed in
 `tests/known_misses.txt` is printed as a listed miss and does not fail the run.
