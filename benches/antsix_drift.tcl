@@ -108,24 +108,27 @@ proc antsix::drift::measure {name code points} {
     return [antsix::bench::figures $text $names]
 }
 
-# The full-scale tone with the TIA's common mode over its range, at the code of a trim at the
-# corner (thd_dbc, the worst of the levels) and at the code of the one-time trim (once_thd_dbc).
-# A part whose two trims pick one code has one set of tones, printed under both names.
+# The full-scale tone at one code with the TIA's common mode over its range, each run named
+# with the prefix
+proc antsix::drift::level_runs {prefix code} {
+    set runs {}
+    foreach level $antsix::bench::tiaLevels {
+        lappend runs ${prefix}thd_[string map {. v} [format %.2f $level]] $code $level
+    }
+    return $runs
+}
+
+# The tones at the code of a trim at the corner (thd_dbc, the worst of the levels) and at the code
+# of the one-time trim (once_thd_dbc). A part whose two trims pick one code has one set of tones,
+# printed under both names.
 proc antsix::drift::tones {cornerCode onceCode} {
-    set result [dict create]
-    foreach {prefix code} [list "" $cornerCode once_ $onceCode] {
-        if {$prefix eq "once_" && $code == $cornerCode} {
-            puts "both trims pick code $code, so its tones stand for the one-time trim"
-            dict for {name value} $result {
-                dict set result once_$name $value
-            }
-            break
-        }
-        set runs {}
-        foreach level $antsix::bench::tiaLevels {
-            lappend runs ${prefix}thd_[string map {. v} [format %.2f $level]] $code $level
-        }
-        set result [dict merge $result [antsix::bench::tone_runs $runs ${prefix}thd_dbc]]
+    set result [antsix::bench::tone_runs [level_runs "" $cornerCode]]
+    if {$onceCode != $cornerCode} {
+        return [dict merge $result [antsix::bench::tone_runs [level_runs once_ $onceCode] once_thd_dbc]]
+    }
+    puts "both trims pick code $cornerCode, so its tones stand for the one-time trim"
+    dict for {name value} $result {
+        dict set result once_$name $value
     }
     return $result
 }

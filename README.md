@@ -89,8 +89,9 @@ below) and every other cell from its schematic, at the three corners of the spec
 (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot (ff, 1.98 V,
 85 C, resistors and MIM low). Each row that trims runs its own trim search at its corner, and the
 rows of the one-time trim also trim once at 27 C and 1.8 V. The rows with 30 seeds run mismatch at
-slow_cold (the offset at tt, and the second trim yield at fast_hot). Every row runs with pd and ref_int low through 1 kOhm, except the
-power-down rows and the rows marked "with ref_int high", which are the project's own.
+slow_cold (the offset at tt, and the second trim yield at fast_hot). Every row runs with pd and
+ref_int low through 1 kOhm, except the power-down rows and the rows marked "with ref_int high",
+which are the project's own.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Status |
 |---|---|---|---|---|---|
