@@ -142,7 +142,7 @@ Performance
 -----------
 
 Every figure below comes from one ``signoff run`` of ``signoff/antsix.toml`` and
-``signoff/antsix_section_370.toml``, the clean CI run of commit 5d6f415 in a fresh clone, except
+``signoff/antsix_section_370.toml``, the clean CI run of commit b3d7f65 in a fresh clone, except
 where a line names another run. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C,
 resistors and MIM high) and fast_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows after trim run
 their own trim search at the corner, and the rows of the one-time trim also trim once at 27 C and

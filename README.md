@@ -83,7 +83,7 @@ so the branch carries no current once the loop runs.
 ## Results
 
 All figures come from one run of `signoff run` on `signoff/antsix.toml` and
-`signoff/antsix_section_370.toml`, the clean CI run of commit 5d6f415 in a fresh clone, except where
+`signoff/antsix_section_370.toml`, the clean CI run of commit b3d7f65 in a fresh clone, except where
 a line names another run, with section_370 extracted from its layout by Magic (fingers merged, see
 below) and every other cell from its schematic, at the three corners of the specification: tt
 (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and MIM high) and fast_hot (ff, 1.98 V,
@@ -324,13 +324,13 @@ make and the sky130A PDK under `$PDK_ROOT`. The plots need gnuplot (Debian's gnu
 | `make test` | what CI runs: netlists, layout, the test suites, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 CI calls `.ci/run`, which installs the Debian packages it needs and runs `make test`. The clean
-run of commit 5d6f415 in a fresh clone with shared/ beside it and an empty HOME, which the results
-above come from, took 9 min 53 s on an 8-core AMD EPYC and 51.2 minutes of CPU time (user 48 min
-39 s, sys 2 min 31 s). CPU time is also counted in yardsticks, the user time of
+run of commit b3d7f65 in a fresh clone with shared/ beside it and an empty HOME, which the results
+above come from, took 7 min 51 s on an 8-core AMD EPYC and 43.3 minutes of CPU time (user 41 min
+6 s, sys 2 min 13 s). CPU time is also counted in yardsticks, the user time of
 `signoff sim signoff/antsix.toml thd --corner tt --samples 0 --schematic` in a worktree of commit
-c39769b after `make`. On that machine, otherwise idle, the yardstick read 9.59 to 13.00 s over six
-runs just before and after the CI run (median 11.80 s), so the run took about 260 yardsticks, and
-236 to 320 over that spread. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a
+c39769b after `make`. On that machine, otherwise idle, the yardstick read 9.07 to 11.86 s over six
+runs just before and after the CI run (median 9.73 s), so the run took about 267 yardsticks, and
+219 to 287 over that spread. CI must stay within 30 minutes on 8 cores and 430 yardsticks, so that a
 machine with 2 cores finishes well inside CI's 120 minutes. The count depends on the machine: the
 clean run of db4ab43, with the same benches less the THD at the one-time trim's code, took 87.5
 minutes of CPU time on an 8-core 2.0 GHz Intel Xeon where the yardstick's median was 15.46 s, about
